@@ -1,0 +1,80 @@
+bausteinsram column testbench
+* ----------------------------------------------------------------------
+* column.sp   one slice with the macro's decoder and sense timing
+* ----------------------------------------------------------------------
+
+.include ../build/bsram_sequencer.sp
+.include ../cells/bsram_column.sp
+.include ../build/stimulus/column.sp
+
+* ---- loads of the 15 other columns -----------------------------------
+* Input charge of one column over vdd at tt (1.33, 4.9, 2.4, 4.3 and
+* 11.2 fF on wordline, sae, pre_n, write_en and awake), times 15, plus
+* the macro's own wire estimates on wordlines and sae.
+.param wordline_load = '15*1.33f + 10f'
+.param sae_load      = '15*4.9f + 12f'
+.param precharge_load = '15*2.4f'
+.param write_load    = '15*4.3f'
+.param awake_load    = '15*11.2f + 17f'
+
+* ---- macro without 15 columns ----------------------------------------
+.subckt column_slice clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 vdd
+Xsequencer clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 sae addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 wl_en write_en pre_n sense awake vdd 0 bsram_sequencer
+Xpredecode_low addr_q0 addr_q1 wl_en awake pa0 pa1 pa2 pa3 vdd 0 bsram_predecoder
+Xpredecode_high addr_q2 addr_q3 wl_en awake pb0 pb1 pb2 pb3 vdd 0 bsram_predecoder
+Xwordline0 pa0 pb0 wl0 vdd 0 bsram_wordline_driver
+Xwordline1 pa1 pb0 wl1 vdd 0 bsram_wordline_driver
+Xwordline2 pa2 pb0 wl2 vdd 0 bsram_wordline_driver
+Xwordline3 pa3 pb0 wl3 vdd 0 bsram_wordline_driver
+Xwordline4 pa0 pb1 wl4 vdd 0 bsram_wordline_driver
+Xwordline5 pa1 pb1 wl5 vdd 0 bsram_wordline_driver
+Xwordline6 pa2 pb1 wl6 vdd 0 bsram_wordline_driver
+Xwordline7 pa3 pb1 wl7 vdd 0 bsram_wordline_driver
+Xwordline8 pa0 pb2 wl8 vdd 0 bsram_wordline_driver
+Xwordline9 pa1 pb2 wl9 vdd 0 bsram_wordline_driver
+Xwordline10 pa2 pb2 wl10 vdd 0 bsram_wordline_driver
+Xwordline11 pa3 pb2 wl11 vdd 0 bsram_wordline_driver
+Xwordline12 pa0 pb3 wl12 vdd 0 bsram_wordline_driver
+Xwordline13 pa1 pb3 wl13 vdd 0 bsram_wordline_driver
+Xwordline14 pa2 pb3 wl14 vdd 0 bsram_wordline_driver
+Xwordline15 pa3 pb3 wl15 vdd 0 bsram_wordline_driver
+Xsense_delay sense sae vdd 0 bsram_sense_delay
+Xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae din_q0 write_en awake dout0 vdd 0 bsram_column
+
+Cwl0 wl0 0 {wordline_load}
+Cwl1 wl1 0 {wordline_load}
+Cwl2 wl2 0 {wordline_load}
+Cwl3 wl3 0 {wordline_load}
+Cwl4 wl4 0 {wordline_load}
+Cwl5 wl5 0 {wordline_load}
+Cwl6 wl6 0 {wordline_load}
+Cwl7 wl7 0 {wordline_load}
+Cwl8 wl8 0 {wordline_load}
+Cwl9 wl9 0 {wordline_load}
+Cwl10 wl10 0 {wordline_load}
+Cwl11 wl11 0 {wordline_load}
+Cwl12 wl12 0 {wordline_load}
+Cwl13 wl13 0 {wordline_load}
+Cwl14 wl14 0 {wordline_load}
+Cwl15 wl15 0 {wordline_load}
+Csae sae 0 {sae_load}
+Cprecharge pre_n 0 {precharge_load}
+Cwrite write_en 0 {write_load}
+Cawake awake 0 {awake_load}
+.ends column_slice
+
+Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 vdd column_slice
+
+.option method=gear
+.tran 0.5n {stop_ns*1e-9}
+.save v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata column.txt v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
+.endc
+
+.end

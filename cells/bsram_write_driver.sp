@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------
+* bsram_write_driver.sp   cross-coupled bitline write driver
+* ----------------------------------------------------------------------
+
+.subckt bsram_write_driver bl blb din write_en vdd vss
+
+* data inversion
+* one pfet sits off at full Vds in standby, hence L = 0.35 um
+Xinv_p  din_n din      vdd   vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xinv_n  din_n din      vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+* pull-down stacks
+* 2 um stacks discharge a loaded bitline well inside half a pulse at fs_hot
+Xen_bl  bl    write_en sink_bl  vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+Xdat_bl sink_bl din_n  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+Xen_blb blb   write_en sink_blb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+Xdat_blb sink_blb din  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* cross-coupled restore
+* weak and long, so a read split of 100 mV leaves both off
+Xres_bl  bl  blb vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xres_blb blb bl  vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+.ends bsram_write_driver

@@ -1,0 +1,98 @@
+// ----------------------------------------------------------------------
+// bsram_sequencer.sv   access phases and standby control
+// ----------------------------------------------------------------------
+
+module bsram_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        ce,
+  input  logic        we,
+  input  logic        sleep,
+  input  logic [3:0]  addr,
+  input  logic [15:0] din,
+  input  logic        sae,
+  output logic [3:0]  addr_q,
+  output logic [15:0] din_q,
+  output logic        wl_en,
+  output logic        write_en,
+  output logic        pre_n,
+  output logic        sense,
+  output logic        awake
+);
+
+  logic access_request, read_request, write_request;
+  logic access_clk, read_clk, write_clk;
+  logic run, enable, read_open;
+  logic awake_q, hold;
+
+  // ----------------------------------------------------------------------
+  // Requests, latched in the low phase
+  // ----------------------------------------------------------------------
+
+  assign access_request = ce & ~sleep;
+  assign read_request   = ce & ~we & ~sleep;
+  assign write_request  = ce &  we & ~sleep;
+
+  sky130_fd_sc_hd__dlclkp_1 access_gate (.CLK(clk), .GATE(access_request), .GCLK(access_clk));
+  sky130_fd_sc_hd__dlclkp_1 read_gate   (.CLK(clk), .GATE(read_request),   .GCLK(read_clk));
+  sky130_fd_sc_hd__dlclkp_1 write_gate  (.CLK(clk), .GATE(write_request),  .GCLK(write_clk));
+
+  // ----------------------------------------------------------------------
+  // Reset and standby
+  // ----------------------------------------------------------------------
+
+  // The run latch is cleared at once by rst_n but set only while clk is
+  // low, so a reset released in the high phase cannot reopen a wordline
+  // from a request latched before the reset.
+  sky130_fd_sc_hd__dlrtn_1 run_latch (.D(rst_n), .GATE_N(clk), .RESET_B(rst_n), .Q(run));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      awake_q <= 1'b1;
+    else
+      awake_q <= ~sleep;
+
+  sky130_fd_sc_hd__buf_16 awake_driver (.A(awake_q), .X(awake));
+
+  // Taken from the buffered awake, so no phase output rises before it
+  assign enable    = rst_n & run & awake;
+  assign read_open = enable & ~sae;
+
+  // ----------------------------------------------------------------------
+  // Phase outputs
+  // ----------------------------------------------------------------------
+
+  // Instantiated to fix their structure and drive strength, because the
+  // edge order of the four outputs rests on it.
+  sky130_fd_sc_hd__a22o_2 wordline_gate (
+    .A1(write_clk), .A2(enable), .B1(read_clk), .B2(read_open), .X(wl_en)
+  );
+
+  sky130_fd_sc_hd__and2_1 sense_gate (.A(read_clk), .B(enable), .X(sense));
+
+  // pre_n holds until wl_en has fallen, and write_en waits for pre_n to
+  // rise. write_en falls with wl_en, one gate ahead of pre_n. Taking
+  // write_en into pre_n as well would close a loop through the two gates.
+  sky130_fd_sc_hd__a21o_4 precharge_gate (
+    .A1(access_clk), .A2(enable), .B1(wl_en), .X(pre_n)
+  );
+
+  sky130_fd_sc_hd__and4_4 write_enable_gate (
+    .A(write_clk), .B(enable), .C(wl_en), .D(pre_n), .X(write_en)
+  );
+
+  // ----------------------------------------------------------------------
+  // Address and data latches
+  // ----------------------------------------------------------------------
+
+  // Open only while clk and pre_n are both low, so addr_q and din_q never
+  // move before the wordline has been released.
+  sky130_fd_sc_hd__or2_2 hold_gate (.A(clk), .B(pre_n), .X(hold));
+
+  always_latch
+    if (!hold) begin
+      addr_q <= addr;
+      din_q  <= din;
+    end
+
+endmodule

@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# netlist_from_json.py   SPICE subcircuit from mapped Yosys JSON
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import re
+import sys
+
+KIT_PREFIX = "sky130_fd_sc_hd__"
+SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+CONSTANTS = {"0": "vss", "1": "vdd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Kit subcircuits
+# ----------------------------------------------------------------------
+
+def spice_lines(text):
+    """Join continuation lines and drop comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line before any statement")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_kit(path):
+    """Return {cell: {"pins": [...], "body": [[...], ...]}} from a SPICE file."""
+    if not os.path.isfile(path):
+        raise NetlistError(f"kit SPICE not found: {path}")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+
+    cells = {}
+    current = None
+    for line in spice_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f"nested .subckt in {path}: {words[1]}")
+            if len(words) < 2:
+                raise NetlistError(f"bare .subckt line in {path}")
+            pins = [word for word in words[2:] if "=" not in word]
+            current = {"pins": pins, "body": []}
+            cells[words[1]] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] == "x":
+            current["body"].append(words)
+    if not cells:
+        raise NetlistError(f"no .subckt found in {path}")
+    return cells
+
+
+def transistor_count(kit, cell, stack=()):
+    """MOS devices in a kit cell, expanding nested cell instances."""
+    if cell in stack:
+        raise NetlistError(f"recursive subcircuit {cell}")
+    total = 0
+    for words in kit[cell]["body"]:
+        model = next((word for word in reversed(words) if "=" not in word), "")
+        if model.startswith("sky130_fd_pr__"):
+            total += "fet" in model
+        elif model in kit:
+            total += transistor_count(kit, model, stack + (cell,))
+        else:
+            raise NetlistError(f"{cell}: unknown device {model}")
+    return total
+
+
+# ----------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------
+
+def safe_name(name):
+    name = name.lstrip("\\")
+    name = re.sub(r"[^A-Za-z0-9_]", "_", name)
+    name = re.sub(r"_+", "_", name).strip("_")
+    return name or "net"
+
+
+def bit_names(name, port):
+    width = len(port["bits"])
+    if port.get("upto"):
+        raise NetlistError(f"port {name} is declared [low:high], which is not handled")
+    if width == 1:
+        return [name]
+    offset = port.get("offset", 0)
+    return [f"{name}{offset + index}" for index in range(width)]
+
+
+def read_design(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return json.load(handle)
+    except FileNotFoundError:
+        raise NetlistError(f"design JSON not found: {path}") from None
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path} is not valid JSON: {error}") from None
+
+
+def pick_top(design, top):
+    modules = design.get("modules") if isinstance(design, dict) else None
+    if not isinstance(modules, dict) or not modules:
+        raise NetlistError("JSON holds no modules")
+    if top:
+        if top not in modules:
+            raise NetlistError(f"module {top} not in JSON")
+        return top, modules[top]
+    tops = [name for name, module in modules.items()
+            if str(module.get("attributes", {}).get("top", "0")).strip("0") != ""]
+    if len(tops) != 1:
+        raise NetlistError("cannot tell the top module, give --top")
+    return tops[0], modules[tops[0]]
+
+
+def net_names(module):
+    """Map every bit number of the module to a SPICE node name."""
+    names = {}
+    used = {"vdd", "vss"}
+    ports = []
+
+    for name, port in module.get("ports", {}).items():
+        for bit, pin in zip(port["bits"], bit_names(name, port)):
+            if pin.lower() in used:
+                raise NetlistError(f"port name {pin} clashes with another port or supply")
+            if isinstance(bit, str):
+                raise NetlistError(f"port {pin} is tied to constant {bit}")
+            if bit in names:
+                raise NetlistError(f"ports {names[bit]} and {pin} share one net")
+            names[bit] = pin
+            used.add(pin.lower())
+            ports.append(pin)
+
+    for name, net in module.get("netnames", {}).items():
+        if net.get("hide_name", 1):
+            continue
+        base = safe_name(name)
+        width = len(net["bits"])
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, str) or bit in names:
+                continue
+            candidate = base if width == 1 else f"{base}{net.get('offset', 0) + index}"
+            if candidate.lower() in used:
+                continue
+            names[bit] = candidate
+            used.add(candidate.lower())
+
+    return ports, names, used
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+def build(design, kit, top=None, source="design JSON"):
+    top, module = pick_top(design, top)
+    ports, names, used = net_names(module)
+
+    def node(bit, where):
+        if isinstance(bit, str):
+            if bit in CONSTANTS:
+                return CONSTANTS[bit]
+            raise NetlistError(f"{where} is driven by undefined constant {bit!r}")
+        if bit not in names:
+            fresh = f"n{bit}"
+            while fresh.lower() in used:
+                fresh += "_"
+            names[bit] = fresh
+            used.add(fresh.lower())
+            generated.add(fresh)
+        return names[bit]
+
+    generated = set()
+    instances = []
+    instance_names = set()
+    hidden = 0
+    transistors = 0
+
+    for cell_name, cell in module.get("cells", {}).items():
+        kind = cell.get("type", "")
+        if not kind.startswith(KIT_PREFIX) or kind not in kit:
+            raise NetlistError(f"cell {cell_name} has unknown type {kind}")
+        connections = cell.get("connections", {})
+        pins = kit[kind]["pins"]
+
+        extra = set(connections) - set(pins)
+        if extra:
+            raise NetlistError(f"cell {cell_name} ({kind}) has pins the kit lacks: {sorted(extra)}")
+
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLY_PINS:
+                if pin in connections:
+                    raise NetlistError(f"cell {cell_name} connects supply pin {pin}")
+                nodes.append(SUPPLY_PINS[pin])
+                continue
+            if pin not in connections:
+                raise NetlistError(f"cell {cell_name} ({kind}) has no connection on {pin}")
+            bits = connections[pin]
+            if len(bits) != 1:
+                raise NetlistError(f"cell {cell_name} pin {pin} is {len(bits)} bits wide")
+            nodes.append(node(bits[0], f"{cell_name}.{pin}"))
+
+        # Unnamed cells take the name of the one net they drive
+        if cell_name.startswith("$") or cell.get("hide_name", 0):
+            directions = cell.get("port_directions", {})
+            driven = [node(connections[pin][0], cell_name) for pin in pins
+                      if directions.get(pin) == "output"]
+            if len(driven) == 1 and driven[0] not in generated:
+                label = driven[0]
+            else:
+                hidden += 1
+                label = f"g{hidden}"
+        else:
+            label = safe_name(cell_name)
+        while label.lower() in instance_names:
+            label += "_"
+        instance_names.add(label.lower())
+
+        instances.append(f"X{label} {' '.join(nodes)} {kind}")
+        transistors += transistor_count(kit, kind)
+
+    if not instances:
+        raise NetlistError(f"module {top} holds no cells")
+
+    header = [
+        f"* {top} generated by scripts/netlist_from_json.py from {source}, do not edit",
+        f"* {len(instances)} cells, {transistors} transistors",
+        "",
+    ]
+    body = [".subckt " + top] + wrap(ports + ["vdd", "vss"]) + [""] + instances
+    body += ["", f".ends {top}", ""]
+    summary = {"top": top, "cells": len(instances), "transistors": transistors}
+    return "\n".join(header + body), summary
+
+
+def wrap(words, width=76):
+    lines, line = [], "+"
+    for word in words:
+        if len(line) + 1 + len(word) > width and line != "+":
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    if line != "+":
+        lines.append(line)
+    return lines
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def default_kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        return None
+    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                        "sky130_fd_sc_hd.spice")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a SPICE subcircuit of kit cells from Yosys JSON.")
+    parser.add_argument("design", help="Yosys JSON after mapping")
+    parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
+    parser.add_argument("--top", help="module to write (default: the one marked top)")
+    parser.add_argument("--kit-spice", default=default_kit(), help="kit standard-cell SPICE")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.kit_spice:
+            raise NetlistError("no kit SPICE: set PDK_ROOT or give --kit-spice")
+        kit = read_kit(args.kit_spice)
+        design = read_design(args.design)
+        text, summary = build(design, kit, args.top, source=args.design)
+    except NetlistError as error:
+        print(f"netlist_from_json: error: {error}", file=sys.stderr)
+        return 1
+
+    with open(args.output, "w", encoding="utf-8") as handle:
+        handle.write(text)
+    print(f"{summary['top']}: {summary['cells']} cells, {summary['transistors']} transistors")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

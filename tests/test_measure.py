@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------
+# test_measure.py   known answers for the macro measurements
+# ----------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+VDD = 1.8
+TIME = numpy.linspace(0, 20e-9, 20001)
+
+
+def step(at, rising=True, edge=0.1e-9):
+    """A ramp of one edge time centred on at."""
+    ramp = numpy.clip((TIME - at) / edge + 0.5, 0, 1) * VDD
+    return ramp if rising else VDD - ramp
+
+
+def macro_data(word_before, word_after, bit_times):
+    data = {"time": TIME, "v(clk)": step(10e-9)}
+    for bit in range(16):
+        before, after = (word_before >> bit) & 1, (word_after >> bit) & 1
+        if before == after:
+            data[f"v(dout{bit})"] = numpy.full_like(TIME, VDD * before)
+        else:
+            data[f"v(dout{bit})"] = step(bit_times[bit], rising=bool(after))
+    return data
+
+
+# ----------------------------------------------------------------------
+# primitives
+# ----------------------------------------------------------------------
+
+def test_crossing_of_a_ramp():
+    found = measure.crossings(TIME, step(5e-9), VDD / 2)
+    assert found == pytest.approx([5e-9], abs=1e-12)
+    assert measure.crossings(TIME, step(5e-9), VDD / 2, rising=False) == []
+
+
+def test_sample_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample(TIME, step(5e-9), 30e-9)
+
+
+# ----------------------------------------------------------------------
+# access time
+# ----------------------------------------------------------------------
+
+def test_access_time_takes_the_slowest_bit_either_way():
+    cycle = {"edge_ns": 10.0, "end_ns": 20.0, "data": 0xFFFF}
+    early_last = {bit: 12e-9 + bit * 0.1e-9 for bit in range(16)}
+    late_first = {bit: 13.5e-9 - bit * 0.1e-9 for bit in range(16)}
+    assert measure.access_time(macro_data(0, 0xFFFF, early_last), cycle, VDD) == pytest.approx(3.5e-9, abs=2e-12)
+    assert measure.access_time(macro_data(0, 0xFFFF, late_first), cycle, VDD) == pytest.approx(3.5e-9, abs=2e-12)
+
+
+def test_access_time_of_falling_bits():
+    cycle = {"edge_ns": 10.0, "end_ns": 20.0, "data": 0x0000}
+    times = {bit: 14e-9 for bit in range(16)}
+    assert measure.access_time(macro_data(0xFFFF, 0, times), cycle, VDD) == pytest.approx(4e-9, abs=2e-12)
+
+
+def test_access_time_fails_when_dout_already_holds_the_word():
+    cycle = {"edge_ns": 10.0, "end_ns": 20.0, "data": 0xFFFF}
+    with pytest.raises(measure.MeasureError):
+        measure.access_time(macro_data(0xFFFF, 0xFFFF, {}), cycle, VDD)
+
+
+def test_access_time_fails_when_a_bit_never_arrives():
+    cycle = {"edge_ns": 10.0, "end_ns": 20.0, "data": 0xFFFF}
+    times = {bit: 12e-9 for bit in range(16)}
+    times[7] = 25e-9
+    with pytest.raises(measure.MeasureError):
+        measure.access_time(macro_data(0, 0xFFFF, times), cycle, VDD)
+
+
+# ----------------------------------------------------------------------
+# bit errors
+# ----------------------------------------------------------------------
+
+def test_bit_errors_count_each_wrong_bit():
+    data = macro_data(0, 0x00F0, {bit: 12e-9 for bit in range(16)})
+    read = {"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}
+    assert measure.bit_errors(data, [dict(read, data=0x00F0)], VDD) == 0
+    assert measure.bit_errors(data, [dict(read, data=0x00F1)], VDD) == 1
+    assert measure.bit_errors(data, [dict(read, data=0xFF0F)], VDD) == 16
+    assert measure.bit_errors(data, [dict(read, kind="write", data=0xFFFF)], VDD) == 0
+
+
+# ----------------------------------------------------------------------
+# bitline figures
+# ----------------------------------------------------------------------
+
+def bitline_data(splits):
+    """Bitlines split linearly from 10 ns; sae fires at 12 ns; column c falls by splits[c] V per ns."""
+    data = {"time": TIME, "v(clk)": step(10e-9), "v(xdut.sae)": step(12e-9)}
+    for column, rate in enumerate(splits):
+        data[f"v(xdut.xcolumn{column}.bl)"] = numpy.full_like(TIME, VDD)
+        data[f"v(xdut.xcolumn{column}.blb)"] = VDD - numpy.clip(TIME - 10e-9, 0, None) * 1e9 * rate
+    return data
+
+
+def test_split_at_sae_is_the_smallest_column_either_way():
+    read = [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}]
+    rising = [0.05 + 0.01 * column for column in range(16)]
+    assert min(measure.splits_at_sae(bitline_data(rising), read, VDD)) == pytest.approx(0.1, abs=1e-4)
+    assert min(measure.splits_at_sae(bitline_data(rising[::-1]), read, VDD)) == pytest.approx(0.1, abs=1e-4)
+
+
+def test_inequality_at_edges_is_the_largest_column_either_way():
+    cycles = [{"kind": "idle", "edge_ns": 10.0, "end_ns": 20.0}]
+    data = bitline_data([0.0] * 16)
+    for column in range(16):
+        data[f"v(xdut.xcolumn{column}.blb)"] = numpy.full_like(TIME, VDD - 0.001 * column)
+    assert max(measure.inequality_at_edges(data, cycles, VDD)) == pytest.approx(0.015, abs=1e-9)
+    for column in range(16):
+        data[f"v(xdut.xcolumn{column}.blb)"] = numpy.full_like(TIME, VDD - 0.001 * (15 - column))
+    assert max(measure.inequality_at_edges(data, cycles, VDD)) == pytest.approx(0.015, abs=1e-9)
+
+
+def test_split_without_sae_fails():
+    data = bitline_data([0.1] * 16)
+    data["v(xdut.sae)"] = numpy.zeros_like(TIME)
+    with pytest.raises(measure.MeasureError):
+        measure.splits_at_sae(data, [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}], VDD)
+
+
+# ----------------------------------------------------------------------
+# energy
+# ----------------------------------------------------------------------
+
+def test_energy_of_a_known_pulse():
+    # the source delivers 1 mA for 1 ns inside the window; ngspice reports it as negative
+    current = numpy.where((TIME >= 11e-9) & (TIME < 12e-9), -1e-3, 0.0)
+    data = {"time": TIME, "i(vdd)": current}
+    assert measure.supply_energy(data, 10e-9, 15e-9, VDD) == pytest.approx(1.8e-12, rel=2e-3)
+    assert measure.supply_energy(data, 13e-9, 15e-9, VDD) == pytest.approx(0.0, abs=1e-16)
+
+
+# ----------------------------------------------------------------------
+# input files
+# ----------------------------------------------------------------------
+
+def test_load_reads_wrdata(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n 0 0 1\n 1e-9 0.5 1\n 2e-9 1 1\n")
+    data = measure.load(path)
+    assert list(data["v(a)"]) == [0, 0.5, 1]
+
+
+def test_load_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [" time v(a)\n 0 0\n 1e-9 nan-ish\n 2e-9 1\n",
+                                  " time v(a)\n 0 0 5\n 1e-9 1 5\n 2e-9 1 5\n",
+                                  " time v(a)\n 0 0\n",
+                                  " time v(a)\n 2e-9 0\n 1e-9 1\n 3e-9 1\n"])
+def test_load_fails_on_garbled_data(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)
+
+
+def test_main_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["measure.py", "read", str(tmp_path)]) != 0
+
+
+def test_sense_margin_is_the_smallest_either_way():
+    data = {"time": TIME, "v(clk)": numpy.minimum(step(10e-9), step(15e-9, rising=False))}
+    cycles = [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}]
+    data["v(xdut.sae)"] = step(12e-9)
+    assert measure.sense_margins(data, cycles, VDD, 5.0) == pytest.approx([3e-9], abs=2e-12)
+    data["v(xdut.sae)"] = step(16e-9)
+    assert measure.sense_margins(data, cycles, VDD, 5.0) == pytest.approx([-1e-9], abs=2e-12)
