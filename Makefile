@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 .PHONY: all netlists stimulus test typical signoff clean
 
-all: netlists build/bsram_sequencer.sp stimulus build/cells/bsram_bitcell_hold.sp
+all: netlists logic stimulus build/cells/bsram_bitcell_hold.sp
 
 include mk/logic.mk
 include mk/analog.mk

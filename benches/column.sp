@@ -3,23 +3,24 @@ bausteinsram column testbench
 * column.sp   one slice with the macro's decoder and sense timing
 * ----------------------------------------------------------------------
 
-.include ../build/bsram_sequencer.sp
+.include ../build/bsram_sequencer_column.sp
 .include ../cells/bsram_column.sp
 .include ../build/stimulus/column.sp
 
 * ---- loads of the 15 other columns -----------------------------------
 * Input charge of one column over vdd at tt (1.33, 4.9, 2.4, 4.3 and
-* 11.2 fF on wordline, sae, pre_n, write_en and awake), times 15, plus
-* the macro's own wire estimates on wordlines and sae.
+* 5.6 fF on wordline, sae, pre_n, write_en and awake), times 15, plus
+* the macro's own wire estimates on wordlines and sae. The sequencer is
+* cut to the cells that drive one column, with the same gate depth.
 .param wordline_load = '15*1.33f + 10f'
 .param sae_load      = '15*4.9f + 12f'
 .param precharge_load = '15*2.4f'
 .param write_load    = '15*4.3f'
-.param awake_load    = '15*11.2f + 17f'
+.param awake_load    = '15*5.6f + 17f'
 
 * ---- macro without 15 columns ----------------------------------------
-.subckt column_slice clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 vdd
-Xsequencer clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 sae addr_q0 addr_q1 addr_q2 addr_q3 din_q0 din_q1 din_q2 din_q3 din_q4 din_q5 din_q6 din_q7 din_q8 din_q9 din_q10 din_q11 din_q12 din_q13 din_q14 din_q15 wl_en write_en pre_n sense awake vdd 0 bsram_sequencer
+.subckt column_slice clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd
+Xsequencer clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 sae addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake vdd 0 bsram_sequencer_column
 Xpredecode_low addr_q0 addr_q1 wl_en awake pa0 pa1 pa2 pa3 vdd 0 bsram_predecoder
 Xpredecode_high addr_q2 addr_q3 wl_en awake pb0 pb1 pb2 pb3 vdd 0 bsram_predecoder
 Xwordline0 pa0 pb0 wl0 vdd 0 bsram_wordline_driver
@@ -63,9 +64,9 @@ Cwrite write_en 0 {write_load}
 Cawake awake 0 {awake_load}
 .ends column_slice
 
-Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 vdd column_slice
+Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd column_slice
 
-.option method=gear
+.option method=trap
 .tran 0.5n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
 
@@ -73,6 +74,7 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 run
 wrdata column.txt v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
 .endc

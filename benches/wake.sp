@@ -8,12 +8,12 @@ bausteinsram wake testbench
 
 Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 bausteinsram
 
-* Standby holds for 1 s with the clock stopped, so the virtual ground
+* Standby holds for 10 s with the clock stopped, so the virtual ground
 * reaches its leakage balance; the large maximum step keeps that cheap.
 .option gmin=1e-18
 
 .option method=gear
-.tran 0.5n {stop_ns*1e-9} 0 1m
+.tran 0.5n {stop_ns*1e-9} 0 10m
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae)
 
@@ -21,6 +21,7 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=16
 run
 wrdata wake.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae)
 .endc

@@ -28,7 +28,9 @@ logic_need_kit = @test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set
 
 .PHONY: logic logic-test logic-clean
 
-logic: $(LOGIC_SPICE)
+LOGIC_COLUMN := build/bsram_sequencer_column.sp
+
+logic: $(LOGIC_SPICE) $(LOGIC_COLUMN)
 
 $(LOGIC_JSON) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/synth.tcl
 	$(logic_need_kit)
@@ -39,6 +41,13 @@ $(LOGIC_JSON) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/synth.tcl
 $(LOGIC_SPICE): $(LOGIC_JSON) scripts/netlist_from_json.py
 	$(logic_need_kit)
 	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@
+
+# the column testbench needs only the cone of one column's inputs
+$(LOGIC_COLUMN): $(LOGIC_JSON) scripts/netlist_from_json.py
+	$(logic_need_kit)
+	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@ \
+	  --name bsram_sequencer_column \
+	  --keep addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake
 
 # ----------------------------------------------------------------------
 # Benches

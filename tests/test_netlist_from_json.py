@@ -158,3 +158,24 @@ def test_command_line_exit_status(tmp_path):
                          capture_output=True, text=True)
     assert bad.returncode != 0
     assert "not valid JSON" in bad.stderr
+
+
+def test_keep_writes_only_the_cone(design, kit):
+    # a second inverter on sel0 drives a new output that the cone leaves out
+    module = design["modules"]["pair"]
+    module["ports"]["spare"] = {"direction": "output", "bits": [8]}
+    module["cells"]["spare_inv"] = {"hide_name": 0, "type": "sky130_fd_sc_hd__inv_1",
+                                    "port_directions": {"A": "input", "Y": "output"},
+                                    "connections": {"A": [6], "Y": [8]}}
+    whole, _ = netlister.build(design, kit)
+    cut, summary = netlister.build(design, kit, keep=["q"], name="pair_q")
+    assert "Xspare_inv" in instance_lines(whole)
+    assert "Xspare_inv" not in instance_lines(cut)
+    assert summary["cells"] == 2
+    assert ".subckt pair_q" in cut
+    assert subckt_pins(cut) == ["clk", "d", "q", "vdd", "vss"]
+
+
+def test_keep_of_an_input_fails(design, kit):
+    with pytest.raises(netlister.NetlistError):
+        netlister.build(design, kit, keep=["d"])
