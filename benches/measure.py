@@ -137,6 +137,16 @@ def sense_margins(data, cycles, vdd, high_ns):
     return margins
 
 
+def largest_vgnd(data, cycles, columns=(0, 15)):
+    """The highest virtual ground of the probed columns from the first access on."""
+    time = trace(data, "time")
+    start = next((cycle["edge_ns"] for cycle in cycles if cycle["kind"] in ("read", "write")), None)
+    if start is None:
+        raise MeasureError("no access cycle")
+    inside = time >= start * 1e-9
+    return max(float(trace(data, f"v(xdut.xcolumn{column}.vgnd)")[inside].max()) for column in columns)
+
+
 def inequality_at_edges(data, cycles, vdd):
     """The largest |bl - blb| over the columns at each rising clock edge after reset."""
     time, clk = trace(data, "time"), trace(data, "v(clk)")
@@ -185,7 +195,8 @@ def function(data, table, vdd):
     return {"bit_errors": bit_errors(data, cycles, vdd),
             "smallest_split_mv": 1e3 * min(splits_at_sae(data, cycles, vdd)),
             "largest_inequality_mv": 1e3 * max(inequality_at_edges(data, cycles, vdd)),
-            "sense_margin_ns": 1e9 * min(sense_margins(data, cycles, vdd, table["high_ns"]))}
+            "sense_margin_ns": 1e9 * min(sense_margins(data, cycles, vdd, table["high_ns"])),
+            "largest_vgnd_mv": 1e3 * largest_vgnd(data, cycles)}
 
 
 def measured_read(cycles):

@@ -118,18 +118,18 @@ save i(Vdd) i(Vdd2) i(Vfixture) v(vdd) v(xdut.vgnd) v(dout) v(dout2)
 
 * ---- standby hold ----------------------------------------------------
 * The virtual ground charges by leakage alone and still creeps at -40 C
-* after 0.5 s, so standby is held for 1 s. The 10 ms step limit lets the
-* solver stride once the access phase is over.
-tran 0.1n 1 0 10m
+* after a few seconds, so standby is held for 10 s. The 50 ms step limit
+* lets the solver stride once the access phase is over.
+tran 0.1n 10 0 50m
 
 let final = length(time) - 1
 let half = 0.5 * v(vdd)[final]
 
-meas tran core_half   find i(Vdd)      at=0.5
-meas tran core_end    find i(Vdd)      at=1
-meas tran bare_end    find i(Vdd2)     at=1
-meas tran fixture_end find i(Vfixture) at=1
-meas tran vgnd_end    find v(xdut.vgnd) at=1
+meas tran core_half   find i(Vdd)      at=5
+meas tran core_end    find i(Vdd)      at=10
+meas tran bare_end    find i(Vdd2)     at=10
+meas tran fixture_end find i(Vfixture) at=10
+meas tran vgnd_end    find v(xdut.vgnd) at=10
 
 * ---- stored data -----------------------------------------------------
 * Even rows hold q = 0, odd rows q = 1. A cell counts as lost when its

@@ -37,19 +37,79 @@ Each entry gives what failed, the cause and the fix.
 
 2.2 Footer reduction below ten at typical
    The footered slice leaked only 4.1 times less than the same slice
-   without footers at tt, because about 80% of its current flows outside
-   ``vgnd``: GIDL of the 0.42 um pfets in the sense amplifier's output
-   latch, and the bitline paths through the write-driver stack and the
-   sense-amplifier tail at L = 0.15 um. This is the stretch row and is
-   listed as unmet.
+   without footers at tt, because about 80% of its current flowed outside
+   ``vgnd``. The largest part was GIDL of the 0.42 um pfets held off in
+   the sense amplifier's output latch (about 1.5 pA each at tt, against
+   0.15 pA for a 1 um device of the same length, since the kit bins
+   them apart). The rest went down the bitlines through the write-driver
+   enables and the sense-amplifier tail at L = 0.15 um. The latch pfets
+   moved to W = 1 um, and the tail, the write enables and the output
+   nfet to L = 0.25 um. The reduction is now 12.7 at tt.
 
-3 Macro testbenches
+2.3 Standby current still drifting at the cold corners
+   After the periphery fix the slice leaks under 0.1 pA at ss_cold, so
+   ``vgnd`` was still charging at 1 s and the current moved by 9%
+   between 0.5 s and 1 s, which withholds the figures. Standby is now
+   held for 10 s and read at 5 s and 10 s.
+
+3 Hold bench
+============
+
+3.1 DC sweep past the upset was slow
+   A ``.dc`` sweep of the noise voltage took 24 s once the cell had
+   flipped, because every later point needed gmin stepping. The sweep
+   was replaced, see 3.2.
+
+3.2 DC sweep jumped between states at the cold corners
+   At ss_cold the sweep gave 185 mV where a slow transient gives 270 mV,
+   because Newton steps on leakage currents near 1e-17 A are badly
+   conditioned. The bench now ramps the noise voltage in a transient
+   timed from the column's own leakage.
+
+3.3 Ramp too fast
+   A ramp of 1.5e-12 C over the column current overstated the margin by
+   up to 37 mV at fs_hot, because the cell settles slowly near the upset.
+   The ramp now lasts 1.5e-10 C over the current and agrees within 2 mV
+   with one ten times slower.
+
+3.4 Cold runs took two minutes
+   Solver noise held the time step near 2.6 s at the cold corners.
+   ``trtol=300`` lets the step grow and moves the figure by 2 mV or less.
+
+3.5 Second operating point in the wrong state
+   At ss_cold with a 0.42 um footer the second operating point settled
+   with the cell under test flipped, so the run gave no figure. Each ramp
+   now starts from ``.ic`` values taken from the first operating point.
+   ``uic`` flipped the cell, because device-internal nodes start at 0 V.
+
+3.6 Mismatch switch in the deck
+   signoff refused a nominal run whose deck set ``mc_mm_switch``. The
+   line was removed, because signoff switches mismatch on for sampled
+   runs.
+
+3.7 Footer leakage against finger width
+   A 32 um footer gave a higher ``vgnd`` than a 16 um one, because the
+   kit's model bins change the leakage per um with finger width. The
+   footer keeps 2 um fingers, and the layout must keep them too.
+
+4 Macro testbenches
 ===================
 
-3.1 Macro run dominated by netlist expansion
+4.1 Macro run dominated by netlist expansion
    A 150 ns run of the macro took 8 minutes, of which 178 s went to
    ngspice's subcircuit and parameter expansion and most of the rest to
    a 20 ps step limit set by the ``.tran`` print step. The kit binds its
    binned models inside each device subcircuit, so expansion grows with
    the device count. The benches now use a 0.5 ns print step, which
    lets the truncation-error control choose the step.
+
+4.2 Time stamps too coarse after a long standby
+   The wake bench printed whole nanoseconds for every delay, because
+   ``wrdata`` writes 10 significant digits and the wake edge lies 10 s
+   into the run. The macro benches set ``numdgt=16``.
+
+4.3 Virtual ground short of its balance at the wake edge
+   After 1 s of standby at ss_cold ``vgnd`` had reached 577 mV against the
+   728 mV of the hold bench's operating point, because the charging
+   current falls as ``vgnd`` rises. Standby is held for 10 s in the wake
+   bench, which brings ``vgnd`` to 681 mV (94%).

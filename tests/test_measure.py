@@ -181,3 +181,13 @@ def test_sense_margin_is_the_smallest_either_way():
     assert measure.sense_margins(data, cycles, VDD, 5.0) == pytest.approx([3e-9], abs=2e-12)
     data["v(xdut.sae)"] = step(16e-9)
     assert measure.sense_margins(data, cycles, VDD, 5.0) == pytest.approx([-1e-9], abs=2e-12)
+
+
+def test_largest_vgnd_takes_the_higher_column_after_the_first_access():
+    cycles = [{"kind": "reset", "edge_ns": 0.0, "end_ns": 10.0}, {"kind": "write", "edge_ns": 10.0, "end_ns": 20.0}]
+    low = numpy.where(TIME < 5e-9, 0.5, 0.02)
+    high = numpy.where((TIME > 12e-9) & (TIME < 13e-9), 0.04, 0.01)
+    data = {"time": TIME, "v(xdut.xcolumn0.vgnd)": low, "v(xdut.xcolumn15.vgnd)": high}
+    assert measure.largest_vgnd(data, cycles) == pytest.approx(0.04)
+    data = {"time": TIME, "v(xdut.xcolumn0.vgnd)": high, "v(xdut.xcolumn15.vgnd)": low}
+    assert measure.largest_vgnd(data, cycles) == pytest.approx(0.04)
