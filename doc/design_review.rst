@@ -128,3 +128,74 @@ run that now covers it. Rows marked open name the item in
 =================
 
 The checks below were run once and are not repeated in CI.
+Each was a ``signoff sim`` run of the bench named, on the schematic, on
+2026-12-24. The standby currents at t and 2t and the ff_hot currents
+come from the cells after the periphery leakage fix (failures, entry
+2.2). Every other check ran on the cells before that fix. The fix
+touched only the sense amplifier and the write driver, which the hold
+bench does not contain and which do not drive the footer line or the
+wordlines. The DR6 pair has not been repeated since, although the wider
+write enables add some drain capacitance to each bitline.
+
+.. list-table:: Review checks run outside CI
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - Check
+     - Result
+   * - DR1
+     - Footer on (``awake`` at vdd): bench figure against the forced-node
+       largest square of the same sample, within 5 mV
+     - Missed as written. The forced-node squares read 6 to 42 mV above
+       the bench, because forcing a node drives up to 50 mV onto
+       ``vgnd`` through the footer's on-resistance. With ``vgnd`` tied to
+       ``vss`` in both, they agree within 0.75 mV at all five corners and
+       within 1.43 mV over 10 samples at tt and ss_cold.
+   * - DR1
+     - Footer-width sweep at tt, footer off
+     - Margin rises with width: 252.6, 278.3, 312.0, 329.7, 346.9, 363.5
+       and 381.8 mV for 0.42, 1, 2, 4, 8, 16 and 32 um.
+   * - DR1
+     - gmin 1e-18 against 1e-19 S
+     - ``snm_mv`` moves by 1.3 mV or less, ``vgnd_mv`` by 1.3% or less;
+       ``core_leakage_na`` by 0.005% or less.
+   * - DR2
+     - Standby current at t and 2t (5 s and 10 s)
+     - Within 0.07% at every corner (tt 0.0248 nA, ss_cold 0.00126 nA).
+   * - DR2
+     - ``vgnd`` at the wake edge against the hold bench's balance at
+       ss_cold
+     - 680.7 mV after 10 s of standby against 727.9 mV, 94%. After 1 s it
+       was 577 mV (79%), which is why standby is now held for 10 s.
+   * - DR2
+     - Footer left on in the standby bench
+     - ``core_leakage_na`` rose from 0.091 to 0.375 nA at tt (cells before
+       the periphery fix). The planted fault itself is not built yet.
+   * - DR4
+     - Wake bench at ss_cold, sf_cold and fs_hot: ``awake`` at 90% at the
+       last footer, ``vgnd`` under 50 mV, wordline at 50%, from the wake
+       edge
+     - ss_cold 1.13, 1.18 and 2.40 ns; sf_cold 1.05, 1.03 and 2.17 ns;
+       fs_hot 0.74 ns, ``vgnd`` already 37 mV, 1.68 ns. The wordline opens
+       last at every corner, with ``vgnd`` at 0.8 mV or less.
+   * - DR5
+     - Fixture buffers doubled, all five corners
+     - ``fixture_na`` doubles, ``core_leakage_na`` moves by 0.1% or less.
+       At ff_hot the core draws 2.54 nA and the fixture 3.44 nA.
+   * - DR6
+     - Smallest split at ``sae`` of column 0 at ss_cold, no mismatch,
+       column bench against function bench
+     - 1461.1 mV against 1464.6 mV, 3.5 mV apart. Note that ``sae``
+       fires after the bitline has swung most of the supply, so the
+       comparison is made near saturation.
+   * - DR8
+     - Footer-width sweep at ss_cold
+     - ``vgnd`` never runs away: 633 mV at 32 um to 775 mV at 0.42 um,
+       780 mV without a footer; the margin stays between 263 and 330 mV.
+       The hold margin does not bind the footer in this kit, so the
+       footer (4 um in two 2 um fingers) is sized for ``vgnd`` during an
+       access instead.
+
+The mid-write reset of DR12 and DR13 runs in CI as the ``reset`` bench at
+fs_hot, and is not repeated here.
