@@ -33,7 +33,67 @@ voltage.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below comes from run CI-1: the whole `signoff run` inside
+`.ci/run`, in a fresh clone of commit b558e5a with an empty HOME, on
+2026-12-24. Its verdict was `SIGNOFF OPEN`, with every failure on the
+pending list (the verdict check of that `.ci/run` then misread the line,
+which is mended). All figures come from the schematic, with junction
+areas and estimated wire loads. No layout is drawn yet, so the rows that
+the specification holds on the extracted slice are met on the schematic
+only, and stay listed in `signoff/pending`.
+
+The binding and stretch rows of the specification are listed below.
+
+| Row | Figure | Limit | Corner | Source |
+|---|---|---|---|---|
+| Function, whole macro | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_hot, sf_cold | schematic |
+| Function, one column, 50 mismatch samples | 0 bit errors in every sample; smallest split at `sae` 1283 mV | 0 | ss_cold | schematic |
+| Hold SNM in standby, mean - 3 sigma of 50 samples | 250.5 mV (fs_hot); 254.7 (sf_cold), 260.3 (ss_cold), 302.3 (tt), 341.2 (ff_hot) | at least 80 mV | all five | schematic |
+| Standby core leakage | 0.0248 nA | at most 5 nA | tt | schematic, not yet extracted |
+| Standby core leakage | 2.54 nA | at most 500 nA | ff_hot | schematic, not yet extracted |
+| Leakage reduction by the footers (stretch) | 12.7 | at least 10 | tt | schematic |
+| Wake to valid read | 4.10 ns | at most 10 ns | ss_cold | schematic |
+| Read access, clock to data | 3.12 ns | at most 8 ns | ss_cold | schematic, not yet extracted |
+| Read access (stretch) | 3.12 ns | at most 5 ns | ss_cold | schematic, not yet extracted |
+| Read energy per word | 4.89 pJ | at most 7 pJ | tt | schematic, not yet extracted |
+| Model against extracted leakage | not built | within 20% | all five | pending |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
+| Sequencer flow, violations and slack | not built | 0 violations, slack at least 0 | slow and fast | pending |
+
+The project's own rows hold the review cases and the clock limits.
+
+| Row | Figure | Limit | Corner |
+|---|---|---|---|
+| Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
+| `sae` ahead of the falling clock edge | 2.91 ns (ss_cold) to 3.87 ns (ff_hot) | at least 0 | all five |
+| Largest bitline inequality at a rising clock edge | 0.10 mV (sf_cold) | at most 10 mV | all five |
+
+Other figures printed beside the rows in the same run are listed below.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Clock to wordline at 50% | 1.34 ns | ss_cold |
+| Smallest bitline split at `sae` (function) | 1313 mV (fs_hot) to 1742 mV (ff_hot) | all five |
+| Highest `vgnd` during accesses, columns 0 and 15 | 29 mV (ff_hot), 22 mV (tt) | all five |
+| `vgnd` at the wake edge after 10 s of standby | 683 mV | ss_cold |
+| From the wake edge: `awake` at 90% at the last footer, `vgnd` under 50 mV, wordline at 50% | 1.13, 1.19, 2.40 ns | ss_cold |
+| Idle cycle energy | 0.54 pJ | tt |
+| Standby `vgnd` | 431 mV (tt), 123 mV (ff_hot) | tt, ff_hot |
+| Fixture supply current in the standby bench, apart from the core | 0.067 nA (tt), 3.44 nA (ff_hot) | tt, ff_hot |
+
+The read fires `sae` late, after the bitline has swung most of the
+supply, so the read is robust but slower and costlier than it needs to
+be. Tuning the sense delay is left for the corner work.
+
+### 1.1 Run times
+
+The function bench took 11 min 49 s at tt on one core (`signoff sim`,
+2026-12-24). Most of a macro run goes to ngspice's expansion of the kit's
+binned device models, which the kit places inside each device
+subcircuit, and to the transient itself. In CI-1 the whole `.ci/run`
+took 31 min 38 s of wall time on 8 cores, of which the sign-off took
+31.5 min. The longest items are the function bench at five corners and
+the 50 mismatch samples of the column bench (about 2.5 min each).
 
 ## 2 Ports
 
