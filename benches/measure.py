@@ -107,6 +107,12 @@ def bit_errors(data, cycles, vdd, bits=BITS, settle_ns=0.2):
     return errors
 
 
+def bitline_split(data, column, at):
+    time = trace(data, "time")
+    return abs(sample(time, trace(data, f"v(xdut.xcolumn{column}.bl)"), at)
+               - sample(time, trace(data, f"v(xdut.xcolumn{column}.blb)"), at))
+
+
 def splits_at_sae(data, cycles, vdd, columns=COLUMNS):
     """The smallest |bl - blb| over the columns at the rising sae of each read."""
     time, sae = trace(data, "time"), trace(data, "v(xdut.sae)")
@@ -114,9 +120,7 @@ def splits_at_sae(data, cycles, vdd, columns=COLUMNS):
     for cycle in cycles:
         if cycle["kind"] == "read":
             fire = first_crossing(time, sae, vdd / 2, True, cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9, "sae")
-            smallest.append(min(abs(sample(time, trace(data, f"v(xdut.xcolumn{column}.bl)"), fire)
-                                    - sample(time, trace(data, f"v(xdut.xcolumn{column}.blb)"), fire))
-                                for column in range(columns)))
+            smallest.append(min(bitline_split(data, column, fire) for column in range(columns)))
     if not smallest:
         raise MeasureError("no read cycle")
     return smallest
@@ -154,9 +158,7 @@ def inequality_at_edges(data, cycles, vdd):
     for cycle in cycles:
         if cycle["kind"] != "reset":
             edge = first_crossing(time, clk, vdd / 2, True, (cycle["edge_ns"] - 1) * 1e-9, (cycle["edge_ns"] + 1) * 1e-9, "clk")
-            largest.append(max(abs(sample(time, trace(data, f"v(xdut.xcolumn{column}.bl)"), edge)
-                                   - sample(time, trace(data, f"v(xdut.xcolumn{column}.blb)"), edge))
-                               for column in range(COLUMNS)))
+            largest.append(max(bitline_split(data, column, edge) for column in range(COLUMNS)))
     return largest
 
 
