@@ -113,3 +113,11 @@ Each entry gives what failed, the cause and the fix.
    728 mV of the hold bench's operating point, because the charging
    current falls as ``vgnd`` rises. Standby is held for 10 s in the wake
    bench, which brings ``vgnd`` to 681 mV (94%).
+
+4.4 Function bench timed out at sf_cold
+   In a second whole sign-off run the function bench at sf_cold had not
+   finished after the 30 minutes allowed, although the same run took 23
+   minutes in the first one and 12 minutes at tt on an idle core. Eight
+   macro-sized runs share the machine's memory bandwidth during sign-off,
+   and sf_cold takes the most time steps. The function and reset benches
+   are now allowed 60 minutes.

@@ -93,7 +93,10 @@ binned device models, which the kit places inside each device
 subcircuit, and to the transient itself. In CI-1 the whole `.ci/run`
 took 31 min 38 s of wall time on 8 cores, of which the sign-off took
 31.5 min. The longest items are the function bench at five corners and
-the 50 mismatch samples of the column bench (about 2.5 min each).
+the 50 mismatch samples of the column bench (about 2.5 min each). The
+function bench at sf_cold took 23 minutes in CI-1 and ran past its
+30-minute time-out in a second run, CI-2, on a fully loaded machine, so
+the pattern benches are now allowed 60 minutes.
 
 ## 2 Ports
 
