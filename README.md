@@ -88,9 +88,9 @@ be. Tuning the sense delay is left for the corner work.
 ### 1.1 Run times
 
 The function bench took 11 min 49 s at tt on one core (`signoff sim`,
-2026-12-24). Most of a macro run goes to ngspice's expansion of the kit's
-binned device models, which the kit places inside each device
-subcircuit, and to the transient itself. In CI-1 the whole `.ci/run`
+2026-12-24). About 3 minutes of a macro run go to ngspice's expansion of
+the kit's binned device models, which the kit places inside each device
+subcircuit, and the rest to the transient. In CI-1 the whole `.ci/run`
 took 31 min 38 s of wall time on 8 cores, of which the sign-off took
 31.5 min. The longest items are the function bench at five corners and
 the 50 mismatch samples of the column bench (about 2.5 min each). The
