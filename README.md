@@ -96,7 +96,10 @@ took 31 min 38 s of wall time on 8 cores, of which the sign-off took
 the 50 mismatch samples of the column bench (about 2.5 min each). The
 function bench at sf_cold took 23 minutes in CI-1 and ran past its
 30-minute time-out in a second run, CI-2, on a fully loaded machine, so
-the pattern benches are now allowed 60 minutes.
+the pattern benches are now allowed 60 minutes. With that allowance,
+CI-3 (commit bea534f, fresh clone, empty HOME) passed in 32 min 42 s of
+wall time with the verdict `SIGNOFF OPEN`. It gave every figure above
+unchanged, and sf_cold took 23 minutes again.
 
 ## 2 Ports
 
