@@ -26,7 +26,9 @@ INPUT_DELAY = 1.0     # inputs move this long after a rising edge, as from an up
 # its balance at ss_cold).
 STANDBY_NS = 1e10
 
-INPUTS = ["clk", "rst_n", "ce", "we", "sleep"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(BITS)]
+CONTROLS = ["clk", "rst_n", "ce", "we", "sleep"] + [f"addr{bit}" for bit in range(4)]
+INPUTS = CONTROLS + [f"din{bit}" for bit in range(BITS)]
+COLUMN_INPUTS = CONTROLS + ["din0"]
 
 
 def checkerboard(word):
@@ -199,7 +201,7 @@ def main():
     for name, sequence in every.items():
         table = sequence.timed()
         if name == "column":
-            (out / f"{name}.sp").write_text(netlist(name, table, 1, INPUTS[:10]))
+            (out / f"{name}.sp").write_text(netlist(name, table, 1, COLUMN_INPUTS))
         else:
             (out / f"{name}.sp").write_text(netlist(name, table))
         (out / f"{name}.json").write_text(json.dumps({"period_ns": PERIOD, "high_ns": HIGH, "cycles": table}, indent=1))

@@ -136,25 +136,30 @@ def cone(module, keep):
     unknown = [pin for pin in keep if pins.get(pin, (None, ""))[1] != "output"]
     if unknown:
         raise NetlistError(f"--keep names no output pin: {', '.join(unknown)}")
+    drivers = {}
+    for cell_name, cell in module.get("cells", {}).items():
+        directions = cell.get("port_directions", {})
+        for pin, bits in cell.get("connections", {}).items():
+            if directions.get(pin) == "output":
+                drivers.update((bit, cell_name) for bit in bits)
+
     needed = {pins[pin][0] for pin in keep}
-    cells, todo = {}, set(needed)
+    cells, todo = {}, list(needed)
     while todo:
-        bit = todo.pop()
-        for cell_name, cell in module.get("cells", {}).items():
-            if cell_name in cells:
-                continue
-            directions = cell.get("port_directions", {})
-            outputs = [b for pin, bits in cell.get("connections", {}).items() if directions.get(pin) == "output" for b in bits]
-            if bit in outputs:
-                cells[cell_name] = cell
-                for pin, bits in cell["connections"].items():
-                    if directions.get(pin) != "output":
-                        fresh = {b for b in bits if not isinstance(b, str)} - needed
-                        needed |= fresh
-                        todo |= fresh
+        cell_name = drivers.get(todo.pop())
+        if cell_name is None or cell_name in cells:
+            continue
+        cell = cells[cell_name] = module["cells"][cell_name]
+        directions = cell.get("port_directions", {})
+        for pin, bits in cell["connections"].items():
+            if directions.get(pin) != "output":
+                fresh = {bit for bit in bits if not isinstance(bit, str)} - needed
+                needed |= fresh
+                todo += fresh
     dropped = {pin for pin, (bit, direction) in pins.items()
-               if (pin not in keep) if direction == "output" or bit not in needed}
-    return dict(module, cells=cells), dropped
+               if pin not in keep and (direction == "output" or bit not in needed)}
+    kept = {cell_name: cell for cell_name, cell in module["cells"].items() if cell_name in cells}
+    return dict(module, cells=kept), dropped
 
 
 def net_names(module, dropped=frozenset()):
