@@ -37,10 +37,6 @@ def column():
               "Xprecharge bl blb pre_n vdd bsram_precharge",
               "Xwrite bl blb din write_en vdd vss bsram_write_driver",
               "Xsense bl blb sae dout vdd vss bsram_sense_amp",
-              "", "* estimated wire loads",
-              f"Cbl bl vss {BITLINE_FF}f",
-              f"Cblb blb vss {BITLINE_FF}f",
-              f"Cvgnd vgnd vss {VGND_FF}f",
               "", ".ends bsram_column", ""]
     return lines
 
