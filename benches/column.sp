@@ -5,22 +5,24 @@ bausteinsram column testbench
 
 .include ../build/bsram_sequencer_column.sp
 .include ../cells/bsram_column.sp
+.include ../cells/bsram_replica.sp
 .include ../build/stimulus/column.sp
 
 * ---- loads of the 15 other columns -----------------------------------
 * Input charge of one column over vdd at tt (1.33, 4.9, 2.4, 4.3 and
-* 5.6 fF on wordline, sae, pre_n, write_en and awake), times 15, plus
+* 5.6 fF on wordline, sae, pre_n, write_en and awake; sae from the gate
+* area of the latch amplifier's tail and precharge), times 15, plus
 * the macro's own wire estimates on wordlines and sae. The sequencer is
 * cut to the cells that drive one column, with the same gate depth.
 .param wordline_load = '15*1.33f + 10f'
-.param sae_load      = '15*4.9f + 12f'
+.param sae_load      = '15*8f + 12f'
 .param precharge_load = '15*2.4f'
 .param write_load    = '15*4.3f'
 .param awake_load    = '15*5.6f + 17f'
 
 * ---- macro without 15 columns ----------------------------------------
 .subckt column_slice clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd
-Xsequencer clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 sae addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake vdd 0 bsram_sequencer_column
+Xsequencer clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 sae wl_far addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake vdd 0 bsram_sequencer_column
 Xpredecode_low addr_q0 addr_q1 wl_en awake pa0 pa1 pa2 pa3 vdd 0 bsram_predecoder
 Xpredecode_high addr_q2 addr_q3 wl_en awake pb0 pb1 pb2 pb3 vdd 0 bsram_predecoder
 Xwordline0 pa0 pb0 wl0 vdd 0 bsram_wordline_driver
@@ -39,7 +41,7 @@ Xwordline12 pa0 pb3 wl12 vdd 0 bsram_wordline_driver
 Xwordline13 pa1 pb3 wl13 vdd 0 bsram_wordline_driver
 Xwordline14 pa2 pb3 wl14 vdd 0 bsram_wordline_driver
 Xwordline15 pa3 pb3 wl15 vdd 0 bsram_wordline_driver
-Xsense_delay sense sae vdd 0 bsram_sense_delay
+Xreplica wl_en awake pre_n sense wl_far sae vdd 0 bsram_replica
 Xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n sae din_q0 write_en awake dout0 vdd 0 bsram_column
 
 Cwl0 wl0 0 {wordline_load}

@@ -114,16 +114,51 @@ def bitline_split(data, column, at):
 
 
 def splits_at_sae(data, cycles, vdd, columns=COLUMNS):
-    """The smallest |bl - blb| over the columns at the rising sae of each read."""
+    """|bl - blb| of every column at the rising sae of each read, one list a read."""
     time, sae = trace(data, "time"), trace(data, "v(xdut.sae)")
-    smallest = []
+    splits = []
     for cycle in cycles:
         if cycle["kind"] == "read":
             fire = first_crossing(time, sae, vdd / 2, True, cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9, "sae")
-            smallest.append(min(bitline_split(data, column, fire) for column in range(columns)))
-    if not smallest:
+            splits.append([bitline_split(data, column, fire) for column in range(columns)])
+    if not splits:
         raise MeasureError("no read cycle")
-    return smallest
+    return splits
+
+
+def outputs_moved(data, cycles, vdd, kind="write", share=0.1):
+    """dout bits that leave their level at the cycle's edge by more than share of vdd, counted once a cycle."""
+    time = trace(data, "time")
+    moved, seen = 0, False
+    for cycle in cycles:
+        if cycle["kind"] != kind:
+            continue
+        seen = True
+        start, stop = cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9
+        inside = (time > start) & (time <= stop)
+        for bit in range(BITS):
+            value = trace(data, f"v(dout{bit})")
+            level = sample(time, value, start)
+            if inside.any() and numpy.abs(value[inside] - level).max() > share * vdd:
+                moved += 1
+    if not seen:
+        raise MeasureError(f"no {kind} cycle")
+    return moved
+
+
+def precharge_overlap(data, vdd, words=16, step=2e-12):
+    """The longest time for which any wordline is above 10% of vdd while pre_n is below 50%."""
+    time = trace(data, "time")
+    grid = numpy.arange(time[0], time[-1], step)
+    precharging = numpy.interp(grid, time, trace(data, "v(xdut.pre_n)")) < 0.5 * vdd
+    longest = 0.0
+    for word in range(words):
+        both = precharging & (numpy.interp(grid, time, trace(data, f"v(xdut.wl{word})")) > 0.1 * vdd)
+        if both.any():
+            edges = numpy.diff(numpy.concatenate(([0], both.astype(numpy.int8), [0])))
+            runs = numpy.nonzero(edges == -1)[0] - numpy.nonzero(edges == 1)[0]
+            longest = max(longest, float(runs.max()) * step)
+    return longest
 
 
 def sense_margins(data, cycles, vdd, high_ns):
@@ -194,8 +229,12 @@ def supply_energy(data, start, stop, vdd, current="i(vdd)"):
 
 def function(data, table, vdd):
     cycles = table["cycles"]
+    splits = splits_at_sae(data, cycles, vdd)
     return {"bit_errors": bit_errors(data, cycles, vdd),
-            "smallest_split_mv": 1e3 * min(splits_at_sae(data, cycles, vdd)),
+            "smallest_split_mv": 1e3 * min(min(read) for read in splits),
+            "largest_split_mv": 1e3 * max(max(read) for read in splits),
+            "write_dout_moves": outputs_moved(data, cycles, vdd),
+            "precharge_overlap_ns": 1e9 * precharge_overlap(data, vdd),
             "largest_inequality_mv": 1e3 * max(inequality_at_edges(data, cycles, vdd)),
             "sense_margin_ns": 1e9 * min(sense_margins(data, cycles, vdd, table["high_ns"])),
             "largest_vgnd_mv": 1e3 * largest_vgnd(data, cycles)}
@@ -221,7 +260,7 @@ def column(data, table, vdd):
     """One slice: bit 0 of the pattern."""
     cycles = table["cycles"]
     return {"bit_errors": bit_errors(data, cycles, vdd, bits=1),
-            "smallest_split_mv": 1e3 * min(splits_at_sae(data, cycles, vdd, columns=1))}
+            "smallest_split_mv": 1e3 * min(min(read) for read in splits_at_sae(data, cycles, vdd, columns=1))}
 
 
 def read(data, table, vdd):
@@ -242,7 +281,10 @@ def wake(data, table, vdd):
     vgnd = trace(data, "v(xdut.xcolumn15.vgnd)")
     edge = cycle["edge_ns"] * 1e-9
     wordline = delay_after_edge(data, cycle, f"v(xdut.wl{cycle['word']})", vdd / 2, True, vdd)
+    # the macro's own supply, sampled before the inputs move for the wake
+    quiet = (cycle["edge_ns"] - cycle["setup_ns"] - 0.5) * 1e-9
     return {"wake_ns": 1e9 * access_time(data, cycle, vdd),
+            "standby_pin_na": -1e9 * sample(time, trace(data, "i(vdd)"), quiet),
             "vgnd_at_edge_mv": 1e3 * sample(time, vgnd, edge),
             "vgnd_at_wordline_mv": 1e3 * sample(time, vgnd, edge + wordline),
             "awake_far_ns": 1e9 * delay_after_edge(data, cycle, "v(xdut.awake_16)", 0.9 * vdd, True, vdd),

@@ -15,7 +15,7 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 .option method=gear
 .tran 0.5n {stop_ns*1e-9} 0 10m
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.save v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae)
+.save i(vdd) v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae)
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=16
 run
-wrdata wake.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae)
+wrdata wake.txt v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(xdut.wl5) v(xdut.awake_16) v(xdut.xcolumn15.vgnd) v(xdut.xcolumn0.vgnd) v(xdut.sae) i(vdd)
 .endc
 
 .end

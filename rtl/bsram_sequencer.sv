@@ -11,6 +11,7 @@ module bsram_sequencer (
   input  logic [3:0]  addr,
   input  logic [15:0] din,
   input  logic        sae,
+  input  logic        wl_far,
   output logic [3:0]  addr_q,
   output logic [15:0] din_q,
   output logic        wl_en,
@@ -46,9 +47,12 @@ module bsram_sequencer (
   // from a request latched before the reset.
   sky130_fd_sc_hd__dlrtn_1 run_latch (.D(rst_n), .GATE_N(clk), .RESET_B(rst_n), .Q(run));
 
+  // Reset turns the footers off, so a reset in a stopped-clock standby
+  // draws no core current. The first edge after it that samples sleep low
+  // wakes the macro, and an access at that edge waits for awake_far.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
-      awake_q <= 1'b1;
+      awake_q <= 1'b0;
     else
       awake_q <= ~sleep;
 
@@ -70,11 +74,13 @@ module bsram_sequencer (
 
   sky130_fd_sc_hd__and2_1 sense_gate (.A(read_clk), .B(enable), .X(sense));
 
-  // pre_n holds until wl_en has fallen, and write_en waits for pre_n to
-  // rise. write_en falls with wl_en, one gate ahead of pre_n. Taking
-  // write_en into pre_n as well would close a loop through the two gates.
-  sky130_fd_sc_hd__a21o_4 precharge_gate (
-    .A1(access_clk), .A2(enable), .B1(wl_en), .X(pre_n)
+  // pre_n holds until wl_far, the end of the dummy wordline, has fallen,
+  // because wl_en falls several stages before the real wordlines do.
+  // write_en waits for pre_n to rise and falls with wl_en, ahead of pre_n.
+  // Taking write_en into pre_n as well would close a loop through the two
+  // gates.
+  sky130_fd_sc_hd__a211o_4 precharge_gate (
+    .A1(access_clk), .A2(enable), .B1(wl_en), .C1(wl_far), .X(pre_n)
   );
 
   sky130_fd_sc_hd__and4_4 write_enable_gate (
@@ -85,9 +91,11 @@ module bsram_sequencer (
   // Address and data latches
   // ----------------------------------------------------------------------
 
-  // Open only while clk and pre_n are both low, so addr_q and din_q never
-  // move before the wordline has been released.
-  sky130_fd_sc_hd__or2_2 hold_gate (.A(clk), .B(pre_n), .X(hold));
+  // Open only while clk, pre_n and sleep are all low. pre_n keeps addr_q
+  // and din_q still until the wordlines are down, and sleep keeps input
+  // activity in standby away from the core. An access at the wake edge is
+  // captured once sleep has fallen in the low phase before it.
+  sky130_fd_sc_hd__or3_2 hold_gate (.A(clk), .B(pre_n), .C(sleep), .X(hold));
 
   always_latch
     if (!hold) begin

@@ -2,8 +2,9 @@
 # ----------------------------------------------------------------------
 # make_netlists.py   types out the column slice and the macro
 # ----------------------------------------------------------------------
-"""Writes cells/bsram_column.sp and cells/bausteinsram.sp, which are regular
-arrays of the hand-written leaf blocks. Run from the project root."""
+"""Writes cells/bsram_column.sp, cells/bsram_replica.sp and
+cells/bausteinsram.sp, which are regular arrays of the hand-written leaf
+blocks. Run from the project root."""
 
 import pathlib
 import sys
@@ -11,11 +12,14 @@ import sys
 WORDS = 16
 BITS = 16
 
+# replica cells on the replica bitline, each with a real cell's read current
+REPLICA_CELLS = 3
+
 # estimated wire loads, per net
 WORDLINE_FF = 10     # 16 columns of poly strap and metal
 BITLINE_FF = 8       # 16 cells of metal 2
-VGND_FF = 3
 SAE_FF = 12
+PREDECODE_FF = 5     # three more wordline-driver inputs on a real predecode line
 AWAKE_SEGMENT_OHM = 4
 AWAKE_SEGMENT_FF = 1
 
@@ -41,6 +45,35 @@ def column():
     return lines
 
 
+def replica():
+    """Dummy row for the end of precharge, and a replica bitline that fires sae."""
+    lines = banner("bsram_replica.sp", "dummy row, replica bitline and sense timing")
+    lines += [".subckt bsram_replica wl_en awake_far pre_n sense wl_far sae vdd vss", ""]
+    lines += ["* dummy row, decoded and loaded like a real one",
+              "Xpredecode vdd vdd wl_en awake_far unused0 unused1 unused2 dummy_select vdd vss bsram_predecoder",
+              "Xwordline dummy_select dummy_select wl_far vdd vss bsram_wordline_driver"]
+    lines += [f"Xrow{column} vdd vdd wl_far vdd vss vss bsram_bitcell" for column in range(BITS)]
+    lines += ["", "* replica wordline",
+              "* Two gates shorter than a real row's decode, so the replica leads a real",
+              "* bitline by about the delay from the replica detector to sae.",
+              "Xreplica_wordline wl_en awake_far replica_wl vdd vss bsram_wordline_driver"]
+    lines += ["", "* replica bitline, loaded like a real one"]
+    lines += [f"Xreplica{row} rbl rblb replica_wl vdd vss bsram_replica_cell" for row in range(REPLICA_CELLS)]
+    lines += [f"Xload{row} rbl rblb vss vdd vss vss bsram_bitcell" for row in range(REPLICA_CELLS, WORDS)]
+    lines += ["Xprecharge rbl rblb pre_n vdd bsram_precharge",
+              "Xwrite rbl rblb vss vss vdd vss bsram_write_driver",
+              "Xsense rbl rblb vss sense_load vdd vss bsram_sense_amp",
+              "", "* sae in reads only",
+              "Xsense_delay sense rbl sae vdd vss bsram_sense_delay",
+              "", "* estimated wire loads",
+              f"Cselect dummy_select vss {PREDECODE_FF}f",
+              f"Cwl_far wl_far vss {WORDLINE_FF}f",
+              f"Crbl rbl vss {BITLINE_FF}f",
+              f"Crblb rblb vss {BITLINE_FF}f",
+              "", ".ends bsram_replica", ""]
+    return lines
+
+
 def macro():
     addr = " ".join(f"addr{bit}" for bit in range(4))
     din = " ".join(f"din{bit}" for bit in range(BITS))
@@ -50,15 +83,17 @@ def macro():
     words = " ".join(f"wl{row}" for row in range(WORDS))
     lines = banner("bausteinsram.sp", "16 x 16 bit SRAM macro")
     lines += [".include bsram_column.sp",
+              ".include bsram_replica.sp",
               ".include ../build/bsram_sequencer.sp", "",
               f".subckt bausteinsram clk rst_n ce we sleep {addr} {din} {dout} vdd vss", ""]
     lines += ["* sequencer",
-              f"Xsequencer clk rst_n ce we sleep {addr} {din} sae {addr_q} {din_q} wl_en write_en pre_n sense awake vdd vss bsram_sequencer", ""]
+              f"Xsequencer clk rst_n ce we sleep {addr} {din} sae wl_far {addr_q} {din_q} wl_en write_en pre_n sense awake vdd vss bsram_sequencer", ""]
     lines += ["* row decoder",
               "Xpredecode_low addr_q0 addr_q1 wl_en awake_far pa0 pa1 pa2 pa3 vdd vss bsram_predecoder",
               "Xpredecode_high addr_q2 addr_q3 wl_en awake_far pb0 pb1 pb2 pb3 vdd vss bsram_predecoder"]
     lines += [f"Xwordline{row} pa{row % 4} pb{row // 4} wl{row} vdd vss bsram_wordline_driver" for row in range(WORDS)]
-    lines += ["", "* sense timing", "Xsense_delay sense sae vdd vss bsram_sense_delay", ""]
+    lines += ["", "* dummy row and sense timing",
+              "Xreplica wl_en awake_far pre_n sense wl_far sae vdd vss bsram_replica", ""]
     lines += ["* footer line", "* awake runs past every column and returns to the predecoders as awake_far"]
     for bit in range(BITS):
         near = "awake" if bit == 0 else f"awake_{bit}"
@@ -77,6 +112,7 @@ def macro():
 def main():
     root = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else ".")
     (root / "cells/bsram_column.sp").write_text("\n".join(column()))
+    (root / "cells/bsram_replica.sp").write_text("\n".join(replica()))
     (root / "cells/bausteinsram.sp").write_text("\n".join(macro()))
 
 

@@ -71,10 +71,15 @@ class Sequence:
         self.add("standby", sleep=1, hold_ns=hold_ns)
 
     def timed(self):
-        """Each cycle with the time of its rising edge; a standby cycle with hold_ns stops the clock low."""
-        time, table = FIRST_EDGE, []
+        """Each cycle with the time of its rising edge and of its input change before it.
+
+        A standby cycle with hold_ns stops the clock low. The inputs of the cycle after it
+        move in the last low phase, so sleep stays high through the whole standby."""
+        time, table, stopped = FIRST_EDGE, [], True
         for cycle in self.cycles:
             entry = dict(cycle, edge_ns=time)
+            entry["setup_ns"] = PERIOD - HIGH - INPUT_DELAY if stopped else PERIOD - INPUT_DELAY
+            stopped = cycle["hold_ns"] is not None
             length = PERIOD if cycle["hold_ns"] is None else HIGH + cycle["hold_ns"]
             entry["end_ns"] = time + length
             table.append(entry)
@@ -95,8 +100,8 @@ def waveforms(table):
     points["rst_n"] = [(0.0, 0)]
     held = {name: 0 for name in INPUTS}
     previous_end = None
-    for index, cycle in enumerate(table):
-        change = cycle["edge_ns"] - PERIOD + HIGH + INPUT_DELAY if index == 0 else previous_change
+    for cycle in table:
+        change = cycle["edge_ns"] - cycle["setup_ns"]
         for name, value in levels(cycle).items():
             if value != held[name]:
                 points[name] += [(change, held[name]), (change + EDGE, value)]
@@ -107,7 +112,6 @@ def waveforms(table):
             start, length = cycle["reset_pulse"]
             points["rst_n"] += [(rise + start, 1), (rise + start + EDGE, 0),
                                 (rise + start + length, 0), (rise + start + length + EDGE, 1)]
-        previous_change = rise + INPUT_DELAY
         previous_end = cycle["end_ns"]
     return points, previous_end
 

@@ -9,7 +9,9 @@ module bsram_sequencer_tb;
   localparam real PERIOD        = 20.0;
   localparam real INPUT_DELAY   = 3.0;
   localparam real SAE_DELAY     = 2.0;
+  localparam real WL_FAR_DELAY  = 3.0;
   localparam int  SEED          = 20515;
+  localparam int  TOGGLE_SEED   = 7411;
   localparam int  RANDOM_CYCLES = 600;
 
   typedef enum {NONE, IDLE, READ, WRITE, STANDBY} mode_t;
@@ -20,6 +22,7 @@ module bsram_sequencer_tb;
   logic [3:0]  addr = 4'd0;
   logic [15:0] din = 16'd0;
   logic        sae = 1'b0;
+  logic        wl_far = 1'b0;
 
   wire  [3:0]  addr_q;
   wire  [15:0] din_q;
@@ -27,13 +30,14 @@ module bsram_sequencer_tb;
 
   bsram_sequencer dut (
     .clk(clk), .rst_n(rst_n), .ce(ce), .we(we), .sleep(sleep),
-    .addr(addr), .din(din), .sae(sae),
+    .addr(addr), .din(din), .sae(sae), .wl_far(wl_far),
     .addr_q(addr_q), .din_q(din_q), .wl_en(wl_en), .write_en(write_en),
     .pre_n(pre_n), .sense(sense), .awake(awake)
   );
 
   int          failures = 0;
   int          seed = SEED;
+  int          toggle_seed = TOGGLE_SEED;
   logic [3:0]  roll, random_addr;
   logic [15:0] random_din;
 
@@ -44,7 +48,7 @@ module bsram_sequencer_tb;
   endtask
 
   // ----------------------------------------------------------------------
-  // Clock and sense delay
+  // Clock, sense delay and dummy wordline
   // ----------------------------------------------------------------------
 
   // The clock stops low when clock_run is cleared and resumes on the grid
@@ -52,6 +56,9 @@ module bsram_sequencer_tb;
   always #(PERIOD / 2) if (clock_run || clk) clk = ~clk;
 
   always @(sense) sae <= #(SAE_DELAY) sense;
+
+  // The far end of the dummy wordline lags wl_en on both edges
+  always @(wl_en) wl_far <= #(WL_FAR_DELAY) wl_en;
 
   // ----------------------------------------------------------------------
   // Reference model
@@ -64,7 +71,7 @@ module bsram_sequencer_tb;
   always @(negedge clk)   if (rst_n) armed = 1'b1;
 
   mode_t       mode = NONE;
-  logic        expected_awake = 1'b1;
+  logic        expected_awake = 1'b0;
   logic [3:0]  expected_addr;
   logic [15:0] expected_din;
   logic        reset_seen = 1'b0;
@@ -120,7 +127,7 @@ module bsram_sequencer_tb;
     else if (!ce)         mode = IDLE;
     else if (we)          mode = WRITE;
     else                  mode = READ;
-    expected_awake = !rst_n || !sleep;
+    expected_awake = rst_n && !sleep;
     expected_addr  = addr;
     expected_din   = din;
 
@@ -150,12 +157,19 @@ module bsram_sequencer_tb;
     end
   end
 
+  // A write's wordline falls with clk, so pre_n waits for wl_far
   always @(negedge clk) begin
     #1.5;
     if (checking) begin
       expect_bit("wl_en (low phase)", wl_en, 1'b0);
       expect_bit("write_en (low phase)", write_en, 1'b0);
       expect_bit("sense (low phase)", sense, 1'b0);
+      expect_bit("pre_n (low phase, wl_far)", pre_n, mode == WRITE && !reset_seen);
+    end
+
+    #(WL_FAR_DELAY);
+    if (checking) begin
+      expect_bit("wl_far (low phase)", wl_far, 1'b0);
       expect_bit("pre_n (low phase)", pre_n, 1'b0);
     end
   end
@@ -164,8 +178,14 @@ module bsram_sequencer_tb;
   // Continuous checks
   // ----------------------------------------------------------------------
 
-  logic        last_wl_en = 1'b0;
-  logic [19:0] last_held  = '0;
+  logic        last_wl_en  = 1'b0;
+  logic        last_wl_far = 1'b0;
+  logic        last_sleep  = 1'b0;
+  logic [19:0] last_held   = '0;
+
+  always @(negedge pre_n)
+    if (checking && wl_far !== 1'b0)
+      fail("pre_n fell while wl_far is high");
 
   initial begin
     #0.05;
@@ -179,11 +199,19 @@ module bsram_sequencer_tb;
           fail("write_en high while wl_en is low");
         if (write_en && !awake)
           fail("write_en high while awake is low");
+        if (wl_far && !pre_n)
+          fail("pre_n low while wl_far is high");
         if (wl_en && last_wl_en && {addr_q, din_q} !== last_held)
           fail($sformatf("addr_q/din_q moved under wl_en: %h -> %h", last_held, {addr_q, din_q}));
+        if (wl_far && last_wl_far && {addr_q, din_q} !== last_held)
+          fail($sformatf("addr_q/din_q moved under wl_far: %h -> %h", last_held, {addr_q, din_q}));
+        if (sleep && last_sleep && {addr_q, din_q} !== last_held)
+          fail($sformatf("addr_q/din_q moved under sleep: %h -> %h", last_held, {addr_q, din_q}));
       end
-      last_wl_en = wl_en;
-      last_held  = {addr_q, din_q};
+      last_wl_en  = wl_en;
+      last_wl_far = wl_far;
+      last_sleep  = sleep;
+      last_held   = {addr_q, din_q};
       #0.1;
     end
   end
@@ -207,6 +235,24 @@ module bsram_sequencer_tb;
   task automatic expect_now(input string what, input logic value, input logic wanted);
     if (value !== wanted)
       fail($sformatf("%s = %b, expected %b", what, value, wanted));
+  endtask
+
+  task automatic expect_held(input string what, input logic [3:0] wanted_addr,
+                             input logic [15:0] wanted_din);
+    if (addr_q !== wanted_addr || din_q !== wanted_din)
+      fail($sformatf("%s: addr_q/din_q = %h/%h, expected %h/%h",
+                     what, addr_q, din_q, wanted_addr, wanted_din));
+  endtask
+
+  // Moves every request input but sleep at random, off the clock grid
+  task automatic toggle_inputs(input real duration);
+    real stop_at;
+    stop_at = $realtime + duration;
+    while ($realtime + 2.3 < stop_at) begin
+      #2.3;
+      {ce, we, addr, din} = $random(toggle_seed);
+    end
+    #(stop_at - $realtime);
   endtask
 
   initial begin
@@ -277,34 +323,122 @@ module bsram_sequencer_tb;
     expect_now("reset wl_en", wl_en, 1'b0);
     expect_now("reset write_en", write_en, 1'b0);
     expect_now("reset sense", sense, 1'b0);
-    expect_now("reset pre_n", pre_n, 1'b0);
-    expect_now("reset awake", awake, 1'b1);
+    expect_now("reset pre_n, wl_far high", pre_n, 1'b1);
     if (addr_q !== 4'd15)
       fail($sformatf("reset moved addr_q to %h", addr_q));
-    #2.0 rst_n = 1'b1;
+    #2.0;
+    expect_now("reset awake", awake, 1'b0);
+    rst_n = 1'b1;
     #3.0;
     expect_now("after release wl_en", wl_en, 1'b0);
+    expect_now("after release pre_n", pre_n, 1'b0);
+    expect_now("after release awake", awake, 1'b0);
     if (addr_q !== 4'd15)
       fail($sformatf("addr_q = %h before the falling edge, expected f", addr_q));
 
     // The read requested during the reset is carried out at the next edge
     @(posedge clk);
     #1.5;
+    expect_now("read after reset awake", awake, 1'b1);
     expect_now("read after reset wl_en", wl_en, 1'b1);
     if (addr_q !== 4'd0)
       fail($sformatf("read after reset addr_q = %h, expected 0", addr_q));
     #3.0 ce = 1'b0;
 
-    // Reset in standby wakes the macro
+    // Reset in standby, sleep dropped under it, footers on at the next edge
     request(1'b0, 1'b0, 1'b1, 4'd2, 16'h0000);
     request(1'b0, 1'b0, 1'b1, 4'd2, 16'h0000);
     @(negedge clk);
     expect_now("standby awake", awake, 1'b0);
     rst_n = 1'b0;
     #1.5;
-    expect_now("reset in standby awake", awake, 1'b1);
+    expect_now("reset in standby awake", awake, 1'b0);
     sleep = 1'b0;
     #1.0 rst_n = 1'b1;
+    #1.0;
+    expect_now("released before the edge awake", awake, 1'b0);
+    @(posedge clk);
+    #1.5;
+    expect_now("first edge after reset awake", awake, 1'b1);
+    idle_cycles(2);
+
+    // Inputs moving through standby, clock running
+    request(1'b1, 1'b1, 1'b0, 4'd10, 16'h3C5A);
+    request(1'b0, 1'b0, 1'b1, 4'd10, 16'h3C5A);
+    toggle_inputs(5 * PERIOD);
+    expect_held("standby, clock running", 4'd10, 16'h3C5A);
+
+    // Clock stopped
+    @(negedge clk);
+    clock_run = 1'b0;
+    toggle_inputs(6 * PERIOD);
+    expect_held("standby, clock stopped", 4'd10, 16'h3C5A);
+
+    // Write at the wake edge, captured once sleep has fallen
+    ce = 1'b1; we = 1'b1; sleep = 1'b0; addr = 4'd12; din = 16'h9A7E;
+    #(PERIOD / 2 - 1.0);
+    clock_run = 1'b1;
+    @(posedge clk);
+    #4.0;
+    expect_now("wake after toggles write_en", write_en, 1'b1);
+    expect_held("wake after toggles", 4'd12, 16'h9A7E);
+    #3.0 ce = 1'b0;
+    idle_cycles(1);
+
+    // Reset under a stopped-clock standby keeps the footers off
+    request(1'b0, 1'b0, 1'b1, 4'd12, 16'h9A7E);
+    request(1'b0, 1'b0, 1'b1, 4'd12, 16'h9A7E);
+    @(negedge clk);
+    clock_run = 1'b0;
+    #(2 * PERIOD);
+    rst_n = 1'b0;
+    #(2 * PERIOD);
+    expect_now("stopped standby reset awake", awake, 1'b0);
+    expect_now("stopped standby reset pre_n", pre_n, 1'b0);
+    expect_now("stopped standby reset wl_en", wl_en, 1'b0);
+    rst_n = 1'b1;
+    toggle_inputs(2 * PERIOD);
+    expect_now("stopped standby released awake", awake, 1'b0);
+    expect_held("stopped standby released", 4'd12, 16'h9A7E);
+
+    // Read at the first edge that samples sleep low
+    ce = 1'b1; we = 1'b0; sleep = 1'b0; addr = 4'd5;
+    #(PERIOD / 2 - 1.0);
+    expect_now("before the wake edge awake", awake, 1'b0);
+    clock_run = 1'b1;
+    @(posedge clk);
+    #4.0;
+    expect_now("wake after reset awake", awake, 1'b1);
+    expect_now("wake after reset sense", sense, 1'b1);
+    if (addr_q !== 4'd5)
+      fail($sformatf("wake after reset addr_q = %h, expected 5", addr_q));
+    #3.0 ce = 1'b0;
+    idle_cycles(1);
+
+    // Reset in idle with the clock stopped, footers off until the next edge
+    @(negedge clk);
+    clock_run = 1'b0;
+    expect_now("stopped idle awake", awake, 1'b1);
+    #(PERIOD);
+    rst_n = 1'b0;
+    #2.0;
+    expect_now("stopped idle reset awake", awake, 1'b0);
+    #(PERIOD - 2.0);
+    rst_n = 1'b1;
+    #(4 * PERIOD);
+    expect_now("stopped idle released awake", awake, 1'b0);
+    expect_now("stopped idle released pre_n", pre_n, 1'b0);
+
+    // Write at the first edge after the reset
+    ce = 1'b1; we = 1'b1; addr = 4'd3; din = 16'h6B1D;
+    #(PERIOD / 2 - 1.0);
+    clock_run = 1'b1;
+    @(posedge clk);
+    #4.0;
+    expect_now("first edge after idle reset awake", awake, 1'b1);
+    expect_now("first edge after idle reset write_en", write_en, 1'b1);
+    expect_held("first edge after idle reset", 4'd3, 16'h6B1D);
+    #3.0 ce = 1'b0;
     idle_cycles(2);
 
     // Random traffic
