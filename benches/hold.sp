@@ -14,10 +14,16 @@ bausteinsram standby hold margin, noise-source method
 * mc_mm_switch here makes a nominal run refuse the deck.
 
 * ---- supplies and controls -------------------------------------------
-Vdd    vdd    0 {vdd}
-Vwl    wl     0 0
-Vpre   pre_n  0 0
-Vawake awake  0 0
+Vdd      vdd      0 {vdd}
+Vfixture vfix     0 {vdd}
+Vwl      wl_in    0 0
+Vpre     pre_n_in 0 0
+Vawake   awake_in 0 0
+
+* ---- control buffers on the fixture supply --------------------------
+Xbuf_wl    wl_in    0 0 vfix vfix wl    sky130_fd_sc_hd__buf_2
+Xbuf_pre   pre_n_in 0 0 vfix vfix pre_n sky130_fd_sc_hd__buf_2
+Xbuf_awake awake_in 0 0 vfix vfix awake sky130_fd_sc_hd__buf_2
 Vnoise vn     0 pwl(0 0 {settle} 0 {settle + ramp} {(1 - 2 * dut_q) * 0.55 * vdd})
 
 * ---- standby column --------------------------------------------------

@@ -121,3 +121,30 @@ Each entry gives what failed, the cause and the fix.
    macro-sized runs share the machine's memory bandwidth during sign-off,
    and sf_cold takes the most time steps. The function and reset benches
    are now allowed 60 minutes.
+
+5 Sense timing
+==============
+
+5.1 Split at sae over 1 V on a light bitline
+   With the bitlines on the new amplifier's input gates only and the
+   slice's wire estimate removed for layout, a bitline carried a few fF.
+   A cell with 0.25 um access devices swung it 1.8 V in 0.4 ns at tt,
+   while the path from the replica detector to ``sae`` took 0.45 ns, so
+   the split at ``sae`` was 1.4 V (column bench, tt, schematic). The access
+   devices moved to L = 1 um and the ``sae`` driver to 14 um.
+
+5.2 Replica on the dummy row
+   Replica cells on the dummy row, decoded like a real row, still gave
+   splits of 0.8 to 1.3 V at tt, sf_cold, ff_hot and fs_hot, with 8 fF
+   added to the real bitlines for the wire. The detector and driver take
+   0.3 to 0.6 ns, as long as the whole useful split. The replica wordline
+   is now decoded two gates shorter than a real row, so the replica
+   leads by about the detector's delay. The dummy row stays for the end
+   of precharge.
+
+5.3 Six replica cells fired too early
+   With the leading replica wordline, six replica cells fired ``sae``
+   30 ps after the real wordline reached half the supply, a split of
+   46 mV at tt. Three cells give 231 to 384 mV over the five corners
+   with 8 fF of wire on the real bitlines, and 188 to 229 mV in the
+   function bench at tt on the schematic.

@@ -108,8 +108,10 @@ def bitline_data(splits):
 def test_split_at_sae_is_the_smallest_column_either_way():
     read = [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}]
     rising = [0.05 + 0.01 * column for column in range(16)]
-    assert min(measure.splits_at_sae(bitline_data(rising), read, VDD)) == pytest.approx(0.1, abs=1e-4)
-    assert min(measure.splits_at_sae(bitline_data(rising[::-1]), read, VDD)) == pytest.approx(0.1, abs=1e-4)
+    for rates in (rising, rising[::-1]):
+        splits = measure.splits_at_sae(bitline_data(rates), read, VDD)
+        assert min(splits[0]) == pytest.approx(0.1, abs=1e-4)
+        assert max(splits[0]) == pytest.approx(0.4, abs=1e-4)
 
 
 def test_inequality_at_edges_is_the_largest_column_either_way():
@@ -128,6 +130,57 @@ def test_split_without_sae_fails():
     data["v(xdut.sae)"] = numpy.zeros_like(TIME)
     with pytest.raises(measure.MeasureError):
         measure.splits_at_sae(data, [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}], VDD)
+
+
+# ----------------------------------------------------------------------
+# write and precharge figures
+# ----------------------------------------------------------------------
+
+def test_outputs_moved_counts_bits_that_leave_their_level_in_writes():
+    write = {"kind": "write", "edge_ns": 10.0, "end_ns": 20.0}
+    data = macro_data(0x0000, 0x0000, {})
+    assert measure.outputs_moved(data, [write], VDD) == 0
+    data["v(dout3)"] = 0.3 * VDD * numpy.exp(-((TIME - 13e-9) / 0.2e-9) ** 2)
+    data["v(dout9)"] = VDD - step(15e-9) + step(16e-9)
+    assert measure.outputs_moved(data, [write], VDD) == 2
+    assert measure.outputs_moved(data, [dict(write, kind="read"), dict(write, edge_ns=0.0, end_ns=5.0)], VDD) == 0
+
+
+def test_outputs_moved_ignores_a_glitch_under_a_tenth():
+    write = {"kind": "write", "edge_ns": 10.0, "end_ns": 20.0}
+    data = macro_data(0xFFFF, 0xFFFF, {})
+    data["v(dout0)"] = VDD - 0.05 * VDD * numpy.exp(-((TIME - 13e-9) / 0.2e-9) ** 2)
+    assert measure.outputs_moved(data, [write], VDD) == 0
+
+
+def test_outputs_moved_without_a_write_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.outputs_moved(macro_data(0, 0, {}), [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}], VDD)
+
+
+def overlap_data(wordline_fall, precharge_fall):
+    """Wordline 5 open from 10 ns, falling at wordline_fall; pre_n high from 9 ns, falling at precharge_fall."""
+    data = {"time": TIME, "v(xdut.pre_n)": step(9e-9) - VDD + step(precharge_fall, rising=False)}
+    for word in range(16):
+        data[f"v(xdut.wl{word})"] = numpy.zeros_like(TIME)
+    data["v(xdut.wl5)"] = step(10e-9) - VDD + step(wordline_fall, rising=False, edge=0.2e-9)
+    return data
+
+
+def test_precharge_overlap_of_a_late_wordline():
+    # wordline above 10% until 15.08 ns, pre_n below 50% from 14.5 ns
+    assert measure.precharge_overlap(overlap_data(15e-9, 14.5e-9), VDD) == pytest.approx(0.58e-9, abs=5e-12)
+
+
+def test_precharge_overlap_is_zero_when_the_wordline_is_down_first():
+    assert measure.precharge_overlap(overlap_data(15e-9, 15.5e-9), VDD) == 0.0
+
+
+def test_precharge_overlap_without_wordlines_fails():
+    data = overlap_data(15e-9, 14.5e-9)
+    del data["v(xdut.wl12)"]
+    with pytest.raises(measure.MeasureError):
+        measure.precharge_overlap(data, VDD)
 
 
 # ----------------------------------------------------------------------
