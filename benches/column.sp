@@ -68,8 +68,10 @@ Cawake awake 0 {awake_load}
 
 Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd column_slice
 
-.option method=trap
-.tran 0.5n {stop_ns*1e-9}
+* KLU and a 2 ns print step took a column run from 102 s to 77 s at tt with
+* the same errors and a split within 1.1 mV
+.option method=trap klu
+.tran 2n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
 
 .control

@@ -1,0 +1,206 @@
+bausteinsram sense amplifier input offset
+* ----------------------------------------------------------------------
+* offset.sp   input offset of one sense amplifier
+* ----------------------------------------------------------------------
+
+* Mismatch is switched on by signoff for sampled runs only. Setting
+* mc_mm_switch here makes a nominal run refuse the deck.
+
+* The step is held to 10 ps and reltol tightened, because with 50 ps
+* steps and the default reltol the flip point moves by 8 mV at tt. Steps
+* of 3 ps with reltol 1e-5 move it by 0.15 mV.
+.option reltol=1e-4
+
+* ---- conditions ------------------------------------------------------
+* Each bitline is 40 fF, charged from its source through a kit pfet that
+* opens before sae rises, so the bitline floats through the decision as
+* a released bitline does and the kickback of the input pair stays on
+* it. The split under test sits half a typical split below the
+* precharge level.
+.param split       = 0.1
+.param preset      = -0.4
+.param common_drop = 0.1
+.param bitline_cap = 40f
+.param sae_load    = '15*4.9f + 12f'
+
+* ---- supplies --------------------------------------------------------
+Vdd      vdd   0 PWL(0 0 5n {vdd})
+Vfixture vfix  0 PWL(0 0 5n {vdd})
+
+* ---- bitlines --------------------------------------------------------
+* The first decision at 10 ns reads the preset as a read would, one
+* bitline at vdd and the other lower by the preset split, and sets the
+* output latch. The bitlines then move to the split under test and are
+* released at 21 ns, 2 ns before sae rises again.
+Vbl      bl_source  0 PWL(0 0 5n {vdd - max(0, -preset)}
++                         15n {vdd - max(0, -preset)}
++                         15.2n {vdd - common_drop + split/2})
+Vblb     blb_source 0 PWL(0 0 5n {vdd - max(0, preset)}
++                         15n {vdd - max(0, preset)}
++                         15.2n {vdd - common_drop - split/2})
+Vrelease release_in 0 PWL(0 0 21n 0 21.2n {vdd})
+Xbuf_rel release_in 0 0 vfix vfix release sky130_fd_sc_hd__buf_2
+
+Xpass_bl  bl  release bl_source  vfix sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xpass_blb blb release blb_source vfix sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Cbl      bl  0 {bitline_cap}
+Cblb     blb 0 {bitline_cap}
+
+* ---- sense enable ----------------------------------------------------
+* Csae stands for the other 15 amplifiers and the wire, so the edge is
+* as slow as in the macro.
+Vsae     sae_in 0 PWL(0 0 10n 0 10.2n {vdd} 14n {vdd} 14.2n 0 23n 0 23.2n {vdd})
+Xbuf_sae sae_in 0 0 vfix vfix sae sky130_fd_sc_hd__buf_2
+Csae     sae    0 {sae_load}
+
+* ---- amplifier and load ----------------------------------------------
+Xdut     bl blb sae dout vdd 0 bsram_sense_amp
+
+Cdout    dout 0 10f
+Xload    dout 0 0 vfix vfix dout_n sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vdd) v(bl) v(blb) v(release) v(sae) v(dout) v(xdut.out_t) v(xdut.out_c)
+
+* ---- offset searches -------------------------------------------------
+* The latch that drives dout loads out_t and out_c unequally, by the data
+* that it holds, so the flip point depends on the previous read. Each
+* search keeps one preset. offset_mv comes from the search with dout
+* preset low, offset_after_one_mv from the one with dout preset high.
+*
+* A trial is one power-up and two decisions. The first two trials check
+* that -bound reads 0 and +bound reads 1, and 11 halvings of the bracket
+* follow (0.15 mV). A trial counts only if the preset decision took, the
+* bitlines reached the split under test, and the latch resolved to more
+* than half the supply. The pass devices inject about 1.7% of the split
+* as they open, so the split is checked within 5% and 1 mV. The flip point is the mean of the bitline splits
+* measured at the two ends of the last bracket.
+set bound = 0.15
+set broken = 0
+
+foreach preset -0.4 0.4
+  alterparam preset = $preset
+  set low = -$bound
+  set high = $bound
+  set low_split = 0
+  set high_split = 0
+  set trial = 0
+  repeat 13
+    set split = -$bound
+    if $trial eq 1
+      set split = $bound
+    end
+    if $trial gt 1
+      let middle = (($low) + ($high)) / 2
+      set split = "$&middle"
+    end
+    alterparam split = $split
+    reset
+    tran 5p 40n 0 10p
+
+    let last = length(time) - 1
+    let half = 0.5 * v(vdd)[last]
+    let bitline_split = v(bl) - v(blb)
+    meas tran dout_before find v(dout) at=22n
+    meas tran split_trial find bitline_split at=23n
+    let expected = $preset gt 0
+    let decision = v(xdut.out_c)[last] - v(xdut.out_t)[last]
+    let read_one = decision gt 0
+    let wrong = ((dout_before gt half) ne expected) + (abs(split_trial - ($split)) gt 1e-3 + 0.05 * abs($split))
+    let wrong = wrong + (abs(decision) lt half) + ((v(dout)[last] gt half) ne read_one)
+    if $trial eq 0
+      let wrong = wrong + read_one
+    end
+    if $trial eq 1
+      let wrong = wrong + (read_one eq 0)
+    end
+    if wrong gt 0
+      set broken = 1
+      echo "preset $preset, split $split V: trial invalid or bound not bracketed"
+    end
+
+    if $trial gt 1
+      if read_one
+        set high = $split
+        set high_split = "$&split_trial"
+      else
+        set low = $split
+        set low_split = "$&split_trial"
+      end
+    end
+    let next = $trial + 1
+    set trial = "$&next"
+  end
+
+  let flip_mv = 500 * (($low_split) + ($high_split))
+  if $preset lt 0
+    set offset_mv = "$&flip_mv"
+  else
+    set offset_after_one_mv = "$&flip_mv"
+  end
+end
+
+* ---- decision time ---------------------------------------------------
+* A 100 mV split against the stored data, once each way. The edges are
+* only measured when dout has moved, so a missed decision withholds the
+* figure without voiding the run.
+set decided = 1
+alterparam preset = -0.4
+alterparam split = 0.1
+reset
+tran 5p 40n 0 10p
+let last = length(time) - 1
+let half = 0.5 * v(vdd)[last]
+set half = "$&half"
+if v(dout)[last] gt half
+  meas tran sae_edge when v(sae)=$half rise=2
+  meas tran dout_edge when v(dout)=$half rise=1 td=22n
+  let rise_ps = 1e12 * (dout_edge - sae_edge)
+  set decision_rise_ps = "$&rise_ps"
+else
+  set decided = 0
+  set decision_rise_ps = 0
+end
+
+alterparam preset = 0.4
+alterparam split = -0.1
+reset
+tran 5p 40n 0 10p
+let last = length(time) - 1
+if v(dout)[last] lt $half
+  meas tran sae_edge when v(sae)=$half rise=2
+  meas tran dout_edge when v(dout)=$half fall=1 td=22n
+  let fall_ps = 1e12 * (dout_edge - sae_edge)
+  set decision_fall_ps = "$&fall_ps"
+else
+  set decided = 0
+  set decision_fall_ps = 0
+end
+
+* ---- figures ---------------------------------------------------------
+* A search that was never bracketed, or any invalid trial, withholds the
+* offsets so that their rows fail instead of reading a bound.
+if $broken eq 0
+  let hysteresis_mv = $offset_mv - ($offset_after_one_mv)
+  echo "offset_mv = $offset_mv"
+  echo "offset_after_one_mv = $offset_after_one_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
+else
+  echo "offset search failed, offset_mv withheld"
+end
+
+if $decided eq 1
+  let decision_ps = $decision_rise_ps
+  if $decision_fall_ps > $decision_rise_ps
+    let decision_ps = $decision_fall_ps
+  end
+  echo "decision_rise_ps = $decision_rise_ps"
+  echo "decision_fall_ps = $decision_fall_ps"
+  echo "decision_ps = $&decision_ps"
+else
+  echo "no decision on a 100 mV split, decision_ps withheld"
+end
+.endc
+
+.end
