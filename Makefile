@@ -8,16 +8,17 @@ CORNER  ?= tt
 
 .PHONY: all netlists stimulus test typical signoff clean
 
-all: netlists logic stimulus build/cells/bsram_bitcell_hold.sp
+all: netlists logic stimulus build/cells/bsram_bitcell_hold.sp gds
 
 include mk/logic.mk
 include mk/analog.mk
+include mk/layout.mk
 
 # ---- generated netlists ----------------------------------------------
 
-netlists: cells/bsram_column.sp cells/bausteinsram.sp
+netlists: cells/bsram_column.sp cells/bsram_replica.sp cells/bausteinsram.sp
 
-cells/bsram_column.sp cells/bausteinsram.sp: scripts/make_netlists.py
+cells/bsram_column.sp cells/bsram_replica.sp cells/bausteinsram.sp: scripts/make_netlists.py
 	$(PYTHON) scripts/make_netlists.py
 
 # ---- testbench stimulus ----------------------------------------------

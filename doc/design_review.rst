@@ -11,7 +11,11 @@ bausteinsram design review
 
 The plan was reviewed before design work by reviewers who had no part in
 it, and a second set of cases was raised later from the plan and the
-specification. Every finding below was worked by reading and arithmetic.
+specification. DR15 to DR21 come from a review of the first cut's
+netlists and waveforms. R1 to R5 come from a review of the repaired
+timing (replica bitline, dummy row and latch changes) by a reviewer who
+had no part in it, worked with the column and energy benches and an
+Icarus bench of its own. DR1 to DR14 were worked by reading and arithmetic.
 The table gives each failing case, its severity, the fix and the test or
 run that now covers it. Rows marked open name the item in
 ``signoff/pending`` that carries them.
@@ -123,6 +127,109 @@ run that now covers it. Rows marked open name the item in
        every macro bench runs at exactly these values.
      - ``function`` bench at five corners; own rows
        ``sense_in_high_phase`` and ``precharge_equal``
+   * - DR15
+     - ``dout`` moved in 31 of 32 write cycles at ff_hot and fs_hot, because
+       the isolation pfets passed a bitline held at 0 V into the output
+       latch while ``sae`` was low.
+     - serious
+     - A latch-type amplifier with the bitlines on its input gates only.
+       Its outputs rest at ``vdd`` while ``sae`` is low, so the output
+       latch takes data only while ``sae`` is high.
+     - Own row ``dout_still_in_writes`` (``function.write_dout_moves``,
+       at most 0, five corners)
+   * - DR16
+     - Precharge turned on while the written row's wordline was still
+       open, for 0.76 ns at ss_cold and 0.68 ns at fs_hot at the end of
+       every write.
+     - serious
+     - A dummy row, decoded and loaded like a real one, returns ``wl_far``
+       to the sequencer, and ``pre_n`` and the latches wait for it.
+     - Own row ``precharge_after_wordline``
+       (``function.precharge_overlap_ns``, at most 0, five corners);
+       logic bench
+   * - DR17
+     - ``sae`` fired after splits of 1.1 to 1.7 V, so the amplifier's
+       offset never mattered and the mismatch row could not fail on it.
+     - serious
+     - A replica bitline with three replica cells, on a replica wordline
+       decoded two gates ahead of a real row, fires ``sae`` in reads.
+       The access devices moved to L = 1 um so that the bitline does not
+       outrun the detector and driver.
+     - Own rows ``split_at_sae_smallest`` (at least 60 mV, three times
+       the 20 mV offset budget) and ``split_at_sae_largest`` (at most
+       600 mV); ``offset`` bench with 50 samples (own row ``sense_offset``)
+   * - DR18
+     - The standby current at the ``vdd`` pin was not measured, and the
+       footerless periphery drew about nine times the core at tt.
+     - serious
+     - The wake bench prints the macro's own supply current at the end
+       of 10 s of standby with the clock stopped.
+     - Own rows ``standby_pin_tt`` (at most 5 nA) and
+       ``standby_pin_ff_hot`` (at most 500 nA)
+   * - DR19
+     - ``hold = clk | pre_n`` stayed low through a standby with the clock
+       stopped, so ``din`` edges switched every slice's write-driver
+       inverter on the core supply.
+     - serious
+     - ``hold = clk | pre_n | sleep``. The macro benches keep ``sleep`` high
+       through standby and drop it in the low phase before the wake edge.
+     - Logic bench (``addr_q`` and ``din_q`` still while ``sleep`` is high,
+       clock running and stopped)
+   * - DR20
+     - ``awake_q`` reset to 1, so a reset during a stopped-clock standby
+       turned every footer on.
+     - minor
+     - ``awake_q`` resets to 0. The first edge after a reset that samples
+       ``sleep = 0`` turns the footers on and carries out its access as
+       at a wake edge.
+     - Logic bench and reset test
+   * - DR21
+     - The hold bench drove ``wl``, ``pre_n`` and ``awake`` from plain
+       sources.
+     - minor
+     - The controls go through kit buffers on a fixture supply.
+     - ``hold`` bench
+   * - R1
+     - The dummy row's cells had their bitlines on ``vdd``, so each drew a
+       read current (47.8 uA at tt) while ``wl_far`` was high. Read energy
+       rose to 7.70 pJ at tt against the 7 pJ limit.
+     - serious
+     - The dummy cells sit wholly on ``vss``. They load the row with gate
+       charge and draw no read current.
+     - ``energy`` bench (``read_energy``)
+   * - R2
+     - The column bench loaded each wordline with the charge of a cell
+       with 0.25 um access devices (1.33 fF a column against 2.9 fF), so
+       its wordlines rose 0.15 ns early and its split at ``sae`` at
+       ss_cold was 587 to 773 mV against 131 to 221 mV with the right load.
+     - serious
+     - The load is 2.9 fF a column, measured on the L = 1 um cell.
+     - ``column`` bench (``function_mismatch``)
+   * - R3
+     - ``sae`` follows the replica wordline by gate delays, because three
+       replica cells empty ``rbl`` in about 0.2 ns. The split at ``sae``
+       therefore spreads by a factor of about four over the corners, and
+       wordline wire delay in the macro moves it.
+     - minor
+     - None now. The macro's split rows hold it between 60 and 600 mV at
+       every corner, on the extracted slice.
+     - Own rows ``split_at_sae_smallest`` and ``split_at_sae_largest``
+   * - R4
+     - The amplifier's 1.5 um2 input gates kick the high bitline from
+       1.67 to 1.07 V at sf_cold after ``sae``, while the wordline stays
+       open for 1.7 ns more.
+     - minor
+     - None now. No read disturb was seen at any corner, and the
+       decision is already latched.
+     - ``function`` and ``column`` benches (bit errors)
+   * - R5
+     - The architecture still says that reset leaves the footers on, and
+       describes ``bsram_sense_delay`` as an inverter chain.
+     - minor
+     - The project's own files follow the design. The architecture is
+       not the project's to edit.
+     - Rows ``architecture_reset_footers`` and
+       ``architecture_sense_delay`` in ``signoff/pending``
 
 2 Runs outside CI
 =================

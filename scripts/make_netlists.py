@@ -50,9 +50,11 @@ def replica():
     lines = banner("bsram_replica.sp", "dummy row, replica bitline and sense timing")
     lines += [".subckt bsram_replica wl_en awake_far pre_n sense wl_far sae vdd vss", ""]
     lines += ["* dummy row, decoded and loaded like a real one",
+              "* Its cells sit wholly on vss, so their access devices load the row",
+              "* with gate charge but draw no read current from vdd.",
               "Xpredecode vdd vdd wl_en awake_far unused0 unused1 unused2 dummy_select vdd vss bsram_predecoder",
               "Xwordline dummy_select dummy_select wl_far vdd vss bsram_wordline_driver"]
-    lines += [f"Xrow{column} vdd vdd wl_far vdd vss vss bsram_bitcell" for column in range(BITS)]
+    lines += [f"Xrow{column} vss vss wl_far vss vss vss bsram_bitcell" for column in range(BITS)]
     lines += ["", "* replica wordline",
               "* Two gates shorter than a real row's decode, so the replica leads a real",
               "* bitline by about the delay from the replica detector to sae.",
