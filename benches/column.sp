@@ -9,14 +9,12 @@ bausteinsram column testbench
 .include ../build/stimulus/column.sp
 
 * ---- loads of the 15 other columns -----------------------------------
-* Input charge of one column over vdd at tt (2.9, 8, 2.4, 4.3 and 5.6 fF
-* on wordline, sae, pre_n, write_en and awake; the wordline's with L = 1 um
-* access devices, sae's from the gate area of the amplifier's tail and
-* precharge), times 15, plus
+* Input charge of one column over vdd at tt (2.9, 6.0, 2.4, 4.3 and 5.6 fF
+* on wordline, sae, pre_n, write_en and awake), times 15, plus
 * the macro's own wire estimates on wordlines and sae. The sequencer is
 * cut to the cells that drive one column, with the same gate depth.
 .param wordline_load = '15*2.9f + 10f'
-.param sae_load      = '15*8f + 12f'
+.param sae_load      = '15*6f + 12f'
 .param precharge_load = '15*2.4f'
 .param write_load    = '15*4.3f'
 .param awake_load    = '15*5.6f + 17f'

@@ -71,20 +71,25 @@ save v(vdd) v(bl) v(blb) v(release) v(sae) v(dout) v(xdut.out_t) v(xdut.out_c)
 *
 * A trial is one power-up and two decisions. The first two trials check
 * that -bound reads 0 and +bound reads 1, and 11 halvings of the bracket
-* follow (0.15 mV). A trial counts only if the preset decision took, the
-* bitlines reached the split under test, and the latch resolved to more
-* than half the supply. The pass devices inject about 1.7% of the split
-* as they open, so the split is checked within 5% and 1 mV. The flip point is the mean of the bitline splits
+* follow (0.15 mV). Every trial must show that the preset decision took
+* and that the bitlines reached the split under test. The pass devices
+* inject about 1.7% of the split as they open, so the split is checked
+* within 5% and 1 mV. The flip point is the mean of the bitline splits
 * measured at the two ends of the last bracket.
+*
+* Both bounds must resolve the latch to more than half the supply within
+* 12 ns of sae, and dout must follow every decision that resolved by
+* then. A halving close to the flip point can hold the latch near its
+* balance point for over 15 ns at the cold corners, so it is read by the
+* sign of out_c - out_t at the end and counted in unresolved_trials.
 set bound = 0.15
 set broken = 0
+set unresolved = 0
 
 foreach preset -0.4 0.4
   alterparam preset = $preset
   set low = -$bound
   set high = $bound
-  set low_split = 0
-  set high_split = 0
   set trial = 0
   repeat 13
     set split = -$bound
@@ -105,15 +110,26 @@ foreach preset -0.4 0.4
     meas tran dout_before find v(dout) at=22n
     meas tran split_trial find bitline_split at=23n
     let expected = $preset gt 0
-    let decision = v(xdut.out_c)[last] - v(xdut.out_t)[last]
-    let read_one = decision gt 0
+    let latch_split = v(xdut.out_c) - v(xdut.out_t)
+    meas tran latch_early find latch_split at=35n
+    let read_one = latch_split[last] gt 0
     let wrong = ((dout_before gt half) ne expected) + (abs(split_trial - ($split)) gt 1e-3 + 0.05 * abs($split))
-    let wrong = wrong + (abs(decision) lt half) + ((v(dout)[last] gt half) ne read_one)
+    let resolved = abs(latch_early) gt half
+    let wrong = wrong + resolved * ((v(dout)[last] gt half) ne read_one)
+    if $trial lt 2
+      let wrong = wrong + (resolved eq 0)
+    end
+    if resolved eq 0
+      let count = $unresolved + 1
+      set unresolved = "$&count"
+    end
     if $trial eq 0
       let wrong = wrong + read_one
+      set low_split = "$&split_trial"
     end
     if $trial eq 1
       let wrong = wrong + (read_one eq 0)
+      set high_split = "$&split_trial"
     end
     if wrong gt 0
       set broken = 1
@@ -186,6 +202,7 @@ if $broken eq 0
   echo "offset_mv = $offset_mv"
   echo "offset_after_one_mv = $offset_after_one_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
+  echo "unresolved_trials = $unresolved"
 else
   echo "offset search failed, offset_mv withheld"
 end

@@ -13,7 +13,7 @@ WORDS = 16
 BITS = 16
 
 # replica cells on the replica bitline, each with a real cell's read current
-REPLICA_CELLS = 3
+REPLICA_CELLS = 2
 
 # estimated wire loads, per net
 WORDLINE_FF = 10     # 16 columns of poly strap and metal
