@@ -9,15 +9,16 @@ bausteinsram column testbench
 .include ../build/stimulus/column.sp
 
 * ---- loads of the 15 other columns -----------------------------------
-* Input charge of one column over vdd at tt (2.9, 6.0, 2.4, 4.3 and 5.6 fF
-* on wordline, sae, pre_n, write_en and awake), times 15, plus
-* the macro's own wire estimates on wordlines and sae. The sequencer is
-* cut to the cells that drive one column, with the same gate depth.
-.param wordline_load = '15*2.9f + 10f'
-.param sae_load      = '15*6f + 12f'
-.param precharge_load = '15*2.4f'
-.param write_load    = '15*4.3f'
-.param awake_load    = '15*5.6f + 17f'
+* Each other column is its input charge over vdd at tt on the schematic
+* (2.9, 6.0, 2.4, 4.3 and 5.6 fF on wordline, sae, pre_n, write_en and
+* awake) and the wire of the drawn slice as extracted (1.46, 3.28, 1.53,
+* 1.44 and 1.42 fF). The sequencer is cut to the cells that drive one
+* column, with the same gate depth.
+.param wordline_load  = '15*(2.9f + 1.46f)'
+.param sae_load       = '15*(6.0f + 3.28f)'
+.param precharge_load = '15*(2.4f + 1.53f)'
+.param write_load     = '15*(4.3f + 1.44f)'
+.param awake_load     = '15*(5.6f + 1.42f)'
 
 * ---- macro without 15 columns ----------------------------------------
 .subckt column_slice clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd

@@ -124,6 +124,7 @@ tran 0.1n 10 0 50m
 
 let final = length(time) - 1
 let half = 0.5 * v(vdd)[final]
+let cell_half = 0.5 * (v(vdd) - v(xdut.vgnd))
 
 meas tran core_half   find i(Vdd)      at=5
 meas tran core_end    find i(Vdd)      at=10
@@ -133,23 +134,25 @@ meas tran vgnd_end    find v(xdut.vgnd) at=10
 
 * ---- stored data -----------------------------------------------------
 * Even rows hold q = 0, odd rows q = 1. A cell counts as lost when its
-* split in the written direction is under half the supply.
-let wrong = (v(xdut.xcell0.qb)   - v(xdut.xcell0.q)   lt half)
-+         + (v(xdut.xcell1.q)    - v(xdut.xcell1.qb)  lt half)
-+         + (v(xdut.xcell2.qb)   - v(xdut.xcell2.q)   lt half)
-+         + (v(xdut.xcell3.q)    - v(xdut.xcell3.qb)  lt half)
-+         + (v(xdut.xcell4.qb)   - v(xdut.xcell4.q)   lt half)
-+         + (v(xdut.xcell5.q)    - v(xdut.xcell5.qb)  lt half)
-+         + (v(xdut.xcell6.qb)   - v(xdut.xcell6.q)   lt half)
-+         + (v(xdut.xcell7.q)    - v(xdut.xcell7.qb)  lt half)
-+         + (v(xdut.xcell8.qb)   - v(xdut.xcell8.q)   lt half)
-+         + (v(xdut.xcell9.q)    - v(xdut.xcell9.qb)  lt half)
-+         + (v(xdut.xcell10.qb)  - v(xdut.xcell10.q)  lt half)
-+         + (v(xdut.xcell11.q)   - v(xdut.xcell11.qb) lt half)
-+         + (v(xdut.xcell12.qb)  - v(xdut.xcell12.q)  lt half)
-+         + (v(xdut.xcell13.q)   - v(xdut.xcell13.qb) lt half)
-+         + (v(xdut.xcell14.qb)  - v(xdut.xcell14.q)  lt half)
-+         + (v(xdut.xcell15.q)   - v(xdut.xcell15.qb) lt half)
+* split in the written direction is under half of its own supply. The
+* footered cells sit between vdd and vgnd, which at ss 1.98 V -40 C
+* settles above 1 V with every cell still holding.
+let wrong = (v(xdut.xcell0.qb)   - v(xdut.xcell0.q)   lt cell_half)
++         + (v(xdut.xcell1.q)    - v(xdut.xcell1.qb)  lt cell_half)
++         + (v(xdut.xcell2.qb)   - v(xdut.xcell2.q)   lt cell_half)
++         + (v(xdut.xcell3.q)    - v(xdut.xcell3.qb)  lt cell_half)
++         + (v(xdut.xcell4.qb)   - v(xdut.xcell4.q)   lt cell_half)
++         + (v(xdut.xcell5.q)    - v(xdut.xcell5.qb)  lt cell_half)
++         + (v(xdut.xcell6.qb)   - v(xdut.xcell6.q)   lt cell_half)
++         + (v(xdut.xcell7.q)    - v(xdut.xcell7.qb)  lt cell_half)
++         + (v(xdut.xcell8.qb)   - v(xdut.xcell8.q)   lt cell_half)
++         + (v(xdut.xcell9.q)    - v(xdut.xcell9.qb)  lt cell_half)
++         + (v(xdut.xcell10.qb)  - v(xdut.xcell10.q)  lt cell_half)
++         + (v(xdut.xcell11.q)   - v(xdut.xcell11.qb) lt cell_half)
++         + (v(xdut.xcell12.qb)  - v(xdut.xcell12.q)  lt cell_half)
++         + (v(xdut.xcell13.q)   - v(xdut.xcell13.qb) lt cell_half)
++         + (v(xdut.xcell14.qb)  - v(xdut.xcell14.q)  lt cell_half)
++         + (v(xdut.xcell15.q)   - v(xdut.xcell15.qb) lt cell_half)
 let wrong2 = (v(xdut2.xcell0.qb)  - v(xdut2.xcell0.q)   lt half)
 +          + (v(xdut2.xcell1.q)   - v(xdut2.xcell1.qb)  lt half)
 +          + (v(xdut2.xcell2.qb)  - v(xdut2.xcell2.q)   lt half)

@@ -148,3 +148,21 @@ Each entry gives what failed, the cause and the fix.
    46 mV at tt. Three cells give 231 to 384 mV over the five corners
    with 8 fF of wire on the real bitlines, and 188 to 229 mV in the
    function bench at tt on the schematic.
+
+5.4 Three replica cells too fast at sf_cold
+   With three replica cells the function bench at sf_cold read without
+   errors but the split at ``sae`` was only 34 to 49 mV, under the 60 mV
+   row. Fast NMOS with slow PMOS speeds the replica's pull-down, while
+   the detector's long pfet slows the real decision less. Two replica
+   cells give 128 to 180 mV at sf_cold and 499 to 533 mV at ff_hot
+   (``signoff sim``, function bench, schematic slice).
+
+5.5 Standby bench counted held bits as lost
+   At the crossing of ss with 1.98 V and -40 C the standby bench withheld
+   the leakage because all 16 footered bits counted as lost. ``vgnd``
+   had settled at 1.04 V, so each cell held its data across the 0.94 V
+   left to it, while the bench required a split of half of ``vdd``. The
+   hold bench gave 323 mV of SNM in the same state. A bit now counts as
+   lost when its split is under half of its own supply, ``vdd - vgnd``
+   (``signoff sim`` at ss_cold_1v98 on the extracted slice: 0 lost,
+   0.0153 nA).

@@ -15,13 +15,15 @@ BITS = 16
 # replica cells on the replica bitline, each with a real cell's read current
 REPLICA_CELLS = 2
 
-# estimated wire loads, per net
-WORDLINE_FF = 10     # 16 columns of poly strap and metal
-BITLINE_FF = 8       # 16 cells of metal 2
-SAE_FF = 12
-PREDECODE_FF = 5     # three more wordline-driver inputs on a real predecode line
+# wire loads of the schematic replica, from the drawn slice's extraction
+# (1.46 fF of wordline and 16.9 fF of bitline in each slice)
+WORDLINE_FF = 24     # dummy row, 16 slices of wordline
+BITLINE_FF = 17      # replica bitline, one slice of bitline
+PREDECODE_FF = 5     # estimate, three more wordline-driver inputs on a real predecode line
+
+# The drawn slices carry their own wire capacitance, so the macro adds only
+# the resistance of the footer line, which a C-only extraction leaves out.
 AWAKE_SEGMENT_OHM = 4
-AWAKE_SEGMENT_FF = 1
 
 
 def banner(name, text):
@@ -67,7 +69,7 @@ def replica():
               "Xsense rbl rblb vss sense_load vdd vss bsram_sense_amp",
               "", "* sae in reads only",
               "Xsense_delay sense rbl sae vdd vss bsram_sense_delay",
-              "", "* estimated wire loads",
+              "", "* wire loads",
               f"Cselect dummy_select vss {PREDECODE_FF}f",
               f"Cwl_far wl_far vss {WORDLINE_FF}f",
               f"Crbl rbl vss {BITLINE_FF}f",
@@ -100,14 +102,11 @@ def macro():
     for bit in range(BITS):
         near = "awake" if bit == 0 else f"awake_{bit}"
         lines.append(f"Rawake{bit} {near} awake_{bit + 1} {AWAKE_SEGMENT_OHM}")
-        lines.append(f"Cawake{bit} awake_{bit + 1} vss {AWAKE_SEGMENT_FF}f")
     lines.append(f"Rawake_far awake_{BITS} awake_far {AWAKE_SEGMENT_OHM}")
     lines += ["", "* columns"]
     lines += [f"Xcolumn{bit} {words} pre_n sae din_q{bit} write_en awake_{bit + 1} dout{bit} vdd vss bsram_column"
               for bit in range(BITS)]
-    lines += ["", "* estimated wire loads"]
-    lines += [f"Cwl{row} wl{row} vss {WORDLINE_FF}f" for row in range(WORDS)]
-    lines += [f"Csae sae vss {SAE_FF}f", "", ".ends bausteinsram", ""]
+    lines += ["", ".ends bausteinsram", ""]
     return lines
 
 

@@ -119,11 +119,11 @@ The ports are listed below.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
-| clk | input | 1 | clock, may stop in standby |
-| rst_n | input | 1 | asynchronous reset, active low; a reset during a write leaves that word undefined and keeps every other word |
+| clk | input | 1 | clock, stopped in standby (the standby figures are taken with it stopped) |
+| rst_n | input | 1 | asynchronous reset, active low; the footers stay off from reset until the first edge that samples `sleep = 0`, and a reset during a write leaves that word undefined and keeps every other word |
 | ce | input | 1 | access request |
 | we | input | 1 | 1 writes `din`, 0 reads into `dout` |
-| sleep | input | 1 | standby request, takes priority over `ce` |
+| sleep | input | 1 | standby request, takes priority over `ce`; to leave standby it falls in the low phase before the wake edge |
 | addr | input | 4 | word address |
 | din | input | 16 | write data |
 | dout | output | 16 | read data, held until the next read and through standby |
@@ -141,6 +141,16 @@ The mode is set at each rising edge as follows.
 Standby ends at the edge that samples `sleep = 0`, and an access requested
 at that edge is carried out. The predecoders wait for `awake_far`, the far
 end of the footer line, so no wordline opens before every footer is on.
+The address and data latches stay shut while `sleep` is high, so inputs
+may move freely in standby. The access at the wake edge captures its
+address and data in the low phase before that edge, after `sleep` has
+fallen.
+
+Within a cycle, precharge is released and the latches reopen only after
+the dummy row's wordline (`wl_far`) has fallen, and `sae` fires from a
+replica bitline of two cells, so the split at `sae` tracks the cell's
+read current. The output latch takes data only while `sae` is high, so
+`dout` never moves in a write.
 
 ## 3 Commands
 
