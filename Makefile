@@ -13,6 +13,7 @@ all: netlists logic stimulus build/cells/bsram_bitcell_hold.sp gds
 include mk/logic.mk
 include mk/analog.mk
 include mk/layout.mk
+include mk/crossings.mk
 
 # ---- generated netlists ----------------------------------------------
 

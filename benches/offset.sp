@@ -64,14 +64,14 @@ set num_threads=1
 save v(vdd) v(bl) v(blb) v(release) v(sae) v(dout) v(xdut.out_t) v(xdut.out_c)
 
 * ---- offset searches -------------------------------------------------
-* The latch that drives dout loads out_t and out_c unequally, by the data
-* that it holds, so the flip point depends on the previous read. Each
-* search keeps one preset. offset_mv comes from the search with dout
-* preset low, offset_after_one_mv from the one with dout preset high.
+* A load on out_t or out_c that depends on the data held in the output
+* latch moves the flip point with the previous read, so each search keeps
+* one preset. offset_mv comes from the search with dout preset low,
+* offset_after_one_mv from the one with dout preset high.
 *
 * A trial is one power-up and two decisions. The first two trials check
-* that -bound reads 0 and +bound reads 1, and 11 halvings of the bracket
-* follow (0.15 mV). Every trial must show that the preset decision took
+* that -bound reads 0 and +bound reads 1, and 7 halvings of the bracket
+* follow (1.25 mV). Every trial must show that the preset decision took
 * and that the bitlines reached the split under test. The pass devices
 * inject about 1.7% of the split as they open, so the split is checked
 * within 5% and 1 mV. The flip point is the mean of the bitline splits
@@ -82,7 +82,7 @@ save v(vdd) v(bl) v(blb) v(release) v(sae) v(dout) v(xdut.out_t) v(xdut.out_c)
 * then. A halving close to the flip point can hold the latch near its
 * balance point for over 15 ns at the cold corners, so it is read by the
 * sign of out_c - out_t at the end and counted in unresolved_trials.
-set bound = 0.15
+set bound = 0.08
 set broken = 0
 set unresolved = 0
 
@@ -91,7 +91,7 @@ foreach preset -0.4 0.4
   set low = -$bound
   set high = $bound
   set trial = 0
-  repeat 13
+  repeat 9
     set split = -$bound
     if $trial eq 1
       set split = $bound

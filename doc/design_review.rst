@@ -151,13 +151,19 @@ run that now covers it. Rows marked open name the item in
      - ``sae`` fired after splits of 1.1 to 1.7 V, so the amplifier's
        offset never mattered and the mismatch row could not fail on it.
      - serious
-     - A replica bitline with three replica cells, on a replica wordline
+     - A replica bitline with two replica cells, on a replica wordline
        decoded two gates ahead of a real row, fires ``sae`` in reads.
        The access devices moved to L = 1 um so that the bitline does not
-       outrun the detector and driver.
+       outrun the detector and driver. The offset bench then showed a
+       hysteresis of 45 mV from the nand output latch on ``out_t`` and
+       ``out_c``, and a sigma of 9 mV. Equal buffers now isolate the
+       latch, and the input pair and n latch are larger (3 sigma about
+       the mean under 15 mV at ss_cold and sf_cold).
      - Own rows ``split_at_sae_smallest`` (at least 60 mV, three times
        the 20 mV offset budget) and ``split_at_sae_largest`` (at most
-       600 mV); ``offset`` bench with 50 samples (own row ``sense_offset``)
+       600 mV); ``offset`` bench with 50 samples, own rows
+       ``sense_offset`` and ``sense_offset_after_one`` (within 20 mV,
+       ss_cold and sf_cold)
    * - DR18
      - The standby current at the ``vdd`` pin was not measured, and the
        footerless periphery drew about nine times the core at tt.
@@ -241,8 +247,8 @@ come from the cells after the periphery leakage fix (failures, entry
 2.2). Every other check ran on the cells before that fix. The fix
 touched only the sense amplifier and the write driver, which the hold
 bench does not contain and which do not drive the footer line or the
-wordlines. The DR6 pair has not been repeated since, although the wider
-write enables add some drain capacitance to each bitline.
+wordlines. The DR6 pair was repeated on the drawn slice, as its row
+states.
 
 .. list-table:: Review checks run outside CI
    :header-rows: 1
@@ -293,9 +299,14 @@ write enables add some drain capacitance to each bitline.
    * - DR6
      - Smallest split at ``sae`` of column 0 at ss_cold, no mismatch,
        column bench against function bench
-     - 1461.1 mV against 1464.6 mV, 3.5 mV apart. Note that ``sae``
-       fires after the bitline has swung most of the supply, so the
-       comparison is made near saturation.
+     - First made near saturation, 1461.1 mV against 1464.6 mV. Repeated
+       with the replica timing and the drawn slice: the column bench read
+       252.1 mV against 227.4 mV, 25 mV optimistic, because a linear
+       load on ``sae`` moved its mid-point 35 ps late and the wordline
+       load measured at tt was too heavy at ss_cold. With 15 real
+       amplifiers on ``sae`` and 2.8 fF a column of wordline charge the
+       column bench reads 226.9 mV, 0.5 mV from the function bench. Both
+       runs used the amplifier before its offset repair.
    * - DR8
      - Footer-width sweep at ss_cold
      - ``vgnd`` never runs away: 633 mV at 32 um to 775 mV at 0.42 um,

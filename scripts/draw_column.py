@@ -18,9 +18,9 @@ CELL_FILES = {
     "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb",
                            "xres_bl", "xres_blb"),
     "bsram_sense_amp": ("xpre_t", "xpre_c", "xpre_xt", "xpre_xc", "xlat_pt", "xlat_pc",
-                        "xlat_nt", "xlat_nc", "xin_t", "xin_c", "xtail", "xset_p1", "xset_p2",
-                        "xset_n1", "xset_n2", "xrst_p1", "xrst_p2", "xrst_n1", "xrst_n2",
-                        "xout_p", "xout_n"),
+                        "xlat_nt", "xlat_nc", "xin_t", "xin_c", "xtail", "xbuf_tp", "xbuf_tn",
+                        "xbuf_cp", "xbuf_cn", "xset", "xrst", "xhold_p", "xhold_n", "xkeep_p",
+                        "xkeep_n", "xout_p", "xout_n"),
 }
 
 
@@ -1090,7 +1090,7 @@ def sense_amp(c, sizes, tracks, tap_y):
 
 
 def nand_columns(mid, left, right):
-    """x of the first device, the two gates and the width of a two-input gate; left and right are p devices."""
+    """x of the first device, the two gates and the width of a gate pair; left and right set the spacing."""
     outer = [max(SD_END, 2 * CUT + CUT / 2 + DIFF_CUT_END - device.l / 2) for device in (left, right)]
     middle = SD_MID if left.w == right.w else SD_JOG
     width = outer[0] + left.l + middle + right.l + outer[1]
@@ -1123,10 +1123,13 @@ def gate_link(c, x, y, lane, kind_y, line, wide):
 
 
 def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y):
-    """Set-reset latch of two nand gates and the dout driver; returns the ends of the supply lines."""
+    """Output buffers, set-reset latch and the dout driver; returns the ends of the supply lines."""
     mid = tracks.mid
     lanes["held"] = snap(lanes["out_t"] + 2 * (VIA / 2 + VIA_SIDE) + M2_SPACE + 0.05)
     lanes["held_n"] = tracks.mirror(lanes["held"])
+    # set and held never have vias at the same y, so a pad clears the other lane.
+    lanes["set"] = up(lanes["held"] + VIA / 2 + VIA_SIDE + M2_SPACE + M2_WIDTH / 2)
+    lanes["reset"] = tracks.mirror(lanes["set"])
 
     # p tap under the precharge row
     tap3 = snap(min(sae_y - VIA / 2 - VIA_END - M1_SPACE - VIA / 2 - VIA_SIDE,
@@ -1135,84 +1138,121 @@ def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y)
                     pre_bottom - NWELL_OVER - 0.13 - CUT / 2))
     supply_rail(c, "ptap", tap3, tracks)
 
-    # nand of out_t and held_n, n half on top
-    set_p1, set_p2, set_n1, set_n2 = (cells[name] for name in ("xset_p1", "xset_p2", "xset_n1", "xset_n2"))
-    x0, g1, g2, x1, _, _ = nand_columns(mid, set_p1, set_p2)
+    # buffers, n half on top
+    buf_tp, buf_cp, buf_tn, buf_cn = (cells[name] for name in ("xbuf_tp", "xbuf_cp", "xbuf_tn", "xbuf_cn"))
+    x0, g1, g2, x1, _, _ = nand_columns(mid, buf_tp, buf_cp)
     n_top = snap(tap3 - CUT / 2 - DIFF_SPACE)
-    n_a = nand_half(c, "ndiff", n_top - max(set_n1.w, set_n2.w), x0, x1, g1, g2, set_n1, set_n2, (1, 0, 1))
+    n_a = nand_half(c, "ndiff", n_top - max(buf_tn.w, buf_cn.w), x0, x1, g1, g2, buf_tn, buf_cn, (1, 1, 1))
     gap_a = snap(n_a.y0 - PC_DIFF - CUT / 2)
     p_top = snap(gap_a - CUT / 2 - PC_PDIFF)
-    p_a = nand_half(c, "pdiff", p_top - max(set_p1.w, set_p2.w), x0, x1, g1, g2, set_p1, set_p2, (1, 1, 1))
-    c.box("li", n_a.contacts[2] - CUT / 2, n_a.lis[2][1], n_a.contacts[2] + CUT / 2, tap3)
-    c.box("li", n_a.contacts[0] - CUT / 2, p_a.lis[0][1], n_a.contacts[0] + CUT / 2, n_a.lis[0][3])
-    for x, lane, device, other in ((g1, "out_t", set_n1, set_p1), (g2, "held_n", set_n2, set_p2)):
+    p_a = nand_half(c, "pdiff", p_top - max(buf_tp.w, buf_cp.w), x0, x1, g1, g2, buf_tp, buf_cp, (1, 1, 1))
+    c.box("li", n_a.contacts[1] - CUT / 2, n_a.lis[1][1], n_a.contacts[1] + CUT / 2, tap3)
+    for index in (0, 2):
+        x = n_a.contacts[index]
+        c.box("li", x - CUT / 2, p_a.lis[index][1], x + CUT / 2, n_a.lis[index][3])
+    for x, lane, device, other in ((g1, "out_t", buf_tn, buf_tp), (g2, "out_c", buf_cn, buf_cp)):
         gate_link(c, x, gap_a, lanes[lane], p_a.y0 + other.w, (x - device.l / 2, n_a.y0, device.l), other.l)
-    strap_a = snap(p_a.y0 + min(set_p1.w, set_p2.w) / 2)
-    for x in (p_a.contacts[0], p_a.contacts[2]):
+    strap_a = snap(p_a.y0 + min(buf_tp.w, buf_cp.w) / 2)
+    for index, lane in ((0, "set"), (2, "reset")):
+        x = p_a.contacts[index]
         mcon(c, x, strap_a, CUT / 2 + M1_END, CUT / 2 + 0.03)
-    c.box("met1", min(p_a.contacts[0], lanes["held"]) - CUT / 2 - M1_END, strap_a - CUT / 2 - 0.03,
-          p_a.contacts[2] + CUT / 2 + M1_END, strap_a + CUT / 2 + 0.03)
-    via1(c, lanes["held"], strap_a, vertical=False)
+        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, strap_a - CUT / 2 - 0.03,
+              max(x, lanes[lane]) + CUT / 2 + M1_END, strap_a + CUT / 2 + 0.03)
+        via1(c, lanes[lane], strap_a)
 
     # n tap shared by both p halves
     tap4 = snap(p_a.y0 - DIFF_SPACE - CUT / 2)
     supply_rail(c, "ntap", tap4, tracks)
     c.box("li", p_a.contacts[1] - CUT / 2, tap4, p_a.contacts[1] + CUT / 2, p_a.lis[1][1])
 
-    # nand of held and out_c, p half on top
-    rst_p2, rst_p1, rst_n2, rst_n1 = (cells[name] for name in ("xrst_p2", "xrst_p1", "xrst_n2", "xrst_n1"))
-    x0, g1, g2, x1, _, _ = nand_columns(mid, rst_p2, rst_p1)
+    # cross-coupled pair, p half on top
+    # keep drives held_n on the left from held, hold drives held on the right
+    # from held_n, so each output strap crosses to the far lane.
+    keep_p, hold_p, keep_n, hold_n = (cells[name] for name in ("xkeep_p", "xhold_p", "xkeep_n", "xhold_n"))
+    x0, g1, g2, x1, _, _ = nand_columns(mid, keep_p, hold_p)
     p_b_top = snap(tap4 - CUT / 2 - DIFF_SPACE)
-    p_b = nand_half(c, "pdiff", p_b_top - max(rst_p1.w, rst_p2.w), x0, x1, g1, g2, rst_p2, rst_p1, (1, 1, 1))
+    p_b = nand_half(c, "pdiff", p_b_top - max(keep_p.w, hold_p.w), x0, x1, g1, g2, keep_p, hold_p, (1, 1, 1))
     c.box("li", p_b.contacts[1] - CUT / 2, p_b.lis[1][3], p_b.contacts[1] + CUT / 2, tap4)
     gap_b = snap(p_b.y0 - CUT / 2 - PC_PDIFF)
     n_b_top = snap(gap_b - CUT / 2 - PC_DIFF)
-    n_b = nand_half(c, "ndiff", n_b_top - max(rst_n1.w, rst_n2.w), x0, x1, g1, g2, rst_n2, rst_n1, (1, 0, 1))
-    c.box("li", n_b.contacts[2] - CUT / 2, n_b.lis[2][1], n_b.contacts[2] + CUT / 2, p_b.lis[2][3])
-    for x, lane, device, other in ((g1, "held", rst_n2, rst_p2), (g2, "out_c", rst_n1, rst_p1)):
+    n_b = nand_half(c, "ndiff", n_b_top - max(keep_n.w, hold_n.w), x0, x1, g1, g2, keep_n, hold_n, (1, 1, 1))
+    for index in (0, 2):
+        x = n_b.contacts[index]
+        c.box("li", x - CUT / 2, n_b.lis[index][1], x + CUT / 2, p_b.lis[index][3])
+    for x, lane, device, other in ((g1, "held", keep_n, keep_p), (g2, "held_n", hold_n, hold_p)):
         gate_link(c, x, gap_b, lanes[lane], p_b.y0, (x - device.l / 2, n_b.y0 + device.w, device.l), other.l)
-    strap_b = snap(p_b.y0 + min(rst_p1.w, rst_p2.w) / 2)
-    for x in (p_b.contacts[0], p_b.contacts[2]):
-        mcon(c, x, strap_b, CUT / 2 + M1_END, CUT / 2 + 0.03)
-    c.box("met1", p_b.contacts[0] - CUT / 2 - M1_END, strap_b - CUT / 2 - 0.03,
-          max(p_b.contacts[2], lanes["held_n"]) + CUT / 2 + M1_END, strap_b + CUT / 2 + 0.03)
-    via1(c, lanes["held_n"], strap_b, vertical=False)
+    # The held_n strap runs above the narrower hold_p, clear of the held contact.
+    strap_b = (snap(p_b.y0 + (min(keep_p.w, hold_p.w) + max(keep_p.w, hold_p.w)) / 2)
+               if keep_p.w - hold_p.w > 2 * (CUT / 2 + 0.03) + M1_SPACE else snap(p_b.y0 + keep_p.w / 2))
+    strap_b_low = snap(n_b.y0 + min(keep_n.w, hold_n.w) / 2)
+    for half, index, lane, y in ((p_b, 0, "held_n", strap_b), (n_b, 2, "held", strap_b_low)):
+        x = half.contacts[index]
+        mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
+        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, y - CUT / 2 - 0.03,
+              max(x, lanes[lane]) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
+        via1(c, lanes[lane], y)
 
     # p tap under the latch
     tap5 = snap(n_b.y0 - DIFF_SPACE - CUT / 2)
     supply_rail(c, "ptap", tap5, tracks)
-    c.box("li", n_b.contacts[0] - CUT / 2, tap5, n_b.contacts[0] + CUT / 2, n_b.lis[0][3])
+    c.box("li", n_b.contacts[1] - CUT / 2, tap5, n_b.contacts[1] + CUT / 2, n_b.lis[1][3])
+
+    # set and reset pull-downs, gates fed from below
+    set_n, rst_n = cells["xset"], cells["xrst"]
+    x0, g1, g2, x1, _, _ = nand_columns(mid, set_n, rst_n)
+    s_top = snap(tap5 - CUT / 2 - DIFF_SPACE)
+    pulldown = nand_half(c, "ndiff", s_top - max(set_n.w, rst_n.w), x0, x1, g1, g2, set_n, rst_n, (1, 1, 1))
+    c.box("li", pulldown.contacts[1] - CUT / 2, pulldown.lis[1][3], pulldown.contacts[1] + CUT / 2, tap5)
+    gap_s = snap(pulldown.y0 - PC_DIFF - CUT / 2)
+    for x, lane, device in ((g1, "set", set_n), (g2, "reset", rst_n)):
+        gate_link(c, x, gap_s, lanes[lane], pulldown.y0, (x - device.l / 2, pulldown.y0, device.l), device.l)
+    low = min(set_n.w, rst_n.w)
+    straps = [snap(pulldown.y0 + low * 3 / 4), snap(pulldown.y0 + low / 4)]
+    if straps[0] - straps[1] < 2 * (CUT / 2 + 0.03) + M1_SPACE:
+        raise NetlistError(f"bsram_sense_amp: a {low} um pulldown-down is too narrow for its two straps")
+    for index, lane, y in ((0, "held_n", straps[0]), (2, "held", straps[1])):
+        x = pulldown.contacts[index]
+        mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
+        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, y - CUT / 2 - 0.03,
+              max(x, lanes[lane]) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
+        via1(c, lanes[lane], y)
+    tap6 = snap(gap_s - max(VIA / 2 + VIA_END + M1_SPACE + VIA / 2 + VIA_SIDE,
+                            PC_HALF + LI_SPACE + CUT / 2,
+                            CUT / 2 + PC_DIFF + CUT / 2,
+                            PC_HALF + POLY_TAP + CUT / 2))
+    supply_rail(c, "ptap", tap6, tracks)
 
     # dout driver
     out_p, out_n = cells["xout_p"], cells["xout_n"]
     first = max(SD_END, 2 * CUT + CUT / 2 + DIFF_CUT_END - out_p.l / 2)
     left = snap(mid - out_p.l / 2 - first)
-    d_top = snap(tap5 - CUT / 2 - DIFF_SPACE)
+    d_top = snap(tap6 - CUT / 2 - DIFF_SPACE)
     far = island_region(out_n)
     down = strip(c, "ndiff", left, d_top - out_n.w, [(out_n.l, out_n.w)],
                  regions=[mid - out_n.l / 2 - left, far], contacts=[CUT / 2 + DIFF_CUT_END, far - CUT / 2 - DIFF_CUT_END])
-    c.box("li", down.contacts[1] - CUT / 2, down.lis[1][3], down.contacts[1] + CUT / 2, tap5)
+    c.box("li", down.contacts[1] - CUT / 2, down.lis[1][3], down.contacts[1] + CUT / 2, tap6)
     gap_d = snap(down.y0 - PC_DIFF - CUT / 2)
     u_top = snap(gap_d - CUT / 2 - PC_PDIFF)
     far = island_region(out_p)
-    pull = strip(c, "pdiff", left, u_top - out_p.w, [(out_p.l, out_p.w)],
-                 regions=[first, far], contacts=[CUT / 2 + DIFF_CUT_END, far - CUT / 2 - DIFF_CUT_END])
+    pullup = strip(c, "pdiff", left, u_top - out_p.w, [(out_p.l, out_p.w)],
+                regions=[first, far], contacts=[CUT / 2 + DIFF_CUT_END, far - CUT / 2 - DIFF_CUT_END])
     gate_link(c, mid, gap_d, lanes["held_n"], u_top, (mid - out_n.l / 2, down.y0, out_n.l), out_p.l)
-    c.box("li", down.contacts[0] - CUT / 2, pull.lis[0][1], down.contacts[0] + CUT / 2, down.lis[0][3])
-    dout_y = snap(pull.y0 + out_p.w / 2)
-    via_stack(c, pull.contacts[0], dout_y)
+    c.box("li", down.contacts[0] - CUT / 2, pullup.lis[0][1], down.contacts[0] + CUT / 2, down.lis[0][3])
+    dout_y = snap(pullup.y0 + out_p.w / 2)
+    via_stack(c, pullup.contacts[0], dout_y)
     rail(c, dout_y, tracks.width, "dout")
-    tap6 = snap(pull.y0 - DIFF_SPACE - CUT / 2)
-    supply_rail(c, "ntap", tap6, tracks)
-    c.box("li", pull.contacts[1] - CUT / 2, tap6, pull.contacts[1] + CUT / 2, pull.lis[1][1])
+    tap7 = snap(pullup.y0 - DIFF_SPACE - CUT / 2)
+    supply_rail(c, "ntap", tap7, tracks)
+    c.box("li", pullup.contacts[1] - CUT / 2, tap7, pullup.contacts[1] + CUT / 2, pullup.lis[1][1])
 
     # lanes
-    ends = {"out_t": (gap_a, lanes_top["out_t"]), "out_c": (gap_b, lanes_top["out_c"]),
-            "held": (gap_b, strap_a), "held_n": (gap_d, gap_a)}
+    ends = {"out_t": (gap_a, lanes_top["out_t"]), "out_c": (gap_a, lanes_top["out_c"]),
+            "set": (gap_s, strap_a), "reset": (gap_s, strap_a),
+            "held": (straps[1], gap_b), "held_n": (gap_d, strap_b)}
     for name, (low, high) in ends.items():
         c.box("met2", lanes[name] - M2_WIDTH / 2, low, lanes[name] + M2_WIDTH / 2, high)
         c.label("met2", f"xsense_{name}", lanes[name], snap((low + high) / 2))
-    return tap5, tap6
+    return tap6, tap7
 
 
 def column_tracks(sizes, width):
@@ -1251,8 +1291,9 @@ def column_width(sizes):
         pair("xin_t", "xin_c"),
         pair("xlat_nt", "xlat_nc"),
         2 * strip_width([(amp[name].l, amp[name].w) for name in ("xpre_t", "xpre_xt")]) + DIFF_SPACE + 2 * EDGE,
-        nand_columns(0, amp["xset_p1"], amp["xset_p2"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
-        nand_columns(0, amp["xrst_p2"], amp["xrst_p1"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
+        nand_columns(0, amp["xbuf_tp"], amp["xbuf_cp"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
+        nand_columns(0, amp["xkeep_p"], amp["xhold_p"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
+        nand_columns(0, amp["xset"], amp["xrst"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
     ]
     return round(math.ceil(max(needs) / 0.01 - 1e-6) * 0.01, 2)
 
