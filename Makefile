@@ -14,6 +14,8 @@ include mk/logic.mk
 include mk/analog.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
+include mk/model.mk
 
 # ---- generated netlists ----------------------------------------------
 

@@ -12,14 +12,14 @@ bausteinsram column testbench
 * Each other column is its input charge over vdd (2.4, 4.3 and 5.6 fF on
 * pre_n, write_en and awake, at tt) and the wire of the drawn slice as
 * extracted (1.46, 3.28, 1.53, 1.44 and 1.42 fF on wordline, sae, pre_n,
-* write_en and awake). sae also drives 15 real amplifiers, because a
-* linear load moved its mid-point by 35 ps. The wordline charge of 2.8 fF
-* a column makes column 0's smallest split at sae at ss_cold match the
-* function bench within 1 mV (2.9 fF, measured at tt, gave 16 mV less).
+* write_en and awake). The wordline and sae charges, 2.8 and 5.5 fF a
+* column, make column 0's smallest split at sae at ss_cold match the
+* function bench within 1 mV. The charges measured at tt (2.9 and
+* 6.0 fF) moved the sae mid-point 35 ps late and gave 25 mV more split.
 * The sequencer is cut to the cells that drive one column, with the same
 * gate depth.
 .param wordline_load  = '15*(2.8f + 1.46f)'
-.param sae_load       = '15*3.28f'
+.param sae_load       = '15*(5.5f + 3.28f)'
 .param precharge_load = '15*(2.4f + 1.53f)'
 .param write_load     = '15*(4.3f + 1.44f)'
 .param awake_load     = '15*(5.6f + 1.42f)'
@@ -65,21 +65,6 @@ Cwl13 wl13 0 {wordline_load}
 Cwl14 wl14 0 {wordline_load}
 Cwl15 wl15 0 {wordline_load}
 Csae sae 0 {sae_load}
-Xsae_load1 vdd vdd sae sae_dout1 vdd 0 bsram_sense_amp
-Xsae_load2 vdd vdd sae sae_dout2 vdd 0 bsram_sense_amp
-Xsae_load3 vdd vdd sae sae_dout3 vdd 0 bsram_sense_amp
-Xsae_load4 vdd vdd sae sae_dout4 vdd 0 bsram_sense_amp
-Xsae_load5 vdd vdd sae sae_dout5 vdd 0 bsram_sense_amp
-Xsae_load6 vdd vdd sae sae_dout6 vdd 0 bsram_sense_amp
-Xsae_load7 vdd vdd sae sae_dout7 vdd 0 bsram_sense_amp
-Xsae_load8 vdd vdd sae sae_dout8 vdd 0 bsram_sense_amp
-Xsae_load9 vdd vdd sae sae_dout9 vdd 0 bsram_sense_amp
-Xsae_load10 vdd vdd sae sae_dout10 vdd 0 bsram_sense_amp
-Xsae_load11 vdd vdd sae sae_dout11 vdd 0 bsram_sense_amp
-Xsae_load12 vdd vdd sae sae_dout12 vdd 0 bsram_sense_amp
-Xsae_load13 vdd vdd sae sae_dout13 vdd 0 bsram_sense_amp
-Xsae_load14 vdd vdd sae sae_dout14 vdd 0 bsram_sense_amp
-Xsae_load15 vdd vdd sae sae_dout15 vdd 0 bsram_sense_amp
 Cprecharge pre_n 0 {precharge_load}
 Cwrite write_en 0 {write_load}
 Cawake awake 0 {awake_load}

@@ -297,11 +297,15 @@ def wake(data, table, vdd):
 def energy(data, table, vdd):
     cycles = table["cycles"]
     reads = [cycle for cycle in cycles if cycle["kind"] == "read"]
+    writes = [cycle for cycle in cycles if cycle["kind"] == "write"]
+    if not reads or not writes:
+        raise MeasureError("energy needs a read and a write cycle")
     idles = [cycle for cycle in cycles if cycle["kind"] == "idle" and cycle["edge_ns"] > reads[0]["edge_ns"]]
-    if not reads or not idles:
-        raise MeasureError("energy needs a read and a later idle cycle")
+    if not idles:
+        raise MeasureError("energy needs an idle cycle after a read")
     window = lambda cycle: (cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9)
     return {"read_energy_pj": 1e12 * max(supply_energy(data, *window(cycle), vdd) for cycle in reads),
+            "write_energy_pj": 1e12 * max(supply_energy(data, *window(cycle), vdd) for cycle in writes),
             "idle_energy_pj": 1e12 * supply_energy(data, *window(idles[0]), vdd),
             "bit_errors": bit_errors(data, cycles, vdd)}
 

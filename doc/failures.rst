@@ -166,3 +166,30 @@ Each entry gives what failed, the cause and the fix.
    lost when its split is under half of its own supply, ``vdd - vgnd``
    (``signoff sim`` at ss_cold_1v98 on the extracted slice: 0 lost,
    0.0153 nA).
+
+5.6 Hysteresis of the sense amplifier
+   The offset bench found the flip point at +22 mV after a read of 0 and
+   at -23 mV after a read of 1 (ss_cold, nominal), and a sigma of 9 mV
+   over 50 samples, for a 3-sigma offset of 49 mV against 20 mV. The nand
+   gates of the output latch sat on ``out_t`` and ``out_c``, and the gate
+   whose output had to change pulled its falling input back through its
+   Miller capacitance. Two equal inverters now take ``out_t`` and
+   ``out_c`` to a set-reset latch of pull-downs and a cross-coupled pair,
+   and the input pair (6 um) and n latch (3 um) were widened. Over 50
+   samples the offset is -0.5 mV with a sigma of 4.5 mV at ss_cold and
+   4.8 mV at sf_cold, for both presets. Tries that did not serve: pfets
+   of L = 0.5 um in the buffers (1.5 ns decisions, more leakage at
+   ff_hot), an input pair at L = 0.75 um (1.3 to 1.6 ns decisions), an
+   input pair at L = 1 um (too wide for the column when mirrored), and
+   0.42 um nfets at L = 0.25 um (five times the leakage of 1 um ones).
+
+5.7 Column bench faster than the macro
+   Repeating the DR6 comparison with the replica timing, the column bench
+   read a smallest split at ``sae`` of 252.1 mV at ss_cold against 227.4
+   mV for column 0 of the function bench. Its linear load on ``sae``
+   moved the edge's mid-point 35 ps late, and the wordline charge per
+   column, measured at tt, was too large at ss_cold. Fifteen real
+   amplifiers on ``sae`` matched the edge but added 345 transistors to
+   each of the 50 mismatch runs, so the loads are now 5.5 fF on
+   ``sae`` and 2.8 fF on each wordline, per column, which read 258.8 mV
+   against the function bench's 259.0 mV with the repaired amplifier.

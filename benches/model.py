@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# model.py   fits the model at a corner and checks it
+# ----------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import balance, decks, leakage, spice                 # noqa: E402
+from model.fit import FitError, fit_channel, fit_drain_body    # noqa: E402
+from model.parameters import DEVICE_KINDS, design                # noqa: E402
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DRIFT_LIMIT_PCT = 5.0
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise spice.SimulationError("not set: " + ", ".join(missing))
+    return {"folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "supply": float(os.environ["SIGNOFF_VDD"]),
+            "celsius": float(os.environ["SIGNOFF_TEMP"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "kit_cells": pathlib.Path(os.environ["PDK_ROOT"]) / KIT_CELLS}
+
+
+# ----------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------
+
+def fit_devices(setup):
+    deck, plan = decks.device_deck(setup["header"], setup["supply"])
+    log = spice.run(deck, setup["folder"], "devices")
+    points = decks.device_points(log, plan)
+    terms = {}
+    for kind in DEVICE_KINDS:
+        terms[kind] = fit_channel(points[kind], setup["supply"], setup["celsius"])
+    for side in ("n_drain_body", "p_drain_body"):
+        terms[side] = fit_drain_body(points[side], setup["supply"], setup["celsius"])
+    return terms, points
+
+
+def periphery(setup):
+    log = spice.run(decks.periphery_deck(setup["header"], setup["netlist"], setup["supply"]),
+                    setup["folder"], "periphery")
+    values = spice.figures(log, ("held_split", "periphery_current"))
+    if values["held_split"] < setup["supply"] / 2:
+        raise spice.SimulationError("periphery run lost the output latch state")
+    return values["periphery_current"]
+
+
+def slice_standby(setup, guess, gmin):
+    """Standby current of the extracted slice at its vgnd balance."""
+    runs = []
+
+    def evaluate(vgnd):
+        name = f"slice_op{len(runs)}"
+        log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin),
+                        setup["folder"], name)
+        values = decks.slice_op_state(log)
+        runs.append(name)
+        return values, decks.holds_state(values)
+
+    best, trials = balance.settle(evaluate, setup["supply"], guess)
+    return {"slice_current": best.values["slice_current"], "vgnd": best.values["vgnd"],
+            "residual": best.residual, "operating_points": len(trials)}
+
+
+def slice_transient(setup):
+    """The standby testbench's hold transient on the same slice, for comparison."""
+    cells = spice.standard_cells(("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1"), setup["kit_cells"])
+    deck = decks.standby_deck(setup["header"], setup["netlist"], cells,
+                              (ROOT / "benches" / "standby.sp").read_text())
+    log = spice.run(deck, setup["folder"], "standby", timeout=1800)
+    values = spice.figures(log, ("model_slice_na", "model_drift_pct", "vgnd_mv", "lost_bits", "latch_errors"))
+    if values["lost_bits"] != 0 or values["latch_errors"] != 0:
+        raise spice.SimulationError("the slice lost its data or its output latch in standby")
+    if abs(values["model_drift_pct"]) > DRIFT_LIMIT_PCT:
+        raise spice.SimulationError(f"the slice's leakage still moves {values['model_drift_pct']:.3g}% "
+                                    "between the quarters of the hold")
+    return values
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--transient", action="store_true",
+                        help="also run the 10 s hold transient and compare it with the operating point")
+    parser.add_argument("--gmin", type=float, default=1e-18, help="gmin of the slice operating points, S")
+    arguments = parser.parse_args(argv)
+
+    setup = environment()
+    terms, points = fit_devices(setup)
+    periphery_current = periphery(setup)
+    predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
+    model_na = design("columns") * predicted["slice"] * 1e9
+
+    measured = slice_standby(setup, predicted["vgnd"], arguments.gmin)
+    slice_na = design("columns") * measured["slice_current"] * 1e9
+    if not slice_na > 0:
+        raise spice.SimulationError(f"slice leakage {slice_na} nA is not a leakage")
+    figures = {
+        "leakage_error_pct": abs(model_na - slice_na) / slice_na * 100,
+        "model_leakage_na": model_na,
+        "slice_leakage_na": slice_na,
+        "model_vgnd_mv": predicted["vgnd"] * 1e3,
+        "slice_vgnd_mv": measured["vgnd"] * 1e3,
+        "model_periphery_share_pct": 100 * predicted["periphery"] / predicted["slice"],
+        "slice_balance_residual_pct": 100 * measured["residual"],
+        "slice_operating_points": measured["operating_points"],
+    }
+    if arguments.transient:
+        held = slice_transient(setup)
+        figures["transient_leakage_na"] = held["model_slice_na"]
+        figures["transient_vgnd_mv"] = held["vgnd_mv"]
+        figures["op_against_transient_pct"] = 100 * (slice_na - held["model_slice_na"]) / held["model_slice_na"]
+
+    record = {"corner": setup["corner"], "supply": setup["supply"], "celsius": setup["celsius"],
+              "terms": terms, "points": points, "predicted": predicted, "figures": figures}
+    (setup["folder"] / "model.json").write_text(json.dumps(record, indent=1))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    usage = os.times()
+    print(f"model_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.3g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, FitError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

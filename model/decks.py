@@ -1,0 +1,320 @@
+# ----------------------------------------------------------------------
+# decks.py   device, block and slice decks of the model bench
+# ----------------------------------------------------------------------
+
+import pathlib
+import re
+
+from model.parameters import design
+from model.spice import SimulationError
+
+GRID_GATE = (-0.2, -0.1, 0.0)           # V, own polarity, 0 is off at zero bias
+GRID_SOURCE = (0.0, 0.2, 0.4, 0.6, 0.8)  # V, source-body reverse bias
+GRID_DRAIN_STEP = 0.3                   # V, second drain point below the standby one
+FOOTER_DRAIN = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0)
+REVERSE_STEPS = 12
+
+CURRENT_LINE = re.compile(r"^\s*(?:i\((v\w+)\)|@m\.x(\w+)\.m\w+\[id\])\s*=\s*(\S+)", re.I)
+
+# kind: (polarity, width, length, fingers)
+DEVICES = {
+    "footer":    ("n", "footer_width",    "footer_length",    "footer_fingers"),
+    "pull_down": ("n", "pull_down_width", "pull_down_length", None),
+    "access":    ("n", "access_width",    "access_length",    None),
+    "pull_up":   ("p", "pull_up_width",   "pull_up_length",   None),
+}
+
+
+def _device(name, drain, gate, source, body, kind, area=0.0):
+    polarity, width, length, fingers = DEVICES[kind]
+    model = "sky130_fd_pr__nfet_01v8" if polarity == "n" else "sky130_fd_pr__pfet_01v8"
+    count = int(design(fingers)) if fingers else 1
+    perimeter = 2 * (area / design(width) * count + design(width) / count) if area else 0.0
+    return (f"X{name} {drain} {gate} {source} {body} {model} W={design(width):g} L={design(length):g} "
+            f"nf={count} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+# ----------------------------------------------------------------------
+# Device run
+# ----------------------------------------------------------------------
+# Channel points read the model's own drain current of each device (its
+# [id]), which leaves out junction and GIDL currents. Terminal currents
+# will not do, because the source junction of a device without diffusion
+# area still leaks 10 fA in this kit, the model's floor for a zero area.
+
+def channel_grid(kind, supply):
+    points = []
+    if kind == "footer":
+        for vgs in GRID_GATE[1:]:
+            for vsb in GRID_SOURCE[:2]:
+                points += [(vgs, vds, vsb) for vds in FOOTER_DRAIN if vds < supply]
+        return points
+    for vgs in GRID_GATE:
+        for vsb in GRID_SOURCE:
+            for drop in (0.0, GRID_DRAIN_STEP):
+                vds = round(supply - vsb - drop, 4)
+                if vds > 0.05:
+                    points.append((vgs, vds, vsb))
+    return points
+
+
+def reverse_grid(supply):
+    return [round(supply * (step + 1) / REVERSE_STEPS, 4) for step in range(REVERSE_STEPS)]
+
+
+def device_deck(header, supply):
+    lines = ["model device run", f".include {header}", ".option gmin=1e-18", ""]
+    plan = []
+
+    # channel
+    for kind, (polarity, *_rest) in DEVICES.items():
+        lines.append(f"* {kind} channel")
+        for index, (vgs, vds, vsb) in enumerate(channel_grid(kind, supply)):
+            tag = f"{kind}{index}"
+            if polarity == "n":
+                source, gate, drain, body = vsb, vsb + vgs, vsb + vds, 0.0
+            else:
+                source, gate, drain, body = supply - vsb, supply - vsb - vgs, supply - vsb - vds, supply
+            area = design("footer_drain_area" if kind == "footer" else f"{kind}_area")
+            lines += [_device(tag, f"d_{tag}", f"g_{tag}", f"s_{tag}", f"b_{tag}", kind, area),
+                      f"Vd_{tag} d_{tag} 0 {drain:.4f}", f"Vg_{tag} g_{tag} 0 {gate:.4f}",
+                      f"Vs_{tag} s_{tag} 0 {source:.4f}", f"Vb_{tag} b_{tag} 0 {body:.4f}"]
+            model = "nfet" if polarity == "n" else "pfet"
+            plan.append(("channel", kind, polarity, f"@m.x{tag}.msky130_fd_pr__{model}_01v8[id]",
+                         {"vgs": vgs, "vds": vds, "vsb": vsb}))
+        lines.append("")
+
+    # drain-body
+    # The n side uses the pull-down with its gate low and the p side the
+    # pull-up with its gate at the supply, as each sits in standby.
+    for kind, polarity in (("pull_down", "n"), ("pull_up", "p")):
+        area = design(f"{kind}_area")
+        lines.append(f"* {polarity} drain-body leakage")
+        for index, reverse in enumerate(reverse_grid(supply)):
+            tag = f"{polarity}junction{index}"
+            if polarity == "n":
+                drain, gate, source, body = reverse, 0.0, 0.0, 0.0
+            else:
+                drain, gate, source, body = supply - reverse, supply, supply, supply
+            lines += [_device(tag, f"d_{tag}", f"g_{tag}", f"s_{tag}", f"b_{tag}", kind, area),
+                      f"Vd_{tag} d_{tag} 0 {drain:.4f}", f"Vg_{tag} g_{tag} 0 {gate:.4f}",
+                      f"Vs_{tag} s_{tag} 0 {source:.4f}", f"Vb_{tag} b_{tag} 0 {body:.4f}"]
+            plan.append(("drain_body", f"{polarity}_drain_body", polarity, f"i(vb_{tag})",
+                         {"reverse": reverse, "area": area}))
+        lines.append("")
+
+    probes = [entry[3] for entry in plan]
+    lines += [".control", "set num_threads=1", "op"]
+    lines += [f"print {probe}" for probe in probes]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), plan
+
+
+def device_points(log, plan):
+    """Fit inputs from a device run: channel columns per kind and drain-body columns per polarity."""
+    printed = {}
+    for line in log.splitlines():
+        match = CURRENT_LINE.match(line)
+        if match:
+            key = f"i({match.group(1)})" if match.group(1) else f"@m.x{match.group(2)}[id]"
+            try:
+                printed[key.lower()] = float(match.group(3))
+            except ValueError:
+                raise SimulationError(f"unreadable current: {line.strip()}") from None
+    points = {}
+    for group, kind, polarity, probe, bias in plan:
+        key = probe.lower() if probe.startswith("i(") else probe.lower().split(".m")[0] + "[id]"
+        if key not in printed:
+            raise SimulationError(f"device run printed no {probe}")
+        # the p body current leaves its body source
+        current = -printed[key] if group == "drain_body" and polarity == "p" else printed[key]
+        if group == "drain_body":
+            current = current / bias["area"]
+            bias = {"reverse": bias["reverse"]}
+        else:
+            current = current / design(DEVICES[kind][1])
+        table = points.setdefault(kind, {name: [] for name in list(bias) + ["current"]})
+        for name, value in bias.items():
+            table[name].append(value)
+        table["current"].append(current)
+    return points
+
+
+# ----------------------------------------------------------------------
+# Periphery block run
+# ----------------------------------------------------------------------
+# Precharge on, write driver idle with din low, amplifier off with its
+# output latch holding 1, as the standby bench leaves them. The operating
+# point is checked for that latch state, since a failed one falls back
+# to a transient start that can leave the latch anywhere.
+
+def periphery_deck(header, netlist, supply):
+    return "\n".join([
+        "model periphery run",
+        f".include {header}",
+        f".include {netlist}",
+        ".option gmin=1e-18 abstol=1e-18",
+        "",
+        "Vdd   vdd      0 {vdd}",
+        "Vpre  pre_n    0 0",
+        "Vwe   write_en 0 0",
+        "Vdin  din      0 0",
+        "Vsae  sae      0 0",
+        "Xprecharge bl blb pre_n vdd bsram_precharge",
+        "Xwrite     bl blb din write_en vdd 0 bsram_write_driver",
+        "Xsense     bl blb sae dout vdd 0 bsram_sense_amp",
+        f".nodeset v(xsense.held)={supply:g} v(xsense.held_n)=0 v(dout)={supply:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let held_split = v(xsense.held) - v(xsense.held_n)",
+        "let periphery_current = -i(Vdd)",
+        'echo "held_split = $&held_split"',
+        'echo "periphery_current = $&periphery_current"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------
+# Extracted slice in standby
+# ----------------------------------------------------------------------
+
+def standby_deck(header, netlist, cells_text, standby_text):
+    """The standby testbench's own deck, with the signoff models and cells in place of its include."""
+    body = [line for line in standby_text.splitlines()
+            if not re.match(r"^\s*\.include\b", line, re.I)]
+
+    # An extracted slice is flat, so its inner nets are named xcell0_q
+    # where the schematic has xcell0.q, as signoff renames them in decks.
+    if "xcell0_q" in pathlib.Path(netlist).read_text():
+        body = [re.sub(r"\b(xdut2?)\.(x\w+)\.(\w+)", r"\1.\2_\3", line) for line in body]
+    if not body or not any(re.match(r"^\s*\.endc\b", line, re.I) for line in body):
+        raise SimulationError("the standby testbench has no .control block")
+
+    # The slice's current is read as a mean over the second half of the
+    # hold. At -40 C it is a few fA a slice, and the value at one time
+    # point is then set by the solver's step-to-step charge, not by leakage.
+    end = max(index for index, line in enumerate(body) if re.match(r"^\s*\.endc\b", line, re.I))
+    averages = [
+        "meas tran model_early avg i(Vdd) from=2.5 to=5",
+        "meas tran model_late  avg i(Vdd) from=5 to=10",
+        "let model_slice_na = -16e9 * model_late",
+        "let model_drift_pct = 100 * (model_late - model_early) / model_late",
+        'echo "model_slice_na = $&model_slice_na"',
+        'echo "model_drift_pct = $&model_drift_pct"',
+    ]
+    body = body[:end] + averages + body[end:]
+
+    # The default abstol of 1 pA is more than a cold slice leaks in all,
+    # so the solver is held to 1e-18 A to make a few fA readable.
+    body.insert(1, ".option abstol=1e-18")
+    return "\n".join([body[0], f".include {header}", f".include {netlist}", cells_text] + body[1:]) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Extracted slice in standby, as an operating point
+# ----------------------------------------------------------------------
+# Standby is a DC state (footer off, wordlines low, precharge on, sae and
+# write_en low), so the slice's current is taken from operating points
+# and not from a hold transient, whose floating vgnd needs tens of
+# seconds of simulated time to settle at -40 C.
+#
+# vgnd is held by a source at a trial voltage, and the bench searches for
+# the voltage at which that source carries no current. There the deck is
+# exactly the floating slice. A floating vgnd is not solved directly,
+# because at ss_cold ngspice then falls back to a transient start or
+# lands on the metastable point with q = qb.
+
+ROWS = 16
+STATE_LINE = re.compile(r"^\s*(state_\w+|slice_current|vgnd_current|ground_current|vgnd)\s*=\s*(\S+)", re.I)
+FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
+STATE_NAMES = ("slice_current", "vgnd_current", "ground_current", "vgnd", "state_latch", "state_dout") + tuple(
+    f"state_cell{row}" for row in range(ROWS))
+
+
+def inner_node(flat, block, node):
+    """Deck name of a slice's inner net, xdut.xcell0_q once extracted."""
+    return f"xdut.{block}_{node}" if flat else f"xdut.{block}.{node}"
+
+
+def stored_bit(row):
+    """Checkerboard of the standby testbench, even rows hold q = 0."""
+    return row % 2
+
+
+def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
+    flat = "xcell0_q" in pathlib.Path(netlist).read_text()
+    node = lambda block, name: inner_node(flat, block, name)   # noqa: E731
+
+    # the low node of every cell starts at vgnd, as it sits in standby
+    nodesets = [f"v({node('xsense', 'held')})={supply:g}", f"v({node('xsense', 'held_n')})=0",
+                f"v(dout)={supply:g}"]
+    for row in range(ROWS):
+        low, high = (vgnd, supply) if stored_bit(row) else (supply, vgnd)
+        nodesets += [f"v({node(f'xcell{row}', 'q')})={high:.6g}",
+                     f"v({node(f'xcell{row}', 'qb')})={low:.6g}"]
+
+    checks = []
+    for row in range(ROWS):
+        q, qb = node(f"xcell{row}", "q"), node(f"xcell{row}", "qb")
+        split = f"v({q}) - v({qb})" if stored_bit(row) else f"v({qb}) - v({q})"
+        checks.append(f"let state_cell{row} = ({split}) / (v(vdd) - v(xdut.vgnd))")
+    checks += [f"let state_latch = (v({node('xsense', 'held')}) - v({node('xsense', 'held_n')})) / v(vdd)",
+               "let state_dout = v(dout) / v(vdd)"]
+    names = [line.split()[1] for line in checks]
+
+    # itl1 is raised because at ss_cold the default 100 iterations end
+    # in gmin and source stepping failures
+    lines = [
+        "model slice standby operating point",
+        f".include {header}",
+        f".include {netlist}",
+        f".option gmin={gmin:g} abstol=1e-18 itl1=1000",
+        "",
+        f"Vdd    vdd      0 {supply:g}",
+        "Vss    vss      0 0",
+        "Vlow   low      0 0",
+        f"Vgnd   xdut.vgnd 0 {vgnd:.6g}",
+        "Xdut low low low low low low low low low low low low low low low low",
+        "+     low low low low low dout vdd vss bsram_column",
+        "Cdout  dout     0 10f",
+        "",
+    ]
+    lines += [".nodeset " + " ".join(nodesets[index:index + 4]) for index in range(0, len(nodesets), 4)]
+    lines += ["", ".control", "set num_threads=1", "op",
+              "let slice_current = -i(Vdd)",
+              "let vgnd_current = i(Vgnd)",
+              "let ground_current = i(Vss) + i(Vlow) + i(Vgnd)",
+              "let vgnd = v(xdut.vgnd)"]
+    lines += checks
+    lines += [f'echo "{name} = $&{name}"' for name in ("slice_current", "vgnd_current", "ground_current", "vgnd")]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def slice_op_state(log):
+    """Currents, vgnd and the relative splits printed by an operating point run."""
+    if any(FALLBACK_LINE.search(line) for line in log.splitlines()):
+        raise SimulationError("the operating point fell back to gmin, source or transient stepping")
+    values = {}
+    for line in log.splitlines():
+        match = STATE_LINE.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable state: {line.strip()}") from None
+    missing = [name for name in STATE_NAMES if name not in values]
+    if missing:
+        raise SimulationError("operating point printed no " + ", ".join(missing))
+    return values
+
+
+def holds_state(values, least=0.5):
+    """Every cell and the output latch hold the written state by half their supply."""
+    splits = [values[f"state_cell{row}"] for row in range(ROWS)] + [values["state_latch"], values["state_dout"]]
+    return min(splits) >= least

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# sweep.py   datasheet curves of the model at typical process
+# ----------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import leakage                                   # noqa: E402
+from model.fit import FitError, fit_activation, activation_current   # noqa: E402
+from model.parameters import design                       # noqa: E402
+
+TEMPERATURES = (-40, 25, 85)
+SUPPLIES = (1.62, 1.8, 1.98)
+CURVE_TEMPERATURES = np.linspace(-40, 85, 26)
+
+
+def run_points(config, out):
+    """One model bench run at tt for every temperature and supply of the grid."""
+    failures = []
+    for celsius in TEMPERATURES:
+        for supply in SUPPLIES:
+            folder = out / f"t{celsius}_v{supply}"
+            command = ["signoff", "sim", str(config), "model", "--corner", "tt",
+                       "--at", f"temp={celsius}", "--at", f"vdd={supply}", "--out", str(folder)]
+            result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+            (out / f"t{celsius}_v{supply}.log").write_text(result.stdout + result.stderr)
+            if result.returncode != 0 or not list(folder.glob("spec/model/*/model.json")):
+                reasons = [line.split("model: ", 1)[1] for line in (result.stdout + result.stderr).splitlines()
+                           if "model: " in line]
+                failures.append(f"{celsius} C {supply} V: {reasons[-1] if reasons else 'exit ' + str(result.returncode)}")
+    return failures
+
+
+def records(out):
+    found = []
+    for path in sorted(out.glob("t*_v*/spec/model/*/model.json")):
+        found.append(json.loads(path.read_text()))
+    if not found:
+        raise FitError(f"no model run under {out}")
+    return found
+
+
+def curve_rows(found):
+    """Model curves between the fitted points, and the points themselves."""
+    rows = []
+    for record in found:
+        rows.append({"kind": "slice", "celsius": record["celsius"], "supply": record["supply"],
+                     "core_leakage_na": record["figures"]["slice_leakage_na"]})
+        rows.append({"kind": "model_point", "celsius": record["celsius"], "supply": record["supply"],
+                     "core_leakage_na": record["figures"]["model_leakage_na"]})
+
+    # each device term and the periphery are carried between the fitted
+    # temperatures by their own activation energy, one supply at a time
+    for supply in SUPPLIES:
+        at_supply = sorted((r for r in found if abs(r["supply"] - supply) < 1e-6), key=lambda r: r["celsius"])
+        if len(at_supply) < 2:
+            continue
+        temperatures = [r["celsius"] for r in at_supply]
+        periphery = fit_activation({"celsius": temperatures, "supply": [supply] * len(at_supply),
+                                    "current": [r["predicted"]["periphery"] for r in at_supply]},
+                                   reference_supply=supply)
+        for celsius in CURVE_TEMPERATURES:
+            nearest = min(at_supply, key=lambda r: abs(r["celsius"] - celsius))
+            terms = {}
+            for kind, base in nearest["terms"].items():
+                terms[kind] = dict(base)
+                scale_key = "i0" if "i0" in base else "j0"
+                values = [r["terms"][kind][scale_key] for r in at_supply]
+                if min(values) > 0:
+                    fitted = fit_activation({"celsius": temperatures, "supply": [supply] * len(values),
+                                             "current": values}, reference_supply=supply)
+                    terms[kind][scale_key] = float(activation_current(fitted, celsius, supply))
+                if "g0" in base and base["g0"] > 0 and all(r["terms"][kind]["g0"] > 0 for r in at_supply):
+                    fitted = fit_activation({"celsius": temperatures, "supply": [supply] * len(values),
+                                             "current": [r["terms"][kind]["g0"] for r in at_supply]},
+                                            reference_supply=supply)
+                    terms[kind]["g0"] = float(activation_current(fitted, celsius, supply))
+            result = leakage.slice_leakage(terms, supply, float(celsius),
+                                           float(activation_current(periphery, celsius, supply)))
+            rows.append({"kind": "model", "celsius": round(float(celsius), 3), "supply": supply,
+                         "core_leakage_na": design("columns") * result["slice"] * 1e9})
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model sweep at typical process")
+    parser.add_argument("--config", default="signoff/bausteinsram.toml")
+    parser.add_argument("--out", default="build/model")
+    parser.add_argument("--collect-only", action="store_true")
+    arguments = parser.parse_args(argv)
+    out = ROOT / arguments.out
+    runs = out / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+
+    failures = []
+    if not arguments.collect_only:
+        failures = run_points(arguments.config, runs)
+        (out / "failures.txt").write_text("".join(f"{failure}\n" for failure in failures) or "none\n")
+    rows = curve_rows(records(runs))
+    with open(out / "sweep.csv", "w", newline="") as handle:
+        handle.write("# generated by model/sweep.py\n")
+        writer = csv.DictWriter(handle, fieldnames=["kind", "celsius", "supply", "core_leakage_na"])
+        writer.writeheader()
+        writer.writerows(rows)
+    if failures:
+        print("model sweep: runs failed at " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FitError, OSError, ValueError, KeyError) as error:
+        print(f"model sweep: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# plot_model.py   datasheet figures from the model sweep
+# ----------------------------------------------------------------------
+
+import argparse
+import csv
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt    # noqa: E402
+
+COLOURS = {1.62: "tab:blue", 1.8: "tab:green", 1.98: "tab:red"}
+
+
+def read(path):
+    rows = []
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        try:
+            rows.append({"kind": row["kind"], "celsius": float(row["celsius"]),
+                         "supply": float(row["supply"]), "value": float(row["core_leakage_na"])})
+        except (KeyError, TypeError, ValueError) as error:
+            raise SystemExit(f"plot_model: {path}: unreadable row {row}: {error}")
+    if not any(row["kind"] == "model" for row in rows):
+        raise SystemExit(f"plot_model: {path} holds no model curve")
+    return rows
+
+
+def leakage_figure(rows, out):
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
+    for supply, colour in COLOURS.items():
+        curve = sorted((r for r in rows if r["kind"] == "model" and abs(r["supply"] - supply) < 1e-6),
+                       key=lambda r: r["celsius"])
+        points = [r for r in rows if r["kind"] == "slice" and abs(r["supply"] - supply) < 1e-6]
+        axes.semilogy([r["celsius"] for r in curve], [r["value"] for r in curve], color=colour,
+                      label=f"model, {supply:.2f} V")
+        axes.semilogy([r["celsius"] for r in points], [r["value"] for r in points], "o", color=colour,
+                      markerfacecolor="none", label=f"extracted slice, {supply:.2f} V")
+    axes.set_xlabel("Temperature (C)")
+    axes.set_ylabel("Core standby leakage (nA)")
+    axes.set_title("Standby core leakage, typical process", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model figures")
+    parser.add_argument("sweep", help="sweep.csv written by model/sweep.py")
+    parser.add_argument("--leakage", default="doc/model_leakage.png")
+    arguments = parser.parse_args(argv)
+    rows = read(arguments.sweep)
+    leakage_figure(rows, arguments.leakage)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

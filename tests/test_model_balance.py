@@ -1,0 +1,115 @@
+# ----------------------------------------------------------------------
+# test_model_balance.py   vgnd balance search and operating point checks
+# ----------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from model import balance, decks                   # noqa: E402
+from model.fit import FitError                     # noqa: E402
+from model.spice import SimulationError            # noqa: E402
+
+
+def column(root, scale=1e-12, periphery=0.5e-12, collapse=None):
+    """Cells push scale exp(-v/0.1) into vgnd, the footer takes scale exp((v - root)/0.1 - root/0.1)."""
+    calls = []
+
+    def evaluate(vgnd):
+        calls.append(vgnd)
+        inflow = scale * math.exp(-vgnd / 0.1)
+        outflow = scale * math.exp((vgnd - 2 * root) / 0.1)
+        values = {"vgnd_current": inflow - outflow, "slice_current": inflow + periphery,
+                  "ground_current": inflow + periphery, "vgnd": vgnd}
+        return values, collapse is None or vgnd < collapse
+
+    return evaluate, calls
+
+
+# ---- search ----------------------------------------------------------
+
+@pytest.mark.parametrize("root, guess", [(0.43, 0.44), (0.09, 0.11), (0.71, 0.55), (0.03, 0.6)])
+def test_balance_found_from_a_rough_guess(root, guess):
+    evaluate, calls = column(root)
+    best, trials = balance.settle(evaluate, 1.62, guess)
+    assert best.values["slice_current"] == pytest.approx(1e-12 * math.exp(-root / 0.1) + 0.5e-12, rel=0.01)
+    assert best.residual <= balance.RESIDUAL
+    assert len(trials) == len(calls) <= 20
+
+
+def test_collapsed_cells_count_as_above_the_balance():
+    evaluate, _ = column(0.5, collapse=0.6)
+    best, _ = balance.settle(evaluate, 1.62, 0.55)
+    assert best.holds
+    assert best.values["slice_current"] == pytest.approx(1e-12 * math.exp(-5) + 0.5e-12, rel=0.01)
+
+
+def test_cells_that_never_hold_are_refused():
+    evaluate, _ = column(0.5, collapse=-1.0)
+    with pytest.raises(FitError, match="lose their data"):
+        balance.settle(evaluate, 1.62, 0.5)
+
+
+def test_footer_that_never_balances_is_refused():
+    def evaluate(vgnd):
+        return {"vgnd_current": 1e-13, "slice_current": 1e-12, "ground_current": 1e-12, "vgnd": vgnd}, True
+
+    with pytest.raises(FitError, match="footer cannot carry"):
+        balance.settle(evaluate, 1.62, 0.5)
+
+
+def test_currents_that_break_kirchhoff_are_refused():
+    evaluate, _ = column(0.4)
+
+    def noisy(vgnd):
+        values, holds = evaluate(vgnd)
+        return dict(values, ground_current=0.6 * values["slice_current"]), holds
+
+    with pytest.raises(FitError, match="disagree"):
+        balance.settle(noisy, 1.62, 0.4)
+
+
+# ---- operating point log ---------------------------------------------
+
+def log_with(cells=1.0, latch=1.0, extra=""):
+    lines = ["slice_current = 1.1e-12", "vgnd_current = 1e-15", "ground_current = 1.1e-12", "vgnd = 0.43",
+             f"state_latch = {latch}", "state_dout = 1"]
+    lines += [f"state_cell{row} = {cells}" for row in range(decks.ROWS)]
+    return extra + "\n".join(lines) + "\n"
+
+
+def test_state_parsed_and_held():
+    values = decks.slice_op_state(log_with())
+    assert values["slice_current"] == pytest.approx(1.1e-12)
+    assert decks.holds_state(values)
+
+
+def test_flipped_cells_fail_the_state_check():
+    assert not decks.holds_state(decks.slice_op_state(log_with(cells=-1.0)))
+    assert not decks.holds_state(decks.slice_op_state(log_with(latch=0.0)))
+
+
+def test_transient_start_is_refused():
+    with pytest.raises(SimulationError, match="fell back"):
+        decks.slice_op_state(log_with(extra="Note: Transient op started\n"))
+
+
+def test_missing_or_unreadable_state_is_refused():
+    with pytest.raises(SimulationError, match="printed no"):
+        decks.slice_op_state("slice_current = 1e-12\n")
+    with pytest.raises(SimulationError, match="unreadable"):
+        decks.slice_op_state(log_with().replace("vgnd = 0.43", "vgnd = nan?"))
+
+
+def test_deck_sets_low_nodes_at_the_guess(tmp_path):
+    netlist = tmp_path / "column.spice"
+    netlist.write_text(".subckt bsram_column\nX2 xcell0_qb xcell0_q vgnd vss n\n.ends\n")
+    deck = decks.slice_op_deck("header.spice", netlist, 1.8, 0.43)
+    assert "v(xdut.xcell0_q)=0.43" in deck and "v(xdut.xcell0_qb)=1.8" in deck
+    assert "v(xdut.xcell1_q)=1.8" in deck and "v(xdut.xcell1_qb)=0.43" in deck
+    assert "Vgnd   xdut.vgnd 0 0.43" in deck
+    assert "gmin=1e-18" in deck
