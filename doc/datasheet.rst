@@ -1,0 +1,458 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst   bausteinsram 16 x 16 bit SRAM macro
+.. ----------------------------------------------------------------------
+
+=======================================
+bausteinsram 16 x 16 bit SRAM datasheet
+=======================================
+
+1 Description
+=============
+
+bausteinsram is a synchronous single-port SRAM of 16 words of 16 bits on
+the SKY130 1.8 V devices, for a sensor node that spends most of its life
+in standby. Each of its 16 columns holds 16 long-channel 6T cells on a
+virtual ground ``vgnd``, with one nfet_01v8 footer to ``vss``. In
+standby the footers turn off, ``vgnd`` rises until the footer leaks as
+much as the column, and every cell keeps its data on the reduced
+supply. The macro's main figure is this standby leakage of the core.
+
+A read precharges both bitlines in the low phase of the clock, opens one
+wordline in the high phase, and fires the latch-type sense amplifiers
+from a replica bitline of two cells, so the split at ``sae`` follows the
+cell's own read current at every corner. A dummy row returns the end of
+the wordline pulse (``wl_far``) before precharge is released. The
+sequencer is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+
+The blocks are shown below.
+
+::
+
+   clk rst_n ce we sleep addr[3:0] din[15:0]
+    |    |    |  |    |       |         |
+   +v----v----v--v----v-------v---------v-----------------+
+   | bsram_sequencer (37 sky130_fd_sc_hd cells)           |
+   +--+--------+---------+---------+--------+--------+----+
+      | addr_q | wl_en   | pre_n   | sense  | awake  | write_en, din_q
+   +--v--------v-----+   |   +-----v------+ |        |
+   | predecoders x2  |   |   | replica,   | |        |
+   | wordline        |   |   | dummy row, | |        |
+   | drivers x16     |   |   | sense delay| |        |
+   +--+--------------+   |   +-----+------+ |        |
+      | wl[15:0]         |         | sae    |        |
+   +--v------------------v---------v--------v--------v--+
+   | 16 x bsram_column: precharge, 16 cells, write      |
+   | driver, sense amplifier with output latch, footer  |
+   +---------------------------+------------------------+
+                               | dout[15:0]
+
+2 Interface
+===========
+
+2.1 Ports
+---------
+
+The ports are listed below.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - clock; stopped in standby
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low; the footers stay off from reset
+       until the first edge that samples ``sleep = 0``
+   * - ce
+     - input
+     - 1
+     - access request
+   * - we
+     - input
+     - 1
+     - 1 writes ``din``, 0 reads into ``dout``
+   * - sleep
+     - input
+     - 1
+     - standby request, ahead of ``ce``
+   * - addr
+     - input
+     - 4
+     - word address
+   * - din
+     - input
+     - 16
+     - write data
+   * - dout
+     - output
+     - 16
+     - read data, held until the next read and through standby
+   * - vdd, vss
+     - supply
+     -
+     - 1.62 V to 1.98 V, -40 C to 85 C
+
+2.2 Timing
+----------
+
+Every input is sampled at the rising edge of ``clk``. The access uses
+the high phase and precharge the low phase. The values below hold at
+every corner, and every macro testbench runs at exactly these values.
+
+.. list-table:: Clock and input timing
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Clock period, minimum
+     - 10 ns
+   * - Clock high time, minimum
+     - 5 ns
+   * - Clock low time, minimum
+     - 5 ns
+   * - Input setup before the rising edge
+     - 9 ns as verified (the testbenches move inputs 1 ns after the
+       previous edge, and 4 ns before the wake edge)
+   * - Input hold after the rising edge
+     - 1 ns
+   * - Wake from standby to valid data
+     - section 3.1
+
+2.3 Operating modes
+-------------------
+
+The mode is set at each rising edge as follows.
+
+.. list-table:: Modes
+   :header-rows: 1
+
+   * - Mode
+     - Condition at the edge
+     - Footers
+     - Bitlines
+     - Wordlines
+     - dout
+   * - Read
+     - ce = 1, we = 0, sleep = 0
+     - on
+     - precharged, then split by the cell
+     - one pulse, ended after ``sae``
+     - new word
+   * - Write
+     - ce = 1, we = 1, sleep = 0
+     - on
+     - driven while ``write_en`` is high
+     - one pulse in the high phase
+     - held
+   * - Idle
+     - ce = 0, sleep = 0
+     - on
+     - precharged
+     - low
+     - held
+   * - Standby
+     - sleep = 1
+     - off
+     - precharged
+     - low
+     - held
+
+Standby ends at the edge that samples ``sleep = 0``, and an access
+requested at that edge is carried out. ``sleep`` must fall in the low
+phase before that edge. The address and data latches stay shut while
+``sleep`` is high, so the inputs may move freely in standby.
+
+3 Electrical characteristics
+============================
+
+Unless a table names another run, every figure in this section comes
+from run CI-5, ``.ci/run`` in a fresh clone of commit 8ad8e9f with an
+empty HOME on 2026-12-24, and was simulated with the 16 drawn column
+slices as extracted (capacitance only) and every other block from its
+schematic. Sign-off prints these rows as met "on the schematic",
+because the macro mixes schematic and extracted blocks.
+
+3.1 Access, wake and energy
+---------------------------
+
+The dynamic figures are listed below.
+
+.. list-table:: Dynamic figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Corner
+     - Limit
+   * - Read access, clock at 50% to the slowest ``dout`` at 50%
+     - 3.46 ns
+     - ss_cold
+     - at most 8 ns (stretch 5 ns)
+   * - Clock to wordline at 50%
+     - 1.75 ns
+     - ss_cold
+     -
+   * - Wake, wake edge to valid data
+     - 4.26 ns (ss_cold), 2.86 ns (tt), 2.26 ns (ff_hot)
+     - three corners
+     - at most 10 ns at ss_cold
+   * - Read energy per word, every bit flipping
+     - **10.39 pJ, over the limit**
+     - tt
+     - at most 7 pJ
+   * - Write energy per word
+     - 5.95 pJ, the worst of two writes
+     - tt
+     -
+   * - Idle cycle energy
+     - 0.58 pJ
+     - tt
+     -
+
+3.2 Standby
+-----------
+
+The core figure is the current of one slice's ``vdd`` after 10 s of
+standby, times 16. The pin figure is the whole macro's ``vdd`` current
+at the end of the wake bench's 10 s standby with the clock stopped, the
+figure that a system budget needs.
+
+.. list-table:: Standby currents
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+     - Limit
+   * - Core standby leakage
+     - 0.0180 nA
+     - 2.46 nA
+     - 5 nA at tt, 500 nA at ff_hot
+   * - Core leakage without footers
+     - 0.275 nA
+     - 3.93 nA
+     -
+   * - Reduction by the footers
+     - 15.2
+     - 1.60
+     - at least 10 at tt (stretch)
+   * - ``vdd`` pin current, clock stopped
+     - 0.226 nA
+     - 10.9 nA
+     - own rows, 5 and 500 nA
+   * - Settled ``vgnd``
+     - 428 mV
+     - 90 mV
+     -
+
+At ss_cold the pin current is 0.057 nA and ``vgnd`` reaches 663 mV
+after 10 s of standby (wake bench).
+
+3.3 Hold margin
+---------------
+
+The hold SNM in standby, footer off, is the mean minus 3 sigma of 50
+mismatch samples at each corner: 244.0 mV at sf_cold is the lowest, and
+386.8 mV the highest, against at least 80 mV.
+
+3.4 Margins of the review's own rows
+------------------------------------
+
+The rows added by the design review hold at every corner as follows.
+
+.. list-table:: Own rows
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+   * - ``sae`` ahead of the falling clock edge
+     - 2.63 ns (ss_cold)
+     - at least 0
+   * - Largest bitline inequality at a rising edge
+     - 0.55 mV (ss_cold)
+     - at most 10 mV
+   * - ``dout`` bits that move in writes
+     - 0
+     - 0
+   * - Overlap of an open wordline with precharge
+     - 0 ns
+     - 0 ns
+   * - Smallest split at ``sae``
+     - 170.4 mV (sf_cold)
+     - at least 60 mV
+   * - Largest split at ``sae``
+     - 428.6 mV (ff_hot)
+     - at most 600 mV
+   * - Sense amplifier offset, 3 sigma about the mean, 50 samples
+     - -15.1 to 14.1 mV (sf_cold), -13.9 to 12.9 mV (ss_cold)
+     - within 20 mV
+   * - Reset in mid-write, errors in other words
+     - 0 (fs_hot)
+     - 0
+
+3.5 Schematic and extracted slice
+---------------------------------
+
+The schematic figures come from ``signoff sim --schematic`` runs on
+2026-12-24 at each row's corner, with no wire capacitance in the slice.
+The energy run was made in a copy of commit 2f5a400, whose macro equals
+that of 8ad8e9f.
+
+.. list-table:: Schematic and extracted slice
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic slice
+     - Extracted slice
+   * - Read access
+     - ss_cold
+     - 3.13 ns
+     - 3.46 ns
+   * - Clock to wordline
+     - ss_cold
+     - 1.59 ns
+     - 1.75 ns
+   * - Read energy per word
+     - tt
+     - 8.56 pJ
+     - 10.39 pJ
+   * - Standby core leakage
+     - tt
+     - 0.0180 nA
+     - 0.0180 nA
+   * - Standby core leakage
+     - ff_hot
+     - 2.37 nA
+     - 2.46 nA
+
+4 Curves
+========
+
+The curves below are made by committed scripts from run outputs.
+
+.. list-table:: Curves
+   :header-rows: 1
+
+   * - Curve
+     - File
+     - Made by
+   * - Core standby leakage against temperature at 1.62, 1.8 and 1.98 V,
+       typical process, model beside the extracted slice's points
+     - ``doc/model_leakage.png``
+     - ``make model-sweep model-plot``
+   * - Bitline split at ``sae`` against corner
+     - ``doc/split_at_sae.png``
+     - ``scripts/plot_split.py`` from the run's ``spec/values.csv``
+   * - Layout of the column slice
+     - ``doc/bsram_column_layout.png``
+     - ``make layout-png``
+
+The leakage sweep ran the model bench at nine points. The six points at
+25 C and 85 C were judged, and the model lay within 2.8 to 5.4% of the
+extracted slice. The three points at -40 C failed, because the slice's
+operating point cannot resolve its 5 to 15 fA there, so the curve below
+25 C is the model's extrapolation. The curve of read access against
+supply is not made, because the access half of the model is not built.
+
+.. image:: split_at_sae.png
+
+.. image:: model_leakage.png
+
+5 Verification
+==============
+
+Every figure of section 3 is checked by ``signoff run`` at the corners
+below, with fixed mismatch seeds.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+   * - tt
+     - tt
+     - 1.80 V
+     - 25 C
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+   * - fs_hot
+     - fs
+     - 1.62 V
+     - 85 C
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -40 C
+
+Mismatch is simulated with 50 samples for the column bench (ss_cold,
+no bit error allowed in any sample), the hold bench (all five corners)
+and the offset bench (ss_cold and sf_cold). The crossings of the ranges
+(slow and cold at 1.98 V, fast and hot at 1.62 V, passives against
+transistors) were run once outside CI and are recorded with their cases
+in the crossings record. Four faults are planted as patches and
+checked by the sign-off's fault check, except the model fault.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - ``tests/faults/write_stack_via.patch``
+     - a via left out of the write driver in the layout script
+     - LVS of the slice
+   * - ``tests/faults/sense_pair_length.patch``
+     - one input device of the amplifier at L = 0.45 um
+     - ``sense_offset``
+   * - ``tests/faults/write_request_sleep.patch``
+     - the write request built without ``sleep``
+     - ``logic_bench``
+   * - ``tests/faults/pull_up_length.patch``
+     - both cell pull-ups at L = 0.25 um
+     - ``model_leakage`` at tt in a ``signoff sim`` run (31.7% against
+       4.4%); not gated, because the row does not pass at the cold
+       corners
+
+The design review's findings, with the test that covers each, are in
+the design review record. The sequencer has a self-checking bench and
+an Icarus reset test, both run on the RTL and on the mapped netlist,
+and is placed and routed by the kit's OpenROAD flow (0 route violations, worst setup slack 2.57 ns and hold slack
+0.32 ns over the slow and fast corners with a 5% derate, run CI-5).
+
+6 Known limits
+==============
+
+The macro is not finished in the following respects.
+
+- The read energy is 10.39 pJ at tt against the 7 pJ limit. The 16 sense
+  amplifiers take 5.7 pJ of it, most of it the gate charge of an input
+  pair sized for a 20 mV offset, and the drawn bitlines add 17 fF of
+  wire each. Three attempts reached 8.50 pJ at best (attempt records
+  under ``doc/attempts/``).
+- A whole CI run takes about 53 minutes against the aim of 30.
+- The leakage model is not judged at ss_cold and sf_cold, and its access
+  half and the curve of access against supply are not built.
+- The model fault is not gated.
+- The sequencer's outputs into the array carry loads but no output delay
+  in the flow's constraints, so their timing is judged by the transistor
+  benches only.
+- Write margin is judged only by the function benches' writes, with no
+  margin figure of its own.
+- Noise is not simulated, and antenna rules are not run on the slice.

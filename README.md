@@ -33,73 +33,155 @@ voltage.
 
 ## 1 Results
 
-Every figure below comes from run CI-1: the whole `signoff run` inside
-`.ci/run`, in a fresh clone of commit b558e5a with an empty HOME, on
-2026-12-24. Its verdict was `SIGNOFF OPEN`, with every failure on the
-pending list (the verdict check of that `.ci/run` then misread the line,
-which is mended). All figures come from the schematic, with junction
-areas and estimated wire loads. No layout is drawn yet, so the rows that
-the specification holds on the extracted slice are met on the schematic
-only, and stay listed in `signoff/pending`.
+Every figure below comes from run CI-5: `.ci/run` in a fresh clone of
+commit 8ad8e9f with an empty HOME, on 2026-12-24, unless another run is
+named. Every macro bench simulated 16 drawn column slices as extracted
+(capacitance only), with the sequencer, decoder, replica and sense
+timing from their schematics. Sign-off prints such rows as met "on the
+schematic", because the macro mixes schematic and extracted blocks; the
+run's netlists show the extracted slice. The verdicts were `SIGNOFF
+OPEN` for `signoff/bausteinsram.toml`, with the read energy and the
+model's cold corners as the open items, and `SIGNOFF PASS` for the drawn
+slice's `signoff/bsram_column.toml`. CI-4, on commit 2f5a400 with the
+same macro, gave the same figures for every bench that both ran.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The binding and stretch rows of the specification are listed below.
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
-| Function, whole macro | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_hot, sf_cold | schematic |
-| Function, one column, 50 mismatch samples | 0 bit errors in every sample; smallest split at `sae` 1283 mV | 0 | ss_cold | schematic |
-| Hold SNM in standby, mean - 3 sigma of 50 samples | 250.5 mV (fs_hot); 254.7 (sf_cold), 260.3 (ss_cold), 302.3 (tt), 341.2 (ff_hot) | at least 80 mV | all five | schematic |
-| Standby core leakage | 0.0248 nA | at most 5 nA | tt | schematic, not yet extracted |
-| Standby core leakage | 2.54 nA | at most 500 nA | ff_hot | schematic, not yet extracted |
-| Leakage reduction by the footers (stretch) | 12.7 | at least 10 | tt | schematic |
-| Wake to valid read | 4.10 ns | at most 10 ns | ss_cold | schematic |
-| Read access, clock to data | 3.12 ns | at most 8 ns | ss_cold | schematic, not yet extracted |
-| Read access (stretch) | 3.12 ns | at most 5 ns | ss_cold | schematic, not yet extracted |
-| Read energy per word | 4.89 pJ | at most 7 pJ | tt | schematic, not yet extracted |
-| Model against extracted leakage | not built | within 20% | all five | pending |
+| Function, whole macro | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_hot, sf_cold | extracted slices |
+| Function, one column, 50 mismatch samples | 0 bit errors in every sample | 0 | ss_cold | extracted slice |
+| Hold SNM in standby, mean - 3 sigma of 50 samples | 244.0 mV (sf_cold) to 386.8 mV | at least 80 mV | all five | schematic cells |
+| Standby core leakage | 0.0180 nA | at most 5 nA | tt | extracted slice |
+| Standby core leakage | 2.46 nA | at most 500 nA | ff_hot | extracted slice |
+| Leakage reduction by the footers (stretch) | 15.2 | at least 10 | tt | extracted slice |
+| Wake to valid read | 4.26 ns | at most 10 ns | ss_cold | extracted slices |
+| Read access, clock to data | 3.46 ns | at most 8 ns | ss_cold | extracted slices |
+| Read access (stretch) | 3.46 ns | at most 5 ns | ss_cold | extracted slices |
+| Read energy per word | **10.39 pJ, missed**; three attempts in `doc/attempts/`, best 8.50 pJ | at most 7 pJ | tt | extracted slices |
+| Model against extracted leakage | 4.4% (tt), 4.5% (ff_hot), 6.0% (fs_hot); no figure at ss_cold and sf_cold | within 20% | all five | model against extracted slice |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
-| Sequencer flow, violations and slack | not built | 0 violations, slack at least 0 | slow and fast | pending |
+| Sequencer flow | 0 violations, setup slack 2.57 ns, hold slack 0.32 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
 
-The project's own rows hold the review cases and the clock limits.
+The project's own rows hold the review cases, the clock limits and the
+sense timing.
 
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
 | Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
-| `sae` ahead of the falling clock edge | 2.91 ns (ss_cold) to 3.87 ns (ff_hot) | at least 0 | all five |
-| Largest bitline inequality at a rising clock edge | 0.10 mV (sf_cold) | at most 10 mV | all five |
+| `sae` ahead of the falling clock edge | 2.63 ns (ss_cold) to 3.75 ns (ff_hot) | at least 0 | all five |
+| Largest bitline inequality at a rising clock edge | 0.55 mV (ss_cold) | at most 10 mV | all five |
+| `dout` bits that move during write cycles | 0 | 0 | all five |
+| Longest overlap of an open wordline with precharge on | 0 ns | 0 ns | all five |
+| Smallest bitline split at `sae` | 170.4 mV (sf_cold) | at least 60 mV | all five |
+| Largest bitline split at `sae` | 428.6 mV (ff_hot) | at most 600 mV | all five |
+| Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -15.1 to 14.1 mV (sf_cold), -13.9 to 12.9 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.226 nA | at most 5 nA | tt |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 10.9 nA | at most 500 nA | ff_hot |
+
+The pin current is the figure that a system designer budgets for
+standby. It is about twelve times the core's at tt, because the
+sequencer, predecoders, wordline drivers and sense delay have no footer.
 
 Other figures printed beside the rows in the same run are listed below.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Clock to wordline at 50% | 1.34 ns | ss_cold |
-| Smallest bitline split at `sae` (function) | 1313 mV (fs_hot) to 1742 mV (ff_hot) | all five |
-| Highest `vgnd` during accesses, columns 0 and 15 | 29 mV (ff_hot), 22 mV (tt) | all five |
-| `vgnd` at the wake edge after 10 s of standby | 683 mV | ss_cold |
-| From the wake edge: `awake` at 90% at the last footer, `vgnd` under 50 mV, wordline at 50% | 1.13, 1.19, 2.40 ns | ss_cold |
-| Idle cycle energy | 0.54 pJ | tt |
-| Standby `vgnd` | 431 mV (tt), 123 mV (ff_hot) | tt, ff_hot |
-| Fixture supply current in the standby bench, apart from the core | 0.067 nA (tt), 3.44 nA (ff_hot) | tt, ff_hot |
+| Clock to wordline at 50% | 1.75 ns | ss_cold |
+| Split at `sae`, smallest to largest | 170 to 207 mV (sf_cold), 258 to 346 mV (ss_cold), 358 to 412 mV (tt), 347 to 386 mV (fs_hot), 373 to 429 mV (ff_hot) | function bench |
+| Highest `vgnd` during accesses, columns 0 and 15 | 19.7 mV (ss_cold), 8.2 mV (tt) | all five |
+| `vgnd` at the wake edge after 10 s of standby | 663 mV | ss_cold |
+| From the wake edge: `awake_far` at 90%, `vgnd` under 50 mV, wordline at 50% | 0.94, 0.99, 2.58 ns | ss_cold |
+| Write energy per word, worst of two writes | 5.95 pJ | tt |
+| Idle cycle energy | 0.58 pJ | tt |
+| Standby `vgnd` | 428 mV (tt), 90 mV (ff_hot) | tt, ff_hot |
 
-The read fires `sae` late, after the bitline has swung most of the
-supply, so the read is robust but slower and costlier than it needs to
-be. Tuning the sense delay is left for the corner work.
+### 1.1 Schematic and extracted slice
 
-### 1.1 Run times
+The slice is drawn by `scripts/draw_column.py` and checked by
+`signoff/bsram_column.toml` (KLayout and Magic DRC, netgen LVS,
+capacitance extraction and its own standby rows). It is 3.12 um wide
+and covers 350.4 um2. The table below sets the schematic slice, which
+carries no wire capacitance, beside the extracted one.
 
-The function bench took 11 min 49 s at tt on one core (`signoff sim`,
-2026-12-24). About 3 minutes of a macro run go to ngspice's expansion of
-the kit's binned device models, which the kit places inside each device
-subcircuit, and the rest to the transient. In CI-1 the whole `.ci/run`
-took 31 min 38 s of wall time on 8 cores, of which the sign-off took
-31.5 min. The longest items are the function bench at five corners and
-the 50 mismatch samples of the column bench (about 2.5 min each). The
-function bench at sf_cold took 23 minutes in CI-1 and ran past its
-30-minute time-out in a second run, CI-2, on a fully loaded machine, so
-the pattern benches are now allowed 60 minutes. With that allowance,
-CI-3 (commit bea534f, fresh clone, empty HOME) passed in 32 min 42 s of
-wall time with the verdict `SIGNOFF OPEN`. It gave every figure above
-unchanged, and sf_cold took 23 minutes again.
+The schematic figures come from `signoff sim ... --schematic` runs of
+the same commit on 2026-12-24, each bench at its row's corner. The
+energy run was made in a copy of commit 2f5a400, whose macro equals that
+of 8ad8e9f.
+
+| Figure | Corner | Schematic slice | Extracted slice | Extracted run |
+|---|---|---|---|---|
+| Read access | ss_cold | 3.13 ns | 3.46 ns | CI-4, CI-5 |
+| Clock to wordline | ss_cold | 1.59 ns | 1.75 ns | CI-4, CI-5 |
+| Read energy per word | tt | 8.56 pJ | 10.39 pJ | CI-4, CI-5 |
+| Standby core leakage | tt | 0.0180 nA | 0.0180 nA | CI-4, CI-5 |
+| Standby core leakage | ff_hot | 2.37 nA | 2.46 nA | CI-4, CI-5 |
+| Reduction by the footers | tt | 15.3 | 15.2 | CI-4, CI-5 |
+
+![Column slice](doc/bsram_column_layout.png)
+
+### 1.2 Model and flow
+
+The leakage model in `model/` solves for the `vgnd` at which the footer
+leaks as much as the column's cells, from subthreshold and drain-body
+terms fitted at each corner to kit devices of the design's own sizes
+(`model/parameters.py`), and adds the periphery on the real supplies.
+The `model` bench compares it with the extracted slice's standby
+operating point. The access half of the model is not built.
+
+| Corner | Model (nA) | Extracted slice (nA) | Error | Run |
+|---|---|---|---|---|
+| tt | 0.01733 | 0.01812 | 4.4% | CI-5 |
+| ff_hot | 2.348 | 2.458 | 4.5% | CI-5 |
+| fs_hot | 1.251 | 1.330 | 6.0% | CI-5 |
+| ss_cold | not judged | about 0.00008 | none | CI-5 |
+| sf_cold | not judged | about 0.0002 | none | CI-5 |
+
+At ss_cold and sf_cold the slice leaks 5 to 15 fA, below the resolution
+of ngspice's operating point there, so the bench's own balance check
+fails and no figure is printed. The row stays in `signoff/pending`.
+
+The sequencer is placed and routed by the kit's OpenROAD flow scripts
+(`flow/run.sh`, the `flow` bench) on sky130_fd_sc_hd, with the 10 ns
+period and 5 ns high time, and timed by OpenSTA at the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) corners with a 5% derate. The
+outputs into the array carry loads taken from the macro netlist but no
+output delay, so their timing is judged by the transistor benches. The
+macro benches simulate the Yosys synthesis netlist of the sequencer, not
+the flow's.
+
+In CI-5 the flow bench printed 0 route violations, a worst setup slack
+of 2.57 ns and a worst hold slack of 0.32 ns (slow corner), and took
+1.6 minutes.
+
+### 1.3 Run times
+
+CI-5 took 53 min 8 s of wall time and 253 CPU-minutes on 8 cores,
+against the specification's aim of 30 minutes. It shared the machine
+with other simulations for most of its length, so the wall times below,
+which are summed over each bench's runs, are longer than on an idle
+machine. CI-4 took 57 min 36 s under heavier load.
+
+| Bench | Runs | Summed wall time (min) | Longest run (min) |
+|---|---|---|---|
+| column | 50 | 176.2 | 6.1 |
+| function | 5 | 91.3 | 25.9 (sf_cold) |
+| offset | 100 | 35.8 | 0.5 |
+| wake | 3 | 23.2 | 13.7 (ss_cold) |
+| hold | 250 | 9.4 | 0.1 |
+| reset | 1 | 7.8 | 7.8 |
+| read, energy, flow | 1 each | 1.7, 1.6, 1.6 | |
+| model | 5 | 0.7 | 0.2 |
+| standby | 2 | 0.3 | 0.2 |
+
+The fault check reran the offset row for the planted amplifier fault in
+266 s. On one core of a shared machine the function bench took 8 min
+19 s at tt and 14 min 35 s at sf_cold (`signoff sim`, 2026-12-24, with
+the amplifier before its offset repair). The 50 mismatch runs
+of the column bench are the largest item, and the time target stays
+listed in `signoff/pending`.
 
 ## 2 Ports
 
@@ -173,12 +255,16 @@ prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 
 | Path | Contents |
 |---|---|
-| `cells/` | hand-written leaf blocks, one subcircuit a file; `bsram_column.sp` and `bausteinsram.sp` are written by `scripts/make_netlists.py` |
+| `cells/` | hand-written leaf blocks, one subcircuit a file; `bsram_column.sp`, `bsram_replica.sp` and `bausteinsram.sp` are written by `scripts/make_netlists.py` |
+| `scripts/draw_column.py` | the gdstk layout of the column slice, sized from the cell netlists (`make gds`) |
 | `rtl/bsram_sequencer.sv` | the sequencer, synthesised by `scripts/synth.tcl` and written to SPICE by `scripts/netlist_from_json.py` |
+| `flow/` | the kit's OpenROAD flow for the sequencer and its constraints, the `flow` bench |
+| `model/` | the standby leakage model and its fit, run by the `model` bench (`benches/model.py`) |
 | `benches/` | ngspice testbenches, one for each figure prefix of the limits, and `measure.py`, which reads their output |
 | `scripts/make_stimulus.py` | input waveforms and expected data of the macro testbenches |
-| `model/tables.py` | gm/ID, off-current and gate-delay tables of the kit devices (`make tables`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and attempt records |
+| `scripts/crossings.py` | the shortest benches at the crossings of the ranges (`make crossings`, outside CI) |
+| `signoff/` | the models configuration of the macro, the drawn slice's analog configuration, the locked limits and the pending list |
+| `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
+| `doc/` | datasheet, design review, design failures, crossings, attempt records and plots |
 
 The Python packages used are pinned in `requirements.txt`.
