@@ -446,7 +446,8 @@ The macro is not finished in the following respects.
   pair sized for a 20 mV offset, and the drawn bitlines add 17 fF of
   wire each. Three attempts reached 8.50 pJ at best (attempt records
   under ``doc/attempts/``).
-- A whole CI run takes about 53 minutes against the aim of 30.
+- A whole CI run takes 33 minutes on an idle machine (run CI-6) against
+  the aim of 30.
 - The leakage model is not judged at ss_cold and sf_cold, and its access
   half and the curve of access against supply are not built.
 - The model fault is not gated.

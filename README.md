@@ -158,30 +158,30 @@ of 2.57 ns and a worst hold slack of 0.32 ns (slow corner), and took
 
 ### 1.3 Run times
 
-CI-5 took 53 min 8 s of wall time and 253 CPU-minutes on 8 cores,
-against the specification's aim of 30 minutes. It shared the machine
-with other simulations for most of its length, so the wall times below,
-which are summed over each bench's runs, are longer than on an idle
-machine. CI-4 took 57 min 36 s under heavier load.
+Run CI-6, `.ci/run` in a fresh clone of commit d1d92b0 (which differs
+from 8ad8e9f in documents only) with an empty HOME on an otherwise idle
+machine, took 33 min 21 s of wall time and 211 CPU-minutes on 8 cores,
+against the specification's aim of 30 minutes. It gave every figure of
+CI-5 unchanged and the same verdicts. The times below are summed over
+each bench's runs in CI-6.
 
 | Bench | Runs | Summed wall time (min) | Longest run (min) |
 |---|---|---|---|
-| column | 50 | 176.2 | 6.1 |
-| function | 5 | 91.3 | 25.9 (sf_cold) |
-| offset | 100 | 35.8 | 0.5 |
-| wake | 3 | 23.2 | 13.7 (ss_cold) |
-| hold | 250 | 9.4 | 0.1 |
-| reset | 1 | 7.8 | 7.8 |
-| read, energy, flow | 1 each | 1.7, 1.6, 1.6 | |
-| model | 5 | 0.7 | 0.2 |
-| standby | 2 | 0.3 | 0.2 |
+| column | 50 | 96.1 | 2.3 |
+| function | 5 | 48.1 | 14.4 (sf_cold) |
+| offset | 100 | 18.0 | 0.2 |
+| wake | 3 | 15.5 | 9.2 (ss_cold) |
+| hold | 250 | 7.3 | 0.1 |
+| reset | 1 | 4.2 | 4.2 |
+| read, energy, flow | 1 each | 1.4, 1.2, 1.2 | |
+| model | 5 | 0.5 | 0.1 |
+| standby | 2 | 0.2 | 0.1 |
 
-The fault check reran the offset row for the planted amplifier fault in
-266 s. On one core of a shared machine the function bench took 8 min
-19 s at tt and 14 min 35 s at sf_cold (`signoff sim`, 2026-12-24, with
-the amplifier before its offset repair). The 50 mismatch runs
-of the column bench are the largest item, and the time target stays
-listed in `signoff/pending`.
+The spec check took 28 min 10 s and the fault check, which reruns the
+offset row for the planted amplifier fault, 4 min 50 s. CI-5 took
+53 min 8 s on a machine shared with other simulations. The 50 mismatch
+runs of the column bench are the largest item, and the time target
+stays listed in `signoff/pending`.
 
 ## 2 Ports
 
