@@ -736,10 +736,7 @@ def precharge(c, sizes, tracks, base):
         x = snap((x0 + x1) / 2)
         c.box("poly", x0, y, x1, restore_y)
         poly_contact(c, x, y, vertical=False)
-        mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
-        c.box("met1", min(x, track) - CUT / 2 - M1_END, y - CUT / 2 - 0.03,
-              max(x, track) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
-        via1(c, track, y, vertical=False)
+        lane_strap(c, x, y, track, vertical=False)
     res_y = snap(restore_y + restore.w / 2)
     for x, track in ((res.contacts[0], bl), (res.contacts[2], blb)):
         mcon(c, x, res_y)
@@ -1108,14 +1105,19 @@ def nand_half(c, kind, y0, x0, x1, g1, g2, left, right, contacts):
                            regions[2] - CUT / 2 - DIFF_CUT_END if contacts[2] else False])
 
 
+def lane_strap(c, x, y, lane, vertical=True):
+    """A li contact at (x, y) strapped on met1 across to a met2 lane."""
+    mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
+    c.box("met1", min(x, lane) - CUT / 2 - M1_END, y - CUT / 2 - 0.03, max(x, lane) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
+    via1(c, lane, y, vertical=vertical)
+
+
 def gate_link(c, x, y, lane, kind_y, line, wide):
     """A poly contact on a gate at (x, y), fed from a met2 lane through met1.
 
     The pad is filled across to kind_y as wide as the wider gate, so no notch is left beside it."""
     poly_contact(c, x, y)
-    mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
-    c.box("met1", min(x, lane) - CUT / 2 - M1_END, y - CUT / 2 - 0.03, max(x, lane) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
-    via1(c, lane, y)
+    lane_strap(c, x, y, lane)
     half = max(CUT / 2 + PC_POLY, wide / 2, line[2] / 2)
     edge = kind_y + POLY_DIFF if y > kind_y else kind_y - POLY_DIFF
     c.box("poly", x - half, min(y, edge), x + half, max(y, edge))
@@ -1154,11 +1156,7 @@ def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y)
         gate_link(c, x, gap_a, lanes[lane], p_a.y0 + other.w, (x - device.l / 2, n_a.y0, device.l), other.l)
     strap_a = snap(p_a.y0 + min(buf_tp.w, buf_cp.w) / 2)
     for index, lane in ((0, "set"), (2, "reset")):
-        x = p_a.contacts[index]
-        mcon(c, x, strap_a, CUT / 2 + M1_END, CUT / 2 + 0.03)
-        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, strap_a - CUT / 2 - 0.03,
-              max(x, lanes[lane]) + CUT / 2 + M1_END, strap_a + CUT / 2 + 0.03)
-        via1(c, lanes[lane], strap_a)
+        lane_strap(c, p_a.contacts[index], strap_a, lanes[lane])
 
     # n tap shared by both p halves
     tap4 = snap(p_a.y0 - DIFF_SPACE - CUT / 2)
@@ -1186,11 +1184,7 @@ def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y)
                if keep_p.w - hold_p.w > 2 * (CUT / 2 + 0.03) + M1_SPACE else snap(p_b.y0 + keep_p.w / 2))
     strap_b_low = snap(n_b.y0 + min(keep_n.w, hold_n.w) / 2)
     for half, index, lane, y in ((p_b, 0, "held_n", strap_b), (n_b, 2, "held", strap_b_low)):
-        x = half.contacts[index]
-        mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
-        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, y - CUT / 2 - 0.03,
-              max(x, lanes[lane]) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
-        via1(c, lanes[lane], y)
+        lane_strap(c, half.contacts[index], y, lanes[lane])
 
     # p tap under the latch
     tap5 = snap(n_b.y0 - DIFF_SPACE - CUT / 2)
@@ -1209,13 +1203,9 @@ def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y)
     low = min(set_n.w, rst_n.w)
     straps = [snap(pulldown.y0 + low * 3 / 4), snap(pulldown.y0 + low / 4)]
     if straps[0] - straps[1] < 2 * (CUT / 2 + 0.03) + M1_SPACE:
-        raise NetlistError(f"bsram_sense_amp: a {low} um pulldown-down is too narrow for its two straps")
+        raise NetlistError(f"bsram_sense_amp: a {low} um pull-down is too narrow for its two straps")
     for index, lane, y in ((0, "held_n", straps[0]), (2, "held", straps[1])):
-        x = pulldown.contacts[index]
-        mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
-        c.box("met1", min(x, lanes[lane]) - CUT / 2 - M1_END, y - CUT / 2 - 0.03,
-              max(x, lanes[lane]) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
-        via1(c, lanes[lane], y)
+        lane_strap(c, pulldown.contacts[index], y, lanes[lane])
     tap6 = snap(gap_s - max(VIA / 2 + VIA_END + M1_SPACE + VIA / 2 + VIA_SIDE,
                             PC_HALF + LI_SPACE + CUT / 2,
                             CUT / 2 + PC_DIFF + CUT / 2,
