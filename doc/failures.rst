@@ -193,3 +193,29 @@ Each entry gives what failed, the cause and the fix.
    each of the 50 mismatch runs, so the loads are now 5.5 fF on
    ``sae`` and 2.8 fF on each wordline, per column, which read 258.8 mV
    against the function bench's 259.0 mV with the repaired amplifier.
+
+5.8 Read energy over the limit after the offset repair
+   With the repaired amplifier and the drawn slice the read energy rose
+   to 10.39 pJ at tt against 7 pJ (run CI-4). A split of the supply by
+   block put 5.7 pJ in the 16 amplifiers, most of it the gate charge of
+   the input pair returned after ``sae`` falls, and 1.8 pJ in the drawn
+   wire. Three attempts reached 8.50 pJ at best and were not adopted;
+   they are recorded under ``doc/attempts/``. The row stays open.
+
+6 Model and flow
+================
+
+6.1 Standby reference of the model at -40 C
+   A 10 s hold transient of the extracted slice did not settle at
+   ss_cold and sf_cold, where the slice leaks 5 to 15 fA and ``vgnd``
+   still creeps. An operating point with ``vgnd`` held and searched for
+   zero current replaced it and agrees with the transient within 1.1%
+   at tt and ff_hot, but at -40 C ngspice resolves branch currents only
+   to about 1 fA, so the supply and ground currents disagree by more
+   than the bench's 5% check and no figure is printed there.
+
+6.2 Clock tree through the clock gates
+   The flow's clock tree followed ``clk`` through the sequencer's clock
+   gates and added 120 delay buffers, which then failed placement
+   (DPL-0036). The gated nets are now skipped by ``flow/clock_tree.tcl``,
+   and the tree is built without insertion delay.
