@@ -63,12 +63,13 @@ def periphery(setup):
 def slice_standby(setup, guess, gmin):
     """Standby current of the extracted slice at its vgnd balance."""
     runs = []
+    devices = decks.slice_devices(setup["netlist"])
 
     def evaluate(vgnd):
         name = f"slice_op{len(runs)}"
         log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin),
                         setup["folder"], name)
-        values = decks.slice_op_state(log)
+        values = decks.slice_op_state(log, devices, setup["supply"])
         runs.append(name)
         return values, decks.holds_state(values)
 

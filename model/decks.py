@@ -5,6 +5,7 @@
 import pathlib
 import re
 
+from model import crossing
 from model.parameters import design
 from model.spice import SimulationError
 
@@ -227,11 +228,19 @@ def standby_deck(header, netlist, cells_text, standby_text):
 # exactly the floating slice. A floating vgnd is not solved directly,
 # because at ss_cold ngspice then falls back to a transient start or
 # lands on the metastable point with q = qb.
+#
+# The currents are counted through the devices between the supply, vgnd
+# and ground nodes (see crossing.py) and not read from the sources. At
+# -40 C the supply source's branch current is wrong by some 2 fA, more
+# than half of what the slice leaks. The grounded sources sit at 0 V,
+# where their branch currents stay exact, so they check the count.
 
 ROWS = 16
-STATE_LINE = re.compile(r"^\s*(state_\w+|slice_current|vgnd_current|ground_current|vgnd)\s*=\s*(\S+)", re.I)
+PORTS = ["low"] * 21 + ["dout", "vdd", "vss"]
+PRINTS_PER_LINE = 8
+STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
-STATE_NAMES = ("slice_current", "vgnd_current", "ground_current", "vgnd", "state_latch", "state_dout") + tuple(
+STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "vgnd", "state_latch", "state_dout") + tuple(
     f"state_cell{row}" for row in range(ROWS))
 
 
@@ -243,6 +252,10 @@ def inner_node(flat, block, node):
 def stored_bit(row):
     """Checkerboard of the standby testbench, even rows hold q = 0."""
     return row % 2
+
+
+def slice_devices(netlist):
+    return crossing.flatten(pathlib.Path(netlist).read_text(), "bsram_column", PORTS)
 
 
 def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
@@ -265,6 +278,7 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
     checks += [f"let state_latch = (v({node('xsense', 'held')}) - v({node('xsense', 'held_n')})) / v(vdd)",
                "let state_dout = v(dout) / v(vdd)"]
     names = [line.split()[1] for line in checks]
+    vectors = crossing.probes(slice_devices(netlist))
 
     # itl1 is raised because at ss_cold the default 100 iterations end
     # in gmin and source stepping failures
@@ -285,19 +299,26 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
     ]
     lines += [".nodeset " + " ".join(nodesets[index:index + 4]) for index in range(0, len(nodesets), 4)]
     lines += ["", ".control", "set num_threads=1", "op",
-              "let slice_current = -i(Vdd)",
-              "let vgnd_current = i(Vgnd)",
-              "let ground_current = i(Vss) + i(Vlow) + i(Vgnd)",
+              "let supply_branch = -i(Vdd)",
+              "let ground_branch = i(Vss) + i(Vlow)",
+              "let vgnd_branch = i(Vgnd)",
               "let vgnd = v(xdut.vgnd)"]
     lines += checks
-    lines += [f'echo "{name} = $&{name}"' for name in ("slice_current", "vgnd_current", "ground_current", "vgnd")]
+    lines += [f'echo "{name} = $&{name}"' for name in ("supply_branch", "ground_branch", "vgnd_branch", "vgnd")]
     lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines += ["print " + " ".join(vectors[index:index + PRINTS_PER_LINE])
+              for index in range(0, len(vectors), PRINTS_PER_LINE)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def slice_op_state(log):
-    """Currents, vgnd and the relative splits printed by an operating point run."""
+def slice_op_state(log, devices, supply):
+    """Counted currents, vgnd and the relative splits printed by an operating point run.
+
+    slice_current is what leaves the supply's nodes and vgnd_current what
+    vgnd's source takes in, both counted through the devices. ground_current
+    is what the grounded sources return, as their branches give it, plus
+    what vgnd's source takes in."""
     if any(FALLBACK_LINE.search(line) for line in log.splitlines()):
         raise SimulationError("the operating point fell back to gmin, source or transient stepping")
     values = {}
@@ -311,6 +332,13 @@ def slice_op_state(log):
     missing = [name for name in STATE_NAMES if name not in values]
     if missing:
         raise SimulationError("operating point printed no " + ", ".join(missing))
+
+    sources = {"vdd": ("supply", supply), "xdut.vgnd": ("vgnd", values["vgnd"]),
+               "vss": ("ground", 0.0), "low": ("ground", 0.0), "0": ("ground", 0.0)}
+    inflow = crossing.inflows(devices, crossing.printed(log), sources)
+    values.update(slice_current=-inflow["supply"], vgnd_current=inflow["vgnd"],
+                  ground_count=inflow["ground"], stray_current=inflow[None],
+                  ground_current=values["ground_branch"] + inflow["vgnd"])
     return values
 
 
