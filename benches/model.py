@@ -51,13 +51,17 @@ def fit_devices(setup):
     return terms, points
 
 
-def periphery(setup):
-    log = spice.run(decks.periphery_deck(setup["header"], setup["netlist"], setup["supply"]),
+def periphery(setup, gmin):
+    log = spice.run(decks.periphery_deck(setup["header"], setup["netlist"], setup["supply"], gmin),
                     setup["folder"], "periphery")
-    values = spice.figures(log, ("held_split", "periphery_current"))
+    values = decks.periphery_state(log, decks.periphery_devices(setup["netlist"]), setup["supply"])
     if values["held_split"] < setup["supply"] / 2:
         raise spice.SimulationError("periphery run lost the output latch state")
-    return values["periphery_current"]
+    current = values["periphery_current"]
+    if abs(values["ground_branch"] - current) > balance.KIRCHHOFF * abs(current):
+        raise spice.SimulationError(f"periphery current {current:.4g} A and its ground currents "
+                                    f"{values['ground_branch']:.4g} A disagree")
+    return current
 
 
 def slice_standby(setup, guess, gmin):
@@ -65,11 +69,17 @@ def slice_standby(setup, guess, gmin):
     runs = []
     devices = decks.slice_devices(setup["netlist"])
 
+    # At gmin = 1e-19 S the default solver's Newton loop now and then
+    # fails at sf_cold, and gmin stepping then ends with every cell at
+    # q = qb. Such a trial is run again with KLU, which converges there.
     def evaluate(vgnd):
-        name = f"slice_op{len(runs)}"
-        log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin),
-                        setup["folder"], name)
-        values = decks.slice_op_state(log, devices, setup["supply"])
+        for solver in decks.SOLVERS:
+            name = f"slice_op{len(runs)}" + ("" if solver == "sparse" else f"_{solver}")
+            log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin,
+                                                solver), setup["folder"], name)
+            values = decks.slice_op_state(log, devices, setup["supply"])
+            if decks.holds_state(values) or not decks.stepped(log):
+                break
         runs.append(name)
         return values, decks.holds_state(values)
 
@@ -101,12 +111,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--transient", action="store_true",
                         help="also run the 10 s hold transient and compare it with the operating point")
-    parser.add_argument("--gmin", type=float, default=1e-18, help="gmin of the slice operating points, S")
+    parser.add_argument("--gmin", type=float, default=decks.GMIN, help="gmin of the slice and periphery runs, S")
     arguments = parser.parse_args(argv)
 
     setup = environment()
     terms, points = fit_devices(setup)
-    periphery_current = periphery(setup)
+    periphery_current = periphery(setup, arguments.gmin)
     predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
     model_na = design("columns") * predicted["slice"] * 1e9
 

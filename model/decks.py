@@ -7,13 +7,18 @@ import re
 
 from model import crossing
 from model.parameters import design
-from model.spice import SimulationError
+from model.spice import SimulationError, figures
 
 GRID_GATE = (-0.2, -0.1, 0.0)           # V, own polarity, 0 is off at zero bias
 GRID_SOURCE = (0.0, 0.2, 0.4, 0.6, 0.8)  # V, source-body reverse bias
 GRID_DRAIN_STEP = 0.3                   # V, second drain point below the standby one
 FOOTER_DRAIN = (0.05, 0.1, 0.2, 0.4, 0.6, 0.8, 1.0)
 REVERSE_STEPS = 12
+
+# The slice and periphery runs use gmin = 1e-19 S, ten times below the
+# usual leakage setting, because at ss_cold the 1e-18 S across the
+# slice's junctions adds 5% to its counted current.
+GMIN = 1e-19
 
 CURRENT_LINE = re.compile(r"^\s*(?:i\((v\w+)\)|@m\.x(\w+)\.m\w+\[id\])\s*=\s*(\S+)", re.I)
 
@@ -149,34 +154,59 @@ def device_points(log, plan):
 # point is checked for that latch state, since a failed one falls back
 # to a transient start that can leave the latch anywhere.
 
-def periphery_deck(header, netlist, supply):
-    return "\n".join([
+PERIPHERY = (("bsram_precharge", "xprecharge", ["bl", "blb", "pre_n", "vdd"]),
+             ("bsram_write_driver", "xwrite", ["bl", "blb", "din", "write_en", "vdd", "vss"]),
+             ("bsram_sense_amp", "xsense", ["bl", "blb", "sae", "dout", "vdd", "vss"]))
+PERIPHERY_GROUND = ("vss", "pre_n", "write_en", "din", "sae", "0")
+
+
+def periphery_devices(netlist):
+    text = pathlib.Path(netlist).read_text()
+    return [device for cell, instance, nets in PERIPHERY
+            for device in crossing.flatten(text, cell, nets, prefix=instance)]
+
+
+def periphery_deck(header, netlist, supply, gmin=GMIN):
+    vectors = crossing.probes(periphery_devices(netlist))
+    lines = [
         "model periphery run",
         f".include {header}",
         f".include {netlist}",
-        ".option gmin=1e-18 abstol=1e-18",
+        f".option gmin={gmin:g} abstol=1e-18",
         "",
         "Vdd   vdd      0 {vdd}",
+        "Vss   vss      0 0",
         "Vpre  pre_n    0 0",
         "Vwe   write_en 0 0",
         "Vdin  din      0 0",
         "Vsae  sae      0 0",
-        "Xprecharge bl blb pre_n vdd bsram_precharge",
-        "Xwrite     bl blb din write_en vdd 0 bsram_write_driver",
-        "Xsense     bl blb sae dout vdd 0 bsram_sense_amp",
+    ]
+    lines += [f"X{instance[1:]:<10} {' '.join(nets)} {cell}" for cell, instance, nets in PERIPHERY]
+    lines += [
         f".nodeset v(xsense.held)={supply:g} v(xsense.held_n)=0 v(dout)={supply:g}",
         "",
         ".control",
         "set num_threads=1",
         "op",
         "let held_split = v(xsense.held) - v(xsense.held_n)",
-        "let periphery_current = -i(Vdd)",
+        "let ground_branch = i(Vss) + i(Vpre) + i(Vwe) + i(Vdin) + i(Vsae)",
         'echo "held_split = $&held_split"',
-        'echo "periphery_current = $&periphery_current"',
-        ".endc",
-        ".end",
-        "",
-    ])
+        'echo "ground_branch = $&ground_branch"',
+    ]
+    lines += ["print " + " ".join(vectors[index:index + PRINTS_PER_LINE])
+              for index in range(0, len(vectors), PRINTS_PER_LINE)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def periphery_state(log, devices, supply):
+    """Latch split, the supply current counted through the devices and the grounded sources' return."""
+    values = figures(log, ("held_split", "ground_branch"))
+    sources = {"vdd": ("supply", supply)}
+    sources.update({node: ("ground", 0.0) for node in PERIPHERY_GROUND})
+    inflow = crossing.inflows(devices, crossing.printed(log), sources)
+    return dict(values, periphery_current=-inflow["supply"], ground_count=inflow["ground"],
+                stray_current=inflow[None])
 
 
 # ----------------------------------------------------------------------
@@ -240,6 +270,8 @@ PORTS = ["low"] * 21 + ["dout", "vdd", "vss"]
 PRINTS_PER_LINE = 8
 STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
+STEPPED_LINE = re.compile(r"starting (dynamic )?gmin stepping|starting source stepping", re.I)
+SOLVERS = ("sparse", "klu")
 STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "vgnd", "state_latch", "state_dout") + tuple(
     f"state_cell{row}" for row in range(ROWS))
 
@@ -258,7 +290,7 @@ def slice_devices(netlist):
     return crossing.flatten(pathlib.Path(netlist).read_text(), "bsram_column", PORTS)
 
 
-def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
+def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
     flat = "xcell0_q" in pathlib.Path(netlist).read_text()
     node = lambda block, name: inner_node(flat, block, name)   # noqa: E731
 
@@ -286,7 +318,7 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=1e-18):
         "model slice standby operating point",
         f".include {header}",
         f".include {netlist}",
-        f".option gmin={gmin:g} abstol=1e-18 itl1=1000",
+        f".option gmin={gmin:g} abstol=1e-18 itl1=1000" + (" klu" if solver == "klu" else ""),
         "",
         f"Vdd    vdd      0 {supply:g}",
         "Vss    vss      0 0",
@@ -340,6 +372,11 @@ def slice_op_state(log, devices, supply):
                   ground_count=inflow["ground"], stray_current=inflow[None],
                   ground_current=values["ground_branch"] + inflow["vgnd"])
     return values
+
+
+def stepped(log):
+    """The operating point needed gmin or source stepping, which can end on the metastable point."""
+    return any(STEPPED_LINE.search(line) for line in log.splitlines())
 
 
 def holds_state(values, least=0.5):
