@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model import balance, decks                   # noqa: E402
+from model import balance, crossing, decks         # noqa: E402
 from model.fit import FitError                     # noqa: E402
 from model.spice import SimulationError            # noqa: E402
 
@@ -75,41 +75,87 @@ def test_currents_that_break_kirchhoff_are_refused():
 
 # ---- operating point log ---------------------------------------------
 
+SLICE_DEVICES = [
+    crossing.Device("m.xdut.x1.msky130_fd_pr__nfet_01v8", "n", "xdut.bl", "low", "xdut.vgnd", "vss"),
+    crossing.Device("m.xdut.x2.msky130_fd_pr__nfet_01v8", "n", "xdut.vgnd", "low", "vss", "vss"),
+]
+
+
 def log_with(cells=1.0, latch=1.0, extra=""):
-    lines = ["slice_current = 1.1e-12", "vgnd_current = 1e-15", "ground_current = 1.1e-12", "vgnd = 0.43",
-             f"state_latch = {latch}", "state_dout = 1"]
+    """An operating point at vgnd = 0.43 V: 1.1 pA through x1 into vgnd, 1.0 pA out by the footer x2."""
+    lines = ["supply_branch = 1.3e-12", "ground_branch = 1.0e-12", "vgnd_branch = 1e-13", "vgnd = 0.43",
+             f"state_latch = {latch}", "state_dout = 1", "v(xdut.bl) = 1.8", "v(xdut.vgnd) = 0.43",
+             "v(low) = 0", "v(vss) = 0"]
     lines += [f"state_cell{row} = {cells}" for row in range(decks.ROWS)]
+    for item, channel in zip(SLICE_DEVICES, (1.1e-12, 1.0e-12)):
+        lines += [f"{item.probe(quantity)} = {channel if quantity == 'id' else 0.0}"
+                  for quantity in crossing.CHANNEL + crossing.GATE]
     return extra + "\n".join(lines) + "\n"
 
 
-def test_state_parsed_and_held():
-    values = decks.slice_op_state(log_with())
+def state(log):
+    return decks.slice_op_state(log, SLICE_DEVICES, 1.8)
+
+
+def test_state_parsed_counted_and_held():
+    values = state(log_with())
     assert values["slice_current"] == pytest.approx(1.1e-12)
+    assert values["vgnd_current"] == pytest.approx(0.1e-12)
+    assert values["ground_current"] == pytest.approx(1.1e-12)
+    assert values["supply_branch"] == pytest.approx(1.3e-12)
     assert decks.holds_state(values)
 
 
 def test_flipped_cells_fail_the_state_check():
-    assert not decks.holds_state(decks.slice_op_state(log_with(cells=-1.0)))
-    assert not decks.holds_state(decks.slice_op_state(log_with(latch=0.0)))
+    assert not decks.holds_state(state(log_with(cells=-1.0)))
+    assert not decks.holds_state(state(log_with(latch=0.0)))
 
 
 def test_transient_start_is_refused():
     with pytest.raises(SimulationError, match="fell back"):
-        decks.slice_op_state(log_with(extra="Note: Transient op started\n"))
+        state(log_with(extra="Note: Transient op started\n"))
+
+
+def test_stepping_is_noticed():
+    assert decks.stepped(log_with(extra="Note: Starting dynamic gmin stepping\n"))
+    assert not decks.stepped(log_with())
 
 
 def test_missing_or_unreadable_state_is_refused():
     with pytest.raises(SimulationError, match="printed no"):
-        decks.slice_op_state("slice_current = 1e-12\n")
+        state("supply_branch = 1e-12\n")
     with pytest.raises(SimulationError, match="unreadable"):
-        decks.slice_op_state(log_with().replace("vgnd = 0.43", "vgnd = nan?"))
+        state(log_with().replace("vgnd = 0.43", "vgnd = nan?"))
+    with pytest.raises(SimulationError, match="printed no"):
+        state(log_with().replace("@m.xdut.x2.msky130_fd_pr__nfet_01v8[id]", "@m.xdut.x9.msky130_fd_pr__nfet_01v8[id]"))
 
 
 def test_deck_sets_low_nodes_at_the_guess(tmp_path):
     netlist = tmp_path / "column.spice"
-    netlist.write_text(".subckt bsram_column\nX2 xcell0_qb xcell0_q vgnd vss n\n.ends\n")
+    ports = " ".join(f"wl{row}" for row in range(16)) + " pre_n sae din write_en awake dout vdd vss"
+    netlist.write_text(f".subckt bsram_column {ports}\n"
+                       "X2 xcell0_qb xcell0_q vgnd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25\n.ends\n")
     deck = decks.slice_op_deck("header.spice", netlist, 1.8, 0.43)
     assert "v(xdut.xcell0_q)=0.43" in deck and "v(xdut.xcell0_qb)=1.8" in deck
     assert "v(xdut.xcell1_q)=1.8" in deck and "v(xdut.xcell1_qb)=0.43" in deck
     assert "Vgnd   xdut.vgnd 0 0.43" in deck
-    assert "gmin=1e-18" in deck
+    assert "gmin=1e-19" in deck
+    assert "@m.xdut.x2.msky130_fd_pr__nfet_01v8[ibd]" in deck and "v(xdut.xcell0_q)" in deck
+
+
+# ---- periphery log ---------------------------------------------------
+
+def test_periphery_current_is_counted_and_a_garbled_log_refused():
+    sink = crossing.Device("m.xwrite.xen_bl.msky130_fd_pr__nfet_01v8", "n", "bl", "write_en", "xwrite.sink_bl", "vss")
+    lines = ["held_split = 1.8", "ground_branch = 2.2e-15", "v(bl) = 1.8", "v(write_en) = 0",
+             "v(xwrite.sink_bl) = 0.05", "v(vss) = 0"]
+    lines += [f"{sink.probe(quantity)} = {2e-15 if quantity == 'id' else 0.0}"
+              for quantity in crossing.CHANNEL + crossing.GATE]
+    log = "\n".join(lines) + "\n"
+    values = decks.periphery_state(log, [sink], 1.8)
+    assert values["periphery_current"] == pytest.approx(2e-15)
+    assert values["ground_branch"] == pytest.approx(2.2e-15)
+    with pytest.raises(SimulationError, match="held_split"):
+        decks.periphery_state(log.replace("held_split = 1.8\n", ""), [sink], 1.8)
+    with pytest.raises(SimulationError, match="printed no"):
+        decks.periphery_state(log.replace("v(bl) = 1.8\n", ""), [sink], 1.8)
