@@ -360,7 +360,10 @@ The leakage sweep ran the model bench at nine points. The six points at
 25 C and 85 C were judged, and the model lay within 2.8 to 5.4% of the
 extracted slice. The three points at -40 C failed, because the slice's
 operating point cannot resolve its 5 to 15 fA there, so the curve below
-25 C is the model's extrapolation. The curve of read access against
+25 C is the model's extrapolation. The model bench has since counted the
+slice's current through the devices between the supply, ``vgnd`` and
+ground nodes, which gives a figure at -40 C too, but the sweep has not
+been run again. The curve of read access against
 supply is not made, because the access half of the model is not built.
 
 .. image:: split_at_sae.png
@@ -426,9 +429,9 @@ checked by the sign-off's fault check, except the model fault.
      - ``logic_bench``
    * - ``tests/faults/pull_up_length.patch``
      - both cell pull-ups at L = 0.25 um
-     - ``model_leakage`` at tt in a ``signoff sim`` run (31.7% against
-       4.4%); not gated, because the row does not pass at the cold
-       corners
+     - ``model_leakage`` at tt in a ``signoff sim`` run (31.3% against
+       3.5%), not at ss_cold (3.5%), where the periphery makes up 89%
+       of the modelled slice leakage; not yet gated
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
@@ -448,7 +451,8 @@ The macro is not finished in the following respects.
   under ``doc/attempts/``).
 - A whole CI run takes 33 minutes on an idle machine (run CI-6) against
   the aim of 30.
-- The leakage model is not judged at ss_cold and sf_cold, and its access
+- The leakage model meets its row at all five corners in ``signoff sim``
+  runs of the model bench, but not yet in a whole CI run. Its access
   half and the curve of access against supply are not built.
 - The model fault is not gated.
 - The sequencer's outputs into the array carry loads but no output delay

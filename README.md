@@ -61,7 +61,7 @@ The binding and stretch rows of the specification are listed below.
 | Read access, clock to data | 3.46 ns | at most 8 ns | ss_cold | extracted slices |
 | Read access (stretch) | 3.46 ns | at most 5 ns | ss_cold | extracted slices |
 | Read energy per word | **10.39 pJ, missed**; three attempts in `doc/attempts/`, best 8.50 pJ | at most 7 pJ | tt | extracted slices |
-| Model against extracted leakage | 4.4% (tt), 4.5% (ff_hot), 6.0% (fs_hot); no figure at ss_cold and sf_cold | within 20% | all five | model against extracted slice |
+| Model against extracted leakage | 3.5% (tt), 3.5% (ss_cold), 4.5% (ff_hot), 6.0% (fs_hot), 8.4% (sf_cold), from `signoff sim` runs of the model bench, not yet from a whole CI run | within 20% | all five | model against extracted slice |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
 | Sequencer flow | 0 violations, setup slack 2.57 ns, hold slack 0.32 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
 
