@@ -71,15 +71,22 @@ def slice_standby(setup, guess, gmin):
 
     # At gmin = 1e-19 S the default solver's Newton loop now and then
     # fails at sf_cold, and gmin stepping then ends with every cell at
-    # q = qb. Such a trial is run again with KLU, which converges there.
+    # q = qb. Such a trial, or one whose stepping failed, is run again
+    # with KLU, which converges there.
     def evaluate(vgnd):
         for solver in decks.SOLVERS:
             name = f"slice_op{len(runs)}" + ("" if solver == "sparse" else f"_{solver}")
             log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin,
                                                 solver), setup["folder"], name)
+            if decks.stepped(log) and solver != decks.SOLVERS[-1]:
+                try:
+                    values = decks.slice_op_state(log, devices, setup["supply"])
+                except spice.SimulationError:
+                    continue
+                if not decks.holds_state(values):
+                    continue
             values = decks.slice_op_state(log, devices, setup["supply"])
-            if decks.holds_state(values) or not decks.stepped(log):
-                break
+            break
         runs.append(name)
         return values, decks.holds_state(values)
 

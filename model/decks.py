@@ -270,7 +270,7 @@ PORTS = ["low"] * 21 + ["dout", "vdd", "vss"]
 PRINTS_PER_LINE = 8
 STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
-STEPPED_LINE = re.compile(r"starting (dynamic )?gmin stepping|starting source stepping", re.I)
+STEPPED_LINE = re.compile(r"starting (\w+ )?(gmin|source) stepping", re.I)
 SOLVERS = ("sparse", "klu")
 STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "vgnd", "state_latch", "state_dout") + tuple(
     f"state_cell{row}" for row in range(ROWS))

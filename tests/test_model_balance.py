@@ -118,6 +118,8 @@ def test_transient_start_is_refused():
 
 def test_stepping_is_noticed():
     assert decks.stepped(log_with(extra="Note: Starting dynamic gmin stepping\n"))
+    assert decks.stepped(log_with(extra="Note: Starting true gmin stepping\n"))
+    assert decks.stepped(log_with(extra="Note: Starting source stepping\n"))
     assert not decks.stepped(log_with())
 
 
