@@ -219,3 +219,16 @@ Each entry gives what failed, the cause and the fix.
    gates and added 120 delay buffers, which then failed placement
    (DPL-0036). The gated nets are now skipped by ``flow/clock_tree.tcl``,
    and the tree is built without insertion delay.
+
+6.3 Supply branch currents at the fA level
+   The operating point's ``i(Vdd)`` was wrong by about 2 fA at -40 C,
+   more than half of what the slice leaks there. Each kit transistor has
+   drain, source and body resistors of about 100 and 50 ohm, and the
+   current through them is a difference of a few ulps of a node voltage
+   near 1.6 V, about 1e-18 A a device. The periphery run had the same
+   error. The model bench now sums the devices' own currents across the
+   groups of nets held by the supply, ``vgnd`` and ground sources, and
+   checks that sum against the grounded sources, whose branch currents
+   stay exact at 0 V. The slice and periphery runs use gmin = 1e-19 S,
+   because at 1e-18 S the ss_cold figure moved 5.2% when gmin was
+   lowered tenfold.
