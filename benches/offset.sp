@@ -78,84 +78,154 @@ save v(vdd) v(bl) v(blb) v(release) v(sae) v(dout) v(xdut.out_t) v(xdut.out_c)
 * within 5% and 1 mV. The flip point is the mean of the bitline splits
 * measured at the two ends of the last bracket.
 *
+* The second search first tries the two ends of the first search's last
+* bracket, then halves as the first did. A halving whose answer already
+* follows from a tried split (lower ones read 0, higher ones 1) is taken
+* without a trial. Both searches therefore end on the same 1.25 mV grid
+* as a plain bisection, and the second needs 4 trials in place of 9 when
+* the flip point has not moved. Five runs at ss_cold took 38 s in place
+* of 51 s, and five at sf_cold 35 s in place of 60 s, with the same
+* figures. Splits closer than 0.1 uV count as the same point.
+*
 * Both bounds must resolve the latch to more than half the supply within
 * 12 ns of sae, and dout must follow every decision that resolved by
 * then. A halving close to the flip point can hold the latch near its
 * balance point for over 15 ns at the cold corners, so it is read by the
 * sign of out_c - out_t at the end and counted in unresolved_trials.
 set bound = 0.08
+set halvings = 7
+set tolerance = 1e-7
 set broken = 0
 set unresolved = 0
+set guesses = 0
 
 foreach preset -0.4 0.4
   alterparam preset = $preset
   set low = -$bound
   set high = $bound
+  set zero_at = -$bound
+  set one_at = $bound
   set trial = 0
-  repeat 9
-    set split = -$bound
+  set halved = 0
+  set guess = 0
+  while 1
+    * next split
+    * kind 0 and 1 are the bounds, 2 a guess, 3 a halving
+    set simulate = 1
+    if $trial eq 0
+      set kind = 0
+      set split = -$bound
+    end
     if $trial eq 1
+      set kind = 1
       set split = $bound
     end
     if $trial gt 1
-      let middle = (($low) + ($high)) / 2
-      set split = "$&middle"
-    end
-    alterparam split = $split
-    reset
-    tran 20p 40n 0 20p
-
-    let last = length(time) - 1
-    let half = 0.5 * v(vdd)[last]
-    let bitline_split = v(bl) - v(blb)
-    meas tran dout_before find v(dout) at=22n
-    meas tran split_trial find bitline_split at=23n
-    let expected = $preset gt 0
-    let latch_split = v(xdut.out_c) - v(xdut.out_t)
-    meas tran latch_early find latch_split at=35n
-    let read_one = latch_split[last] gt 0
-    let wrong = ((dout_before gt half) ne expected) + (abs(split_trial - ($split)) gt 1e-3 + 0.05 * abs($split))
-    let resolved = abs(latch_early) gt half
-    let wrong = wrong + resolved * ((v(dout)[last] gt half) ne read_one)
-    if $trial lt 2
-      let wrong = wrong + (resolved eq 0)
-    end
-    if resolved eq 0
-      let count = $unresolved + 1
-      set unresolved = "$&count"
-    end
-    if $trial eq 0
-      let wrong = wrong + read_one
-      set low_split = "$&split_trial"
-    end
-    if $trial eq 1
-      let wrong = wrong + (read_one eq 0)
-      set high_split = "$&split_trial"
-    end
-    if wrong gt 0
-      set broken = 1
-      echo "preset $preset, split $split V: trial invalid or bound not bracketed"
-    end
-
-    if $trial gt 1
-      if read_one
-        set high = $split
-        set high_split = "$&split_trial"
+      if $guess lt $guesses
+        set kind = 2
+        set split = $guess_low
+        if $guess eq 1
+          set split = $guess_high
+        end
+        let next = $guess + 1
+        set guess = "$&next"
+        let known = (($split) le ($zero_at) + $tolerance) + (($split) ge ($one_at) - $tolerance)
+        if known gt 0
+          set simulate = 0
+        end
       else
-        set low = $split
-        set low_split = "$&split_trial"
+        if $halved ge $halvings
+          break
+        end
+        set kind = 3
+        let middle = (($low) + ($high)) / 2
+        set split = "$&middle"
+        let next = $halved + 1
+        set halved = "$&next"
+        let known_zero = ($split) le ($zero_at) + $tolerance
+        let known_one = ($split) ge ($one_at) - $tolerance
+        if known_zero gt 0
+          set simulate = 0
+          set low = $split
+        end
+        if known_one gt 0
+          set simulate = 0
+          set high = $split
+        end
       end
     end
+
+    * trial
+    if $simulate eq 1
+      alterparam split = $split
+      reset
+      tran 20p 40n 0 20p
+
+      let last = length(time) - 1
+      let half = 0.5 * v(vdd)[last]
+      let bitline_split = v(bl) - v(blb)
+      meas tran dout_before find v(dout) at=22n
+      meas tran split_trial find bitline_split at=23n
+      let expected = $preset gt 0
+      let latch_split = v(xdut.out_c) - v(xdut.out_t)
+      meas tran latch_early find latch_split at=35n
+      let read_one = latch_split[last] gt 0
+      let wrong = ((dout_before gt half) ne expected) + (abs(split_trial - ($split)) gt 1e-3 + 0.05 * abs($split))
+      let resolved = abs(latch_early) gt half
+      let wrong = wrong + resolved * ((v(dout)[last] gt half) ne read_one)
+      if $kind lt 2
+        let wrong = wrong + (resolved eq 0)
+      end
+      if resolved eq 0
+        let count = $unresolved + 1
+        set unresolved = "$&count"
+      end
+      if $kind eq 0
+        let wrong = wrong + read_one
+      end
+      if $kind eq 1
+        let wrong = wrong + (read_one eq 0)
+      end
+      if wrong gt 0
+        set broken = 1
+        echo "preset $preset, split $split V: trial invalid or bound not bracketed"
+      end
+
+      if read_one
+        set one_at = $split
+        set one_split = "$&split_trial"
+        if $kind eq 3
+          set high = $split
+        end
+      else
+        set zero_at = $split
+        set zero_split = "$&split_trial"
+        if $kind eq 3
+          set low = $split
+        end
+      end
+    end
+
     let next = $trial + 1
     set trial = "$&next"
   end
 
-  let flip_mv = 500 * (($low_split) + ($high_split))
+  * The last bracket must end on tried splits, or the grids disagree.
+  let apart = (abs(($low) - ($zero_at)) gt $tolerance) + (abs(($high) - ($one_at)) gt $tolerance)
+  if apart gt 0
+    set broken = 1
+    echo "preset $preset: last bracket $low to $high V does not end on tried splits"
+  end
+
+  let flip_mv = 500 * (($zero_split) + ($one_split))
   if $preset lt 0
     set offset_mv = "$&flip_mv"
   else
     set offset_after_one_mv = "$&flip_mv"
   end
+  set guess_low = $low
+  set guess_high = $high
+  set guesses = 2
 end
 
 * ---- decision time ---------------------------------------------------
