@@ -74,7 +74,12 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd column_slice
 
 * KLU and a 2 ns print step took a column run from 102 s to 77 s at tt with
 * the same errors and a split within 1.1 mV
-.option method=trap klu
+* Device bypass cut samples 1 to 3 at ss_cold from 122 to 135 s of CPU a
+* run to 77 to 93 s, with the same errors on samples 1 to 5. The split
+* moved by 0.3 to 8.3 mV. It is read between timepoints about 125 ps
+* apart while it grows by 0.7 mV/ps, and a reltol of 9e-4 alone moves it
+* by 16 mV.
+.option method=trap klu bypass=1
 .tran 2n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
 
