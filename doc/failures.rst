@@ -232,3 +232,13 @@ Each entry gives what failed, the cause and the fix.
    stay exact at 0 V. The slice and periphery runs use gmin = 1e-19 S,
    because at 1e-18 S the ss_cold figure moved 5.2% when gmin was
    lowered tenfold.
+
+6.4 Split at ``sae`` read between coarse timepoints
+   The column and function benches read the split at the ``sae``
+   mid-point by linear interpolation between timepoints about 125 ps
+   apart, while the split grows by about 0.7 mV/ps. Any change of step
+   control moves the figure: a reltol of 9e-4 moved one column sample by
+   16 mV, and device bypass by up to 8.3 mV, with the same bit errors.
+   The figure is therefore good to about 15 mV, which the rows on it
+   (at least 60 mV, at most 600 mV) clear by far. Finer steps around
+   ``sae`` were not tried.
