@@ -12,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import balance, decks, leakage, spice                 # noqa: E402
+from model import access_runs, balance, decks, leakage, spice    # noqa: E402
 from model.fit import FitError, fit_channel, fit_drain_body    # noqa: E402
 from model.parameters import DEVICE_KINDS, design                # noqa: E402
 
@@ -104,6 +104,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     setup = environment()
+
+    # access first, so that its figures stand in the log when a cold
+    # leakage run fails
+    for name, value in access_runs.run(setup).items():
+        print(f"{name} = {value:.6g}", flush=True)
+
     terms, points = fit_devices(setup)
     periphery_current = periphery(setup)
     predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)

@@ -69,10 +69,22 @@ DRAIN_BODY_TERMS = (
 )
 
 BLOCK_TERMS = (
-    ("periphery_current", "A",    "precharge, write driver and sense amplifier in standby, one slice"),
-    ("read_current",      "A/um", "cell read current per um of access width"),
-    ("clock_to_wordline", "s",    "clock at 50% to wordline at 50%"),
-    ("sense_to_dout",     "s",    "sae at 50% to dout at 50%"),
+    ("periphery_current",         "A",    "precharge, write driver and sense amplifier in standby, one slice"),
+    ("read_current",              "A/um", "cell read current per um of access width, mean over the split"),
+    ("clock_to_wordline",         "s",    "clock at 50% to wordline at 50%"),
+    ("sense_to_dout",             "s",    "sae at 50% to dout at 50%, slower of the two dout edges"),
+    ("clock_to_replica_wordline", "s",    "clock at 50% to replica wordline at 50%"),
+    ("clock_to_trip",             "s",    "clock at 50% to rbl at the detector's trip"),
+    ("replica_load",              "F",    "replica bitline charge per volt down to the trip"),
+    ("replica_current",           "A",    "both replica cells' current, mean down to the trip"),
+    ("detector_trip",             "V",    "rbl at which the replica detector's output is at 50%"),
+    ("detector_delay",            "s",    "rbl at the trip to sae at 50%"),
+    ("bitline_load",              "F",    "read bitline charge per volt over the split"),
+    ("wordline_load",             "F",    "wordline charge per volt, one slice"),
+    ("sae_load",                  "F",    "sae charge per volt, one slice"),
+    ("wordline_rise",             "s",    "time lost while the wordline climbs, read bitline"),
+    ("replica_wordline_rise",     "s",    "time lost while the wordline climbs, replica bitline"),
+    ("split",                     "V",    "bitline split at sae"),
 )
 
 DEVICE_KINDS = ("footer", "pull_down", "access", "pull_up")

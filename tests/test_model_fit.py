@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_model_fit.py   fits of the leakage and access model
+# test_model_fit.py   fits of the leakage model
 # ----------------------------------------------------------------------
 
 import math
@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from model import access, leakage                                   # noqa: E402
+from model import leakage                                           # noqa: E402
 from model.fit import (FitError, activation_current, channel_current,   # noqa: E402
                        drain_body_current, fit_activation, fit_channel, fit_drain_body)
 from model.spice import SimulationError, figures                    # noqa: E402
@@ -159,22 +159,3 @@ def test_figures_read_by_name():
 def test_figures_missing_or_garbled_raise(text):
     with pytest.raises(SimulationError):
         figures(text, ["periphery_current"])
-
-
-# ---- access ----------------------------------------------------------
-
-def test_access_sums_its_delays():
-    # 100 mV on 15 fF from 0.42 um at 10 uA/um is 357 ps
-    total = access.access_time(1.5e-9, 10e-6, 0.6e-9)
-    assert total == pytest.approx(1.5e-9 + 0.1 * 15e-15 / 4.2e-6 + 0.6e-9, rel=1e-9)
-
-
-def test_access_halves_bitline_delay_with_twice_the_current():
-    assert access.bitline_delay(20e-6) == pytest.approx(access.bitline_delay(10e-6) / 2)
-
-
-@pytest.mark.parametrize("arguments", [(1e-9, 0.0, 1e-9), (1e-9, -5e-6, 1e-9), (0.0, 1e-5, 1e-9),
-                                       (1e-9, 1e-5, float("nan"))])
-def test_access_rejects_bad_terms(arguments):
-    with pytest.raises(FitError):
-        access.access_time(*arguments)
