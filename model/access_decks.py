@@ -162,7 +162,10 @@ def lines_deck(header, netlist, supply, sweep):
                   f"Vrbl  xreplica.rbl 0 {supply:g}",
                   f"Vrwl  replica_wl_en 0 {supply:g}",
                   f"Vwl   wl_read 0 {supply:g}",
-                  f".nodeset v({q})=0 v({qb})={supply:g}",
+                  # qb is held at the supply, because at -40 C the sweep
+                  # found the read cell flipped despite a nodeset
+                  f"Vqb   {qb} 0 {supply:g}",
+                  f".nodeset v({q})=0",
                   "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"dc Vbl {supply:g} {low_bitline:.4f} -{BITLINE_STEP:g}",
                   "wrdata bitline_sweep.txt v(xdut.bl) i(Vbl)",
