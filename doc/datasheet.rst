@@ -349,6 +349,10 @@ The curves below are made by committed scripts from run outputs.
        typical process, model beside the extracted slice's points
      - ``doc/model_leakage.png``
      - ``make model-sweep model-plot``
+   * - Read access against supply at -40, 25 and 85 C, typical process,
+       model beside the macro's read testbench points
+     - ``doc/model_access.png``
+     - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
      - ``scripts/plot_split.py`` from the run's ``spec/values.csv``
@@ -360,12 +364,19 @@ The leakage sweep ran the model bench at nine points. The six points at
 25 C and 85 C were judged, and the model lay within 2.8 to 5.4% of the
 extracted slice. The three points at -40 C failed, because the slice's
 operating point cannot resolve its 5 to 15 fA there, so the curve below
-25 C is the model's extrapolation. The curve of read access against
-supply is not made, because the access half of the model is not built.
+25 C is the model's extrapolation.
+
+The same nine runs give the access curve. At each point the model bench
+also ran the read testbench on the macro with extracted slices, and the
+model lay within 1.9 to 5.9% of it, the largest errors at -40 C and
+1.98 V. Each of the model's four access terms is carried between the
+three supplies by a parabola.
 
 .. image:: split_at_sae.png
 
 .. image:: model_leakage.png
+
+.. image:: model_access.png
 
 5 Verification
 ==============
@@ -448,8 +459,9 @@ The macro is not finished in the following respects.
   under ``doc/attempts/``).
 - A whole CI run takes 33 minutes on an idle machine (run CI-6) against
   the aim of 30.
-- The leakage model is not judged at ss_cold and sf_cold, and its access
-  half and the curve of access against supply are not built.
+- The leakage model is not judged at ss_cold and sf_cold. The access
+  model is held at ss_cold by the bench that fails there on its leakage
+  reference, so its row has no figure yet.
 - The model fault is not gated.
 - The sequencer's outputs into the array carry loads but no output delay
   in the flow's constraints, so their timing is judged by the transistor

@@ -129,7 +129,13 @@ leaks as much as the column's cells, from subthreshold and drain-body
 terms fitted at each corner to kit devices of the design's own sizes
 (`model/parameters.py`), and adds the periphery on the real supplies.
 The `model` bench compares it with the extracted slice's standby
-operating point. The access half of the model is not built.
+operating point. The access half of the model adds clock to wordline,
+the bitline's fall to the split at `sae` and the sense and output delay.
+`sae` comes from the replica bitline, modelled as the replica cells'
+current into their own load until the detector trips, so the split is
+derived and not assumed. Its terms come from block runs at the same
+corner (`model/access_runs.py`), and at ss_cold the bench also runs the
+read testbench on the macro as its reference.
 
 | Corner | Model (nA) | Extracted slice (nA) | Error | Run |
 |---|---|---|---|---|
