@@ -107,8 +107,9 @@ def main(argv=None):
 
     # access first, so that its figures stand in the log when a cold
     # leakage run fails
-    for name, value in access_runs.run(setup).items():
-        print(f"{name} = {value:.6g}", flush=True)
+    if access_runs.wanted(setup["corner"]):
+        for name, value in access_runs.run(setup).items():
+            print(f"{name} = {value:.6g}", flush=True)
 
     terms, points = fit_devices(setup)
     periphery_current = periphery(setup)

@@ -47,11 +47,13 @@ def column_instance(name, wordlines, pre_n, sae, dout):
     return "\n".join(lines) + " bsram_column"
 
 
-def time_marks(start, stop, step=20e-12):
+def time_marks(start, stop, step=40e-12):
     """An unloaded source whose corners force solver steps between start and stop.
 
-    Edges measured at 50% need points every few ps, which a fine maximum
-    step over the whole run would cost several times over."""
+    Edges measured at 50% need points every few tens of ps, which a fine
+    maximum step over the whole run would cost several times over. At
+    ss_cold 40 ps moved the row path's delays by under 1 ps against 20 ps,
+    and 80 ps by 5 ps."""
     count = int(round((stop - start) / step))
     points = [(start + index * step, 1e-3 * (index % 2)) for index in range(count + 1)]
     return [f"Vmarks marks 0 {pwl([(0, 0)] + points)}", "Rmarks marks 0 1meg"]

@@ -14,12 +14,15 @@ from model.access import Discharge
 from model.parameters import design
 
 REFERENCE_CORNERS = ("ss_cold",)
-REFERENCE_SWITCH = "MODEL_ACCESS_REFERENCE"
+SWITCH = "MODEL_ACCESS"
 
 
-def wants_reference(corner):
-    """The macro's read runs at the reference corner, or at any corner when the sweep asks for it."""
-    return corner in REFERENCE_CORNERS or os.environ.get(REFERENCE_SWITCH) == "1"
+def wanted(corner):
+    """The access half and its macro reference run at ss_cold, or at any corner when the sweep asks.
+
+    Elsewhere they are left out, which keeps the bench at its leakage
+    half's run time of about 11 s at tt instead of about 55 s."""
+    return corner in REFERENCE_CORNERS or os.environ.get(SWITCH) == "1"
 
 
 # ----------------------------------------------------------------------
@@ -171,12 +174,10 @@ def run(setup):
         "model_replica_load_ff":       1e15 * terms["replica_load"],
         "row_clock_to_sae_ns":         1e9 * checks["row_clock_to_sae"],
     }
-    reference = None
-    if wants_reference(setup["corner"]):
-        reference = macro_read(setup)
-        figures["macro_access_ns"] = reference["access_ns"]
-        figures["macro_clock_to_wordline_ns"] = reference["clock_to_wordline_ns"]
-        figures["access_error_pct"] = 100 * abs(figures["model_access_ns"] - reference["access_ns"]) / reference["access_ns"]
+    reference = macro_read(setup)
+    figures["macro_access_ns"] = reference["access_ns"]
+    figures["macro_clock_to_wordline_ns"] = reference["clock_to_wordline_ns"]
+    figures["access_error_pct"] = 100 * abs(figures["model_access_ns"] - reference["access_ns"]) / reference["access_ns"]
 
     record = {"corner": setup["corner"], "supply": setup["supply"], "celsius": setup["celsius"],
               "terms": terms, "predicted": predicted, "checks": checks, "reference": reference,

@@ -33,7 +33,7 @@ def run_point(config, out, celsius, supply):
     folder = out / f"t{celsius}_v{supply}"
     command = ["signoff", "sim", str(config), "model", "--corner", "tt",
                "--at", f"temp={celsius}", "--at", f"vdd={supply}", "--out", str(folder)]
-    environment = dict(os.environ, **{access_runs.REFERENCE_SWITCH: "1"})
+    environment = dict(os.environ, **{access_runs.SWITCH: "1"})
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     (out / f"t{celsius}_v{supply}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not list(folder.glob("spec/model/*/model.json")):

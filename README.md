@@ -134,8 +134,9 @@ the bitline's fall to the split at `sae` and the sense and output delay.
 `sae` comes from the replica bitline, modelled as the replica cells'
 current into their own load until the detector trips, so the split is
 derived and not assumed. Its terms come from block runs at the same
-corner (`model/access_runs.py`), and at ss_cold the bench also runs the
-read testbench on the macro as its reference.
+corner (`model/access_runs.py`). The bench runs the access half at
+ss_cold only, together with the read testbench on the macro as its
+reference, and at every point of `make model-sweep`.
 
 | Corner | Model (nA) | Extracted slice (nA) | Error | Run |
 |---|---|---|---|---|
