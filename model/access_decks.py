@@ -18,7 +18,7 @@ READ_STIMULUS = ROOT / "build" / "stimulus" / "read.sp"
 
 ROWS = 16
 COLUMNS = 16
-MEASURED_ROW = 0         # the read testbench measures word 0
+MEASURED_ROW = 0          # the read testbench measures word 0
 BITLINE_SWEEP = 0.9       # V below the supply
 RBL_FLOOR = 0.05          # V
 BITLINE_STEP = 0.05       # V
@@ -116,7 +116,7 @@ def crossing(time, value, level, falling, start, what):
 
 
 def removed_charge(time, voltage, current, start, stop):
-    """Charge taken out of a line by its source as it falls, against the line's voltage."""
+    """The line's charge above the bottom of a falling ramp, against its voltage, from what its source took out."""
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 4:
         raise SimulationError("the charge ramp holds fewer than four points")

@@ -47,13 +47,14 @@ def lines(setup):
 def share_wave(wave, share, stop):
     """Share of full read current from the edge to stop, with the wordline held at its peak after it."""
     time, wordline = wave
-    time = np.append(time, stop)
-    wordline = np.append(wordline, wordline[-1])
+    if time[-1] < stop:
+        time = np.append(time, stop)
+        wordline = np.append(wordline, wordline[-1])
     return time, np.interp(wordline, share["voltage"], share["share"])
 
 
 def pwl_points(time, voltage, supply, step=20e-12):
-    """A few PWL points of a modelled line, from just before it leaves the supply."""
+    """PWL points every step of a modelled line, from just before it leaves the supply."""
     moving = np.nonzero(voltage < supply - 1e-3)[0]
     if len(moving) == 0:
         raise spice.SimulationError("a modelled line never leaves the supply")
