@@ -368,9 +368,11 @@ operating point cannot resolve its 5 to 15 fA there, so the curve below
 
 The same nine runs give the access curve. At each point the model bench
 also ran the read testbench on the macro with extracted slices, and the
-model lay within 1.9 to 5.9% of it, the largest errors at -40 C and
+model lay within 1.9 to 5.8% of it, the largest errors at -40 C and
 1.98 V. Each of the model's four access terms is carried between the
-three supplies by a parabola.
+three supplies by a parabola. At ss_cold the model gives 3.50 ns
+against the macro's 3.46 ns in a ``signoff sim`` run (1.2%), but it puts
+the split at ``sae`` at 490 mV, where the macro has 258 to 346 mV.
 
 .. image:: split_at_sae.png
 
