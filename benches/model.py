@@ -12,7 +12,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import balance, decks, leakage, spice                 # noqa: E402
+from model import access_runs, balance, decks, leakage, spice    # noqa: E402
 from model.fit import FitError, fit_channel, fit_drain_body    # noqa: E402
 from model.parameters import DEVICE_KINDS, design                # noqa: E402
 
@@ -122,6 +122,13 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     setup = environment()
+
+    # access first, so that its figures stand in the log when a cold
+    # leakage run fails
+    if access_runs.wanted(setup["corner"]):
+        for name, value in access_runs.run(setup).items():
+            print(f"{name} = {value:.6g}", flush=True)
+
     terms, points = fit_devices(setup)
     periphery_current = periphery(setup, arguments.gmin)
     predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
