@@ -92,7 +92,10 @@ def device_deck(header, supply):
 
     # drain-body
     # The n side uses the pull-down with its gate low and the p side the
-    # pull-up with its gate at the supply, as each sits in standby.
+    # pull-up with its gate tied to its source, as each sits in standby.
+    # The p device is shifted down by the supply, so that its body source
+    # sits at 0 V. A source at the supply reads its branch current only to
+    # about 1e-17 A, which is more than a junction leaks at -40 C.
     for kind, polarity in (("pull_down", "n"), ("pull_up", "p")):
         area = design(f"{kind}_area")
         lines.append(f"* {polarity} drain-body leakage")
@@ -101,7 +104,7 @@ def device_deck(header, supply):
             if polarity == "n":
                 drain, gate, source, body = reverse, 0.0, 0.0, 0.0
             else:
-                drain, gate, source, body = supply - reverse, supply, supply, supply
+                drain, gate, source, body = -reverse, 0.0, 0.0, 0.0
             lines += [_device(tag, f"d_{tag}", f"g_{tag}", f"s_{tag}", f"b_{tag}", kind, area),
                       f"Vd_{tag} d_{tag} 0 {drain:.4f}", f"Vg_{tag} g_{tag} 0 {gate:.4f}",
                       f"Vs_{tag} s_{tag} 0 {source:.4f}", f"Vb_{tag} b_{tag} 0 {body:.4f}"]

@@ -18,8 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import access_runs, leakage                      # noqa: E402
-from model.fit import FitError, fit_activation, activation_current   # noqa: E402
-from model.parameters import design                       # noqa: E402
+from model.fit import FitError                            # noqa: E402
+from model.parameters import ZERO_CELSIUS, design         # noqa: E402
 
 TEMPERATURES = (-40, 25, 85)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -60,6 +60,28 @@ def records(out):
     return found
 
 
+SCALE_TERMS = ("i0", "j0", "g0")
+
+
+def carried(temperatures, values, celsius, scale):
+    """A term at celsius from its values at the fitted temperatures, through every point."""
+    order = np.argsort(temperatures)
+    temperatures = np.asarray(temperatures, dtype=float)[order]
+    values = np.asarray(values, dtype=float)[order]
+    if scale:
+        if np.all(values == 0):
+            return 0.0
+        if np.any(values < 0):
+            raise FitError(f"scale term {list(values)} is negative")
+        if np.any(values == 0):
+            # a GIDL term that the fit finds at one temperature only
+            return float(np.interp(celsius, temperatures, values))
+        inverse = 1 / (temperatures + ZERO_CELSIUS)
+        fitted = np.polyfit(inverse, np.log(values), len(values) - 1)
+        return float(np.exp(np.polyval(fitted, 1 / (celsius + ZERO_CELSIUS))))
+    return float(np.interp(celsius, temperatures, values))
+
+
 def curve_rows(found):
     """Model curves between the fitted points, and the points themselves."""
     rows = []
@@ -69,34 +91,24 @@ def curve_rows(found):
         rows.append({"kind": "model_point", "celsius": record["celsius"], "supply": record["supply"],
                      "core_leakage_na": record["figures"]["model_leakage_na"]})
 
-    # each device term and the periphery are carried between the fitted
-    # temperatures by their own activation energy, one supply at a time
+    # Every term is carried between the fitted temperatures through all of
+    # its points: a scale term (current) as log against 1/T, the others
+    # piecewise linear in T. A single activation energy missed the 25 C points by a
+    # factor of two, because the periphery's share changes with temperature.
     for supply in SUPPLIES:
         at_supply = sorted((r for r in found if abs(r["supply"] - supply) < 1e-6), key=lambda r: r["celsius"])
         if len(at_supply) < 2:
             continue
         temperatures = [r["celsius"] for r in at_supply]
-        periphery = fit_activation({"celsius": temperatures, "supply": [supply] * len(at_supply),
-                                    "current": [r["predicted"]["periphery"] for r in at_supply]},
-                                   reference_supply=supply)
         for celsius in CURVE_TEMPERATURES:
-            nearest = min(at_supply, key=lambda r: abs(r["celsius"] - celsius))
             terms = {}
-            for kind, base in nearest["terms"].items():
-                terms[kind] = dict(base)
-                scale_key = "i0" if "i0" in base else "j0"
-                values = [r["terms"][kind][scale_key] for r in at_supply]
-                if min(values) > 0:
-                    fitted = fit_activation({"celsius": temperatures, "supply": [supply] * len(values),
-                                             "current": values}, reference_supply=supply)
-                    terms[kind][scale_key] = float(activation_current(fitted, celsius, supply))
-                if "g0" in base and base["g0"] > 0 and all(r["terms"][kind]["g0"] > 0 for r in at_supply):
-                    fitted = fit_activation({"celsius": temperatures, "supply": [supply] * len(values),
-                                             "current": [r["terms"][kind]["g0"] for r in at_supply]},
-                                            reference_supply=supply)
-                    terms[kind]["g0"] = float(activation_current(fitted, celsius, supply))
-            result = leakage.slice_leakage(terms, supply, float(celsius),
-                                           float(activation_current(periphery, celsius, supply)))
+            for kind, base in at_supply[0]["terms"].items():
+                terms[kind] = {name: carried(temperatures, [r["terms"][kind][name] for r in at_supply],
+                                             float(celsius), name in SCALE_TERMS)
+                               for name in base}
+            periphery = carried(temperatures, [r["predicted"]["periphery"] for r in at_supply],
+                                float(celsius), True)
+            result = leakage.slice_leakage(terms, supply, float(celsius), periphery)
             rows.append({"kind": "model", "celsius": round(float(celsius), 3), "supply": supply,
                          "core_leakage_na": design("columns") * result["slice"] * 1e9})
     return rows
