@@ -360,19 +360,54 @@ The curves below are made by committed scripts from run outputs.
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
 
-The leakage sweep ran the model bench at nine points. The six points at
-25 C and 85 C were judged, and the model lay within 2.8 to 5.4% of the
-extracted slice. The three points at -40 C failed, because the slice's
-operating point cannot resolve its 5 to 15 fA there, so the curve below
-25 C is the model's extrapolation.
+The sweep (``make model-sweep MODEL_JOBS=6`` on commit 4d26a2a) ran
+the model bench at typical process at the nine points below, each with
+the read testbench on the macro beside it. Each leakage curve passes
+through the model's three points at its supply, its current terms
+carried as the logarithm against 1/T and the other terms linearly in T.
+Each access term is carried between the three supplies by a parabola.
 
-The same nine runs give the access curve. At each point the model bench
-also ran the read testbench on the macro with extracted slices, and the
-model lay within 1.9 to 5.8% of it, the largest errors at -40 C and
-1.98 V. Each of the model's four access terms is carried between the
-three supplies by a parabola. At ss_cold the model gives 3.50 ns
-against the macro's 3.46 ns in a ``signoff sim`` run (1.2%), but it puts
-the split at ``sae`` at 490 mV, where the macro has 258 to 346 mV.
+.. list-table:: Model sweep, typical process, model error against the extracted slice (leakage) and the macro's read testbench (access)
+   :header-rows: 1
+
+   * - Point
+     - Leakage error
+     - Access error
+   * - -40 C, 1.62 V
+     - 24.9%, missed
+     - 1.9%
+   * - -40 C, 1.8 V
+     - 9.0%
+     - 4.3%
+   * - -40 C, 1.98 V
+     - 1.5%
+     - 5.8%
+   * - 25 C, 1.62 V
+     - 3.5%
+     - 3.0%
+   * - 25 C, 1.8 V
+     - 3.6%
+     - 2.4%
+   * - 25 C, 1.98 V
+     - 2.3%
+     - 1.9%
+   * - 85 C, 1.62 V
+     - 5.4%
+     - 2.5%
+   * - 85 C, 1.8 V
+     - 5.0%
+     - 2.5%
+   * - 85 C, 1.98 V
+     - 7.0%
+     - 1.9%
+
+At -40 C and 1.62 V the model puts ``vgnd`` at 844 mV where the slice
+settles at 635 mV, and overestimates the slice's 3.3 fA by 25%. The
+cause was not found. The sign-off corners at -40 C (ss_cold and
+sf_cold) are met. The model puts the split at ``sae`` at about 490 mV
+at ss_cold, where the macro has 258 to 346 mV, although its access time
+lies within 1.2% there, because the split reaches the access time only
+through the sense delay.
 
 .. image:: split_at_sae.png
 
@@ -420,7 +455,7 @@ and the offset bench (ss_cold and sf_cold). The crossings of the ranges
 (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against
 transistors) were run once outside CI and are recorded with their cases
 in the crossings record. Four faults are planted as patches and
-checked by the sign-off's fault check, except the model fault.
+checked by the sign-off's fault check.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -438,10 +473,10 @@ checked by the sign-off's fault check, except the model fault.
      - the write request built without ``sleep``
      - ``logic_bench``
    * - ``tests/faults/pull_up_length.patch``
-     - both cell pull-ups at L = 0.25 um
-     - ``model_leakage`` at tt in a ``signoff sim`` run (31.3% against
-       3.5%), not at ss_cold (3.5%), where the periphery makes up 89%
-       of the modelled slice leakage; not yet gated
+     - both cell pull-ups at L = 0.25 um, in the size that the schematic
+       and the layout script share
+     - ``model_leakage`` (31.3% at tt against 3.5%, in a ``signoff sim``
+       run, as the model keeps the intended length)
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
@@ -461,10 +496,10 @@ The macro is not finished in the following respects.
   under ``doc/attempts/``).
 - A whole CI run takes 33 minutes on an idle machine (run CI-6) against
   the aim of 30.
-- The leakage model is not judged at ss_cold and sf_cold. The access
-  model is held at ss_cold by the bench that fails there on its leakage
-  reference, so its row has no figure yet.
-- The model fault is not gated.
+- The leakage model misses the extracted slice by 24.9% at -40 C and
+  1.62 V at typical process, a point of the datasheet sweep outside the
+  sign-off corners, and the access model's split at ``sae`` is about
+  150 mV high at ss_cold (failure notes 6.5 and 6.6).
 - The sequencer's outputs into the array carry loads but no output delay
   in the flow's constraints, so their timing is judged by the transistor
   benches only.

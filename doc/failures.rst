@@ -242,3 +242,22 @@ Each entry gives what failed, the cause and the fix.
    The figure is therefore good to about 15 mV, which the rows on it
    (at least 60 mV, at most 600 mV) clear by far. Finer steps around
    ``sae`` were not tried.
+
+6.5 Split at ``sae`` in the access model
+   The access model puts the split at ``sae`` at 490 mV at ss_cold,
+   where the macro has 258 to 346 mV, while its access time lies within
+   1.2% of the macro's. Its ``sae`` is 58 ps late, because the modelled
+   replica discharge lags the real one at low replica bitline voltage,
+   and its wordline runs 40 to 50 mV ahead of the macro's for a reason
+   not found. The wordline's coupling into the bitline is left out. Not
+   mended, because the split enters the access time only through the
+   sense delay.
+
+6.6 Leakage model at -40 C and 1.62 V, typical process
+   In the model sweep the model missed the extracted slice by 24.9% at
+   this point, with ``vgnd`` at 844 mV against the slice's 635 mV. The
+   cause was not found. The sign-off corners at -40 C are met (ss_cold
+   and sf_cold). The p drain-body points of the fit were moved to a
+   body source at 0 V on the way, because a source at the supply read
+   its branch current only to about 1e-17 A, which made the p junction
+   fit fail at -40 C and 1.8 V.
