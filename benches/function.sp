@@ -10,7 +10,14 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 
 * KLU and a 2 ns print step took a column run from 102 s to 77 s at tt with
 * the same errors and a split within 1.1 mV
-.option method=trap klu
+* Device bypass took the runs at tt, ss_cold, ff_hot, fs_hot and sf_cold
+* from 12.3, 14.0, 11.7, 10.7 and 20.7 min (run CI-8, eight runs at once)
+* to 8.4, 9.3, 8.2, 7.6 and 13.3 min (five at once), with the same errors,
+* dout moves and overlaps. The splits at sae moved by up to 29 mV (the
+* largest, ss_cold), the sense margin by up to 34 ps and the highest vgnd
+* by up to 5.6 mV; the splits are read between timepoints about 125 ps
+* apart while they grow by about 0.7 mV/ps (failure 6.4).
+.option method=trap klu bypass=1
 .tran 2n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(xdut.xcolumn0.vgnd) v(xdut.xcolumn15.vgnd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.pre_n) v(xdut.wl_far)

@@ -239,9 +239,10 @@ Each entry gives what failed, the cause and the fix.
    apart, while the split grows by about 0.7 mV/ps. Any change of step
    control moves the figure: a reltol of 9e-4 moved one column sample by
    16 mV, and device bypass by up to 8.3 mV, with the same bit errors.
-   The figure is therefore good to about 15 mV, which the rows on it
-   (at least 60 mV, at most 600 mV) clear by far. Finer steps around
-   ``sae`` were not tried.
+   Device bypass in the function bench moved its largest split at
+   ss_cold by 29 mV. The figure is therefore good to about 30 mV, which
+   the rows on it (at least 60 mV, at most 600 mV) clear by far. Finer
+   steps around ``sae`` were not tried.
 
 6.5 Split at ``sae`` in the access model
    The access model puts the split at ``sae`` at 490 mV at ss_cold,
@@ -261,3 +262,26 @@ Each entry gives what failed, the cause and the fix.
    body source at 0 V on the way, because a source at the supply read
    its branch current only to about 1e-17 A, which made the p junction
    fit fail at -40 C and 1.8 V.
+
+6.7 Planted pull-up slip not counted as caught
+   In run CI-8 the planted slip of both cell pull-ups to L = 0.25 um
+   moved ``model_leakage`` to 31.3% at tt, over its 20% limit, but at
+   ff_hot and fs_hot the model bench stopped with no figure, so the
+   fault check counted the row as not measured and the slip as not
+   caught. Cause: the shorter pull-ups leak so much into the ``0``
+   nodes that the cells lose their data while the virtual ground is
+   still below its balance (above 1.147 V at fs_hot, where the cells
+   still push 0.86 nA more into ``vgnd`` than the footer carries). The
+   bench's message said only that the ``vgnd`` source still carried
+   current; it now says that the cells lose their data below the
+   balance. Other slips of sizes that the schematic and the layout
+   script share were tried in patched copies with ``signoff sim`` of
+   the model bench on 2026-12-25: the footer at L = 1.5 um (15.1% at
+   tt, 2.4% at ff_hot, 6.2% at fs_hot) and 0.5 um (7.1% at tt), the
+   pull-downs at L = 0.15 um (5.5%, 19.5%, 13.2%) and the access devices
+   at L = 0.15 um (3.8%, 6.7%, 2.0%), each at tt, ff_hot and fs_hot
+   where three figures are given. The stack damps such slips, since the
+   virtual ground moves to offset most of a change in either the footer
+   or the cells, and the periphery carries 56 to 62% of the slice
+   current, so only the pull-ups moved the row past its limit. Not mended: the slip stays planted and is listed as
+   a miss in ``signoff/pending``.

@@ -54,6 +54,12 @@ def test_cells_that_never_hold_are_refused():
         balance.settle(evaluate, 1.62, 0.5)
 
 
+def test_cells_that_lose_their_data_below_the_balance_are_named():
+    evaluate, _ = column(0.5, collapse=0.4)
+    with pytest.raises(FitError, match="lose their data between .* below the balance"):
+        balance.settle(evaluate, 1.62, 0.45)
+
+
 def test_footer_that_never_balances_is_refused():
     def evaluate(vgnd):
         return {"vgnd_current": 1e-13, "slice_current": 1e-12, "ground_current": 1e-12, "vgnd": vgnd}, True
