@@ -173,8 +173,8 @@ phase before that edge. The address and data latches stay shut while
 ============================
 
 Unless a table names another run, every figure in this section comes
-from run CI-5, ``.ci/run`` in a fresh clone of commit 8ad8e9f with an
-empty HOME on 2026-12-24, and was simulated with the 16 drawn column
+from run CI-9, ``.ci/run`` in a fresh clone of commit a4e9bc9 with an
+empty HOME on 2026-12-25, and was simulated with the 16 drawn column
 slices as extracted (capacitance only) and every other block from its
 schematic. Sign-off prints these rows as met "on the schematic",
 because the macro mixes schematic and extracted blocks.
@@ -244,7 +244,7 @@ figure that a system budget needs.
      - 1.60
      - at least 10 at tt (stretch)
    * - ``vdd`` pin current, clock stopped
-     - 0.226 nA
+     - 0.224 nA
      - 10.9 nA
      - own rows, 5 and 500 nA
    * - Settled ``vgnd``
@@ -252,7 +252,7 @@ figure that a system budget needs.
      - 90 mV
      -
 
-At ss_cold the pin current is 0.057 nA and ``vgnd`` reaches 663 mV
+At ss_cold the pin current is 0.050 nA and ``vgnd`` reaches 662 mV
 after 10 s of standby (wake bench).
 
 3.3 Hold margin
@@ -274,10 +274,10 @@ The rows added by the design review hold at every corner as follows.
      - Worst figure
      - Limit
    * - ``sae`` ahead of the falling clock edge
-     - 2.63 ns (ss_cold)
+     - 2.66 ns (ss_cold)
      - at least 0
    * - Largest bitline inequality at a rising edge
-     - 0.55 mV (ss_cold)
+     - 0.93 mV (ss_cold)
      - at most 10 mV
    * - ``dout`` bits that move in writes
      - 0
@@ -286,10 +286,10 @@ The rows added by the design review hold at every corner as follows.
      - 0 ns
      - 0 ns
    * - Smallest split at ``sae``
-     - 170.4 mV (sf_cold)
+     - 169.9 mV (sf_cold)
      - at least 60 mV
    * - Largest split at ``sae``
-     - 428.6 mV (ff_hot)
+     - 429.1 mV (ff_hot)
      - at most 600 mV
    * - Sense amplifier offset, 3 sigma about the mean, 50 samples
      - -15.1 to 14.1 mV (sf_cold), -13.9 to 12.9 mV (ss_cold)
@@ -301,8 +301,10 @@ The rows added by the design review hold at every corner as follows.
 3.5 Schematic and extracted slice
 ---------------------------------
 
-The schematic figures come from ``signoff sim --schematic`` runs on
-2026-12-24 at each row's corner, with no wire capacitance in the slice.
+The schematic figures come from ``signoff sim --schematic`` runs of
+commit 8ad8e9f on 2026-12-24 at each row's corner, with no wire
+capacitance in the slice. Its cells and its read, energy and standby
+benches equal those of a4e9bc9.
 The energy run was made in a copy of commit 2f5a400, whose macro equals
 that of 8ad8e9f.
 
@@ -355,10 +357,42 @@ The curves below are made by committed scripts from run outputs.
      - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
-     - ``scripts/plot_split.py`` from the run's ``spec/values.csv``
+     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-9
    * - Layout of the column slice
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
+
+At the sign-off corners the model bench of run CI-9 gave the figures
+below. Its access half runs at ss_cold, where it put the read access at
+3.50 ns against the macro read testbench's 3.46 ns (1.2%, limit 20%).
+
+.. list-table:: Model against the extracted slice's standby leakage, run CI-9
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Extracted slice
+     - Error
+   * - tt
+     - 0.01731 nA
+     - 0.01795 nA
+     - 3.6%
+   * - ss_cold
+     - 52.6 fA
+     - 47.7 fA
+     - 10.3%
+   * - ff_hot
+     - 2.348 nA
+     - 2.458 nA
+     - 4.5%
+   * - fs_hot
+     - 1.251 nA
+     - 1.330 nA
+     - 6.0%
+   * - sf_cold
+     - 224 fA
+     - 222 fA
+     - 0.7%
 
 The sweep (``make model-sweep MODEL_JOBS=6`` on commit 4d26a2a) ran
 the model bench at typical process at the nine points below, each with
@@ -405,8 +439,8 @@ At -40 C and 1.62 V the model puts ``vgnd`` at 844 mV where the slice
 settles at 635 mV, and overestimates the slice's 3.3 fA by 25%. The
 cause was not found. The sign-off corners at -40 C (ss_cold and
 sf_cold) are met. The model puts the split at ``sae`` at about 490 mV
-at ss_cold, where the macro has 258 to 346 mV, although its access time
-lies within 1.2% there, because the split reaches the access time only
+at ss_cold, where the macro has 258 to 317 mV (run CI-9), although
+its access time lies within 1.2% there, because the split reaches the access time only
 through the sense delay.
 
 .. image:: split_at_sae.png
@@ -455,7 +489,8 @@ and the offset bench (ss_cold and sf_cold). The crossings of the ranges
 (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against
 transistors) were run once outside CI and are recorded with their cases
 in the crossings record. Four faults are planted as patches and
-checked by the sign-off's fault check.
+checked by the sign-off's fault check. In run CI-9 three were caught,
+and the pull-up slip is listed as a miss in ``signoff/pending``.
 
 .. list-table:: Planted faults
    :header-rows: 1
@@ -475,14 +510,17 @@ checked by the sign-off's fault check.
    * - ``tests/faults/pull_up_length.patch``
      - both cell pull-ups at L = 0.25 um, in the size that the schematic
        and the layout script share
-     - ``model_leakage`` (31.3% at tt against 3.5%, in a ``signoff sim``
-       run, as the model keeps the intended length)
+     - not counted as caught: ``model_leakage`` reaches 31.3% at tt
+       against 3.6% (limit 20%), as the model keeps the intended length,
+       but at ff_hot and fs_hot the slipped cells lose their data below
+       the ``vgnd`` balance and the model bench prints no figure, which
+       the fault check counts as not measured (failure note 6.7)
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
 an Icarus reset test, both run on the RTL and on the mapped netlist,
 and is placed and routed by the kit's OpenROAD flow (0 route violations, worst setup slack 2.57 ns and hold slack
-0.32 ns over the slow and fast corners with a 5% derate, run CI-5).
+0.32 ns over the slow and fast corners with a 5% derate, run CI-9).
 
 6 Known limits
 ==============
@@ -494,12 +532,20 @@ The macro is not finished in the following respects.
   pair sized for a 20 mV offset, and the drawn bitlines add 17 fF of
   wire each. Three attempts reached 8.50 pJ at best (attempt records
   under ``doc/attempts/``).
-- A whole CI run takes 33 minutes on an idle machine (run CI-6) against
-  the aim of 30.
+- A whole CI run took 30 min 2 s on an idle machine (run CI-9) against
+  the aim of 30 minutes, and 39 min 30 s in run CI-8 before device
+  bypass in the function bench. The fault check gives each fault 2 of
+  the 8 cores, which leaves the amplifier fault's 100 offset runs at two
+  at a time (attempt records under ``doc/attempts/``).
+- The planted pull-up slip is not counted as caught, because at ff_hot
+  and fs_hot the slipped cells lose their data before the virtual
+  ground settles and the model bench prints no figure there. Slips of
+  the footer, pull-down and access lengths leave the model's figure
+  below its 20% limit, since the footer stack damps them.
 - The leakage model misses the extracted slice by 24.9% at -40 C and
   1.62 V at typical process, a point of the datasheet sweep outside the
-  sign-off corners, and the access model's split at ``sae`` is about
-  150 mV high at ss_cold (failure notes 6.5 and 6.6).
+  sign-off corners, and the access model's split at ``sae`` lies 170 to 230 mV above
+  the macro's at ss_cold (failure notes 6.5 and 6.6).
 - The sequencer's outputs into the array carry loads but no output delay
   in the flow's constraints, so their timing is judged by the transistor
   benches only.

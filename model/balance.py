@@ -95,7 +95,7 @@ def settle(evaluate, supply, guess):
     if best.residual > RESIDUAL and best is low and not high.holds:
         raise FitError(f"the cells lose their data between vgnd = {low.vgnd:.4g} V and {high.vgnd:.4g} V, "
                        f"below the balance: the vgnd source still carries {100 * best.residual:.3g}% of "
-                       f"the slice current at the higher vgnd that holds")
+                       f"the slice current at the highest vgnd that holds")
     if best.residual > RESIDUAL:
         raise FitError(f"the vgnd source still carries {100 * best.residual:.3g}% of the slice current")
     ground = best.values["ground_current"]

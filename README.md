@@ -33,17 +33,20 @@ voltage.
 
 ## 1 Results
 
-Every figure below comes from run CI-5: `.ci/run` in a fresh clone of
-commit 8ad8e9f with an empty HOME, on 2026-12-24, unless another run is
+Every figure below comes from run CI-9: `.ci/run` in a fresh clone of
+commit a4e9bc9 with an empty HOME, on 2026-12-25, unless another run is
 named. Every macro bench simulated 16 drawn column slices as extracted
 (capacitance only), with the sequencer, decoder, replica and sense
 timing from their schematics. Sign-off prints such rows as met "on the
 schematic", because the macro mixes schematic and extracted blocks; the
 run's netlists show the extracted slice. The verdicts were `SIGNOFF
 OPEN` for `signoff/bausteinsram.toml`, with the read energy and the
-model's cold corners as the open items, and `SIGNOFF PASS` for the drawn
-slice's `signoff/bsram_column.toml`. CI-4, on commit 2f5a400 with the
-same macro, gave the same figures for every bench that both ran.
+planted pull-up slip as the open items, and `SIGNOFF PASS` for the drawn
+slice's `signoff/bsram_column.toml`. CI-8, on commit 4b75a39, gave the
+same figures for every row except those of the function bench, which
+gained device bypass in a4e9bc9. In CI-8 the fault check failed, because
+the model bench stopped with no figure under the pull-up slip at two
+corners (failure 6.7). That slip is now listed as a miss.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -61,7 +64,7 @@ The binding and stretch rows of the specification are listed below.
 | Read access, clock to data | 3.46 ns | at most 8 ns | ss_cold | extracted slices |
 | Read access (stretch) | 3.46 ns | at most 5 ns | ss_cold | extracted slices |
 | Read energy per word | **10.39 pJ, missed**; three attempts in `doc/attempts/`, best 8.50 pJ | at most 7 pJ | tt | extracted slices |
-| Model against extracted leakage | 3.5% (tt), 3.5% (ss_cold), 4.5% (ff_hot), 6.0% (fs_hot), 8.4% (sf_cold), from `signoff sim` runs of the model bench, not yet from a whole CI run | within 20% | all five | model against extracted slice |
+| Model against extracted leakage | 3.6% (tt), 10.3% (ss_cold), 4.5% (ff_hot), 6.0% (fs_hot), 0.7% (sf_cold) | within 20% | all five | model against extracted slice |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
 | Sequencer flow | 0 violations, setup slack 2.57 ns, hold slack 0.32 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
 
@@ -71,15 +74,16 @@ sense timing.
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
 | Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
-| `sae` ahead of the falling clock edge | 2.63 ns (ss_cold) to 3.75 ns (ff_hot) | at least 0 | all five |
-| Largest bitline inequality at a rising clock edge | 0.55 mV (ss_cold) | at most 10 mV | all five |
+| `sae` ahead of the falling clock edge | 2.66 ns (ss_cold) to 3.75 ns (ff_hot) | at least 0 | all five |
+| Largest bitline inequality at a rising clock edge | 0.93 mV (ss_cold) | at most 10 mV | all five |
 | `dout` bits that move during write cycles | 0 | 0 | all five |
 | Longest overlap of an open wordline with precharge on | 0 ns | 0 ns | all five |
-| Smallest bitline split at `sae` | 170.4 mV (sf_cold) | at least 60 mV | all five |
-| Largest bitline split at `sae` | 428.6 mV (ff_hot) | at most 600 mV | all five |
+| Smallest bitline split at `sae` | 169.9 mV (sf_cold) | at least 60 mV | all five |
+| Largest bitline split at `sae` | 429.1 mV (ff_hot) | at most 600 mV | all five |
 | Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -15.1 to 14.1 mV (sf_cold), -13.9 to 12.9 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.226 nA | at most 5 nA | tt |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.224 nA | at most 5 nA | tt |
 | Macro `vdd` pin current after 10 s of standby, clock stopped | 10.9 nA | at most 500 nA | ff_hot |
+| Model against the macro's read access time | 1.2% (model 3.50 ns, macro 3.46 ns) | at most 20% | ss_cold |
 
 The pin current is the figure that a system designer budgets for
 standby. It is about twelve times the core's at tt, because the
@@ -90,9 +94,9 @@ Other figures printed beside the rows in the same run are listed below.
 | Figure | Value | Corner |
 |---|---|---|
 | Clock to wordline at 50% | 1.75 ns | ss_cold |
-| Split at `sae`, smallest to largest | 170 to 207 mV (sf_cold), 258 to 346 mV (ss_cold), 358 to 412 mV (tt), 347 to 386 mV (fs_hot), 373 to 429 mV (ff_hot) | function bench |
-| Highest `vgnd` during accesses, columns 0 and 15 | 19.7 mV (ss_cold), 8.2 mV (tt) | all five |
-| `vgnd` at the wake edge after 10 s of standby | 663 mV | ss_cold |
+| Split at `sae`, smallest to largest | 170 to 229 mV (sf_cold), 258 to 317 mV (ss_cold), 358 to 411 mV (tt), 357 to 390 mV (fs_hot), 372 to 429 mV (ff_hot) | function bench |
+| Highest `vgnd` during accesses, columns 0 and 15 | 14.1 mV (ss_cold), 8.2 mV (tt) | all five |
+| `vgnd` at the wake edge after 10 s of standby | 662 mV | ss_cold |
 | From the wake edge: `awake_far` at 90%, `vgnd` under 50 mV, wordline at 50% | 0.94, 0.99, 2.58 ns | ss_cold |
 | Write energy per word, worst of two writes | 5.95 pJ | tt |
 | Idle cycle energy | 0.58 pJ | tt |
@@ -107,18 +111,19 @@ and covers 350.4 um2. The table below sets the schematic slice, which
 carries no wire capacitance, beside the extracted one.
 
 The schematic figures come from `signoff sim ... --schematic` runs of
-the same commit on 2026-12-24, each bench at its row's corner. The
+commit 8ad8e9f on 2026-12-24, each bench at its row's corner. Its cells
+and its read, energy and standby benches equal those of a4e9bc9. The
 energy run was made in a copy of commit 2f5a400, whose macro equals that
 of 8ad8e9f.
 
 | Figure | Corner | Schematic slice | Extracted slice | Extracted run |
 |---|---|---|---|---|
-| Read access | ss_cold | 3.13 ns | 3.46 ns | CI-4, CI-5 |
-| Clock to wordline | ss_cold | 1.59 ns | 1.75 ns | CI-4, CI-5 |
-| Read energy per word | tt | 8.56 pJ | 10.39 pJ | CI-4, CI-5 |
-| Standby core leakage | tt | 0.0180 nA | 0.0180 nA | CI-4, CI-5 |
-| Standby core leakage | ff_hot | 2.37 nA | 2.46 nA | CI-4, CI-5 |
-| Reduction by the footers | tt | 15.3 | 15.2 | CI-4, CI-5 |
+| Read access | ss_cold | 3.13 ns | 3.46 ns | CI-5, CI-9 |
+| Clock to wordline | ss_cold | 1.59 ns | 1.75 ns | CI-5, CI-9 |
+| Read energy per word | tt | 8.56 pJ | 10.39 pJ | CI-5, CI-9 |
+| Standby core leakage | tt | 0.0180 nA | 0.0180 nA | CI-5, CI-9 |
+| Standby core leakage | ff_hot | 2.37 nA | 2.46 nA | CI-5, CI-9 |
+| Reduction by the footers | tt | 15.3 | 15.2 | CI-5, CI-9 |
 
 ![Column slice](doc/bsram_column_layout.png)
 
@@ -138,17 +143,24 @@ corner (`model/access_runs.py`). The bench runs the access half at
 ss_cold only, together with the read testbench on the macro as its
 reference, and at every point of `make model-sweep`.
 
-| Corner | Model (nA) | Extracted slice (nA) | Error | Run |
-|---|---|---|---|---|
-| tt | 0.01733 | 0.01812 | 4.4% | CI-5 |
-| ff_hot | 2.348 | 2.458 | 4.5% | CI-5 |
-| fs_hot | 1.251 | 1.330 | 6.0% | CI-5 |
-| ss_cold | not judged | about 0.00008 | none | CI-5 |
-| sf_cold | not judged | about 0.0002 | none | CI-5 |
+The table below lists the model bench's figures in run CI-9, where the
+limit is 20% at every corner.
 
-At ss_cold and sf_cold the slice leaks 5 to 15 fA, below the resolution
-of ngspice's operating point there, so the bench's own balance check
-fails and no figure is printed. The row stays in `signoff/pending`.
+| Corner | Model (nA) | Extracted slice (nA) | Model `vgnd` (mV) | Slice `vgnd` (mV) | Error |
+|---|---|---|---|---|---|
+| tt | 0.01731 | 0.01795 | 441 | 428 | 3.6% |
+| ss_cold | 0.0000526 | 0.0000477 | 1009 | 728 | 10.3% |
+| ff_hot | 2.348 | 2.458 | 108 | 90 | 4.5% |
+| fs_hot | 1.251 | 1.330 | 26 | 29 | 6.0% |
+| sf_cold | 0.000224 | 0.000222 | 682 | 557 | 0.7% |
+
+At ss_cold the access half puts the read access at 3.50 ns against the
+macro read testbench's 3.46 ns (1.2%, limit 20%), with clock to wordline
+at 1.73 ns against 1.75 ns. At the cold corners the slice leaks tens to
+hundreds of fA, and the model's `vgnd` lies 125 to 281 mV above the
+slice's. The periphery carries most of the model's current there (84% at
+ss_cold and 59% at sf_cold), so the error stays within the limit
+although `vgnd` is off.
 
 The sequencer is placed and routed by the kit's OpenROAD flow scripts
 (`flow/run.sh`, the `flow` bench) on sky130_fd_sc_hd, with the 10 ns
@@ -159,36 +171,39 @@ output delay, so their timing is judged by the transistor benches. The
 macro benches simulate the Yosys synthesis netlist of the sequencer, not
 the flow's.
 
-In CI-5 the flow bench printed 0 route violations, a worst setup slack
+In CI-9 the flow bench printed 0 route violations, a worst setup slack
 of 2.57 ns and a worst hold slack of 0.32 ns (slow corner), and took
-1.6 minutes.
+1.1 minutes.
 
 ### 1.3 Run times
 
-Run CI-6, `.ci/run` in a fresh clone of commit d1d92b0 (which differs
-from 8ad8e9f in documents only) with an empty HOME on an otherwise idle
-machine, took 33 min 21 s of wall time and 211 CPU-minutes on 8 cores,
-against the specification's aim of 30 minutes. It gave every figure of
-CI-5 unchanged and the same verdicts. The times below are summed over
-each bench's runs in CI-6.
+Run CI-9 took 30 min 2 s of wall time on an otherwise idle machine,
+against the specification's aim of 30 minutes: 23 min 29 s for the spec
+check and 6 min 14 s for the fault check of `signoff/bausteinsram.toml`,
+and 19 s for the build, the unit and logic tests and
+`signoff/bsram_column.toml` together. The times below are summed
+over each bench's runs in the spec check.
 
 | Bench | Runs | Summed wall time (min) | Longest run (min) |
 |---|---|---|---|
-| column | 50 | 96.1 | 2.3 |
-| function | 5 | 48.1 | 14.4 (sf_cold) |
-| offset | 100 | 18.0 | 0.2 |
-| wake | 3 | 15.5 | 9.2 (ss_cold) |
+| column | 50 | 92.6 | 2.3 |
+| function | 5 | 45.1 | 12.6 (sf_cold) |
+| offset | 100 | 12.9 | 0.2 |
 | hold | 250 | 7.3 | 0.1 |
-| reset | 1 | 4.2 | 4.2 |
-| read, energy, flow | 1 each | 1.4, 1.2, 1.2 | |
-| model | 5 | 0.5 | 0.1 |
-| standby | 2 | 0.2 | 0.1 |
+| wake | 3 | 6.7 | 2.4 (ss_cold) |
+| reset | 1 | 3.7 | 3.7 |
+| model | 5 | 2.8 | 2.2 (ss_cold) |
+| read, energy, flow | 1 each | 1.5, 1.3, 1.1 | |
+| standby | 2 | 0.3 | 0.2 |
 
-The spec check took 28 min 10 s and the fault check, which reruns the
-offset row for the planted amplifier fault, 4 min 50 s. CI-5 took
-53 min 8 s on a machine shared with other simulations. The 50 mismatch
-runs of the column bench are the largest item, and the time target
-stays listed in `signoff/pending`.
+The fault check gives each of its three faults 8 // 3 = 2 cores, so the
+planted amplifier fault's 100 offset runs (12.3 CPU-minutes) ran two
+at a time for 6.2 minutes, while the other two faults were done after
+2 minutes. The same benches run at different speeds from one machine
+start to the next. Run CI-8, on commit 4b75a39 without device bypass in
+the function bench, took 39 min 30 s, and its column samples summed to
+120 minutes against 92.6 here. The time target stays listed in
+`signoff/pending`, with three attempts recorded.
 
 ## 2 Ports
 
