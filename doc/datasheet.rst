@@ -533,8 +533,9 @@ The macro is not finished in the following respects.
   wire each. Three attempts reached 8.50 pJ at best (attempt records
   under ``doc/attempts/``).
 - A whole CI run took 30 min 2 s on an idle machine (run CI-9) against
-  the aim of 30 minutes, and 39 min 30 s in run CI-8 before device
-  bypass in the function bench. The fault check gives each fault 2 of
+  the aim of 30 minutes, 36 min 51 s for the same work in run CI-10,
+  and 39 min 30 s in run CI-8 before device bypass in the function
+  bench. The fault check gives each fault 2 of
   the 8 cores, which leaves the amplifier fault's 100 offset runs at two
   at a time (attempt records under ``doc/attempts/``).
 - The planted pull-up slip is not counted as caught, because at ff_hot

@@ -23,6 +23,11 @@ Result
    spec check, which used 175 CPU-minutes (column 92.6, function 45.1),
    and 6 min 14 s for the fault check. Missed by 2 s.
 
+   Run CI-10, on commit d722d0e, which differs from a4e9bc9 in documents
+   and the wording of one message, gave the same figures and took
+   36 min 51 s: 26 min 31 s for the spec check (194 CPU-minutes) and
+   9 min 49 s for the fault check.
+
 Analysis
    The fault check gives each of the three faults a fixed share of
    8 // 3 = 2 cores. The amplifier fault reruns the offset row at

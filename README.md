@@ -46,7 +46,10 @@ slice's `signoff/bsram_column.toml`. CI-8, on commit 4b75a39, gave the
 same figures for every row except those of the function bench, which
 gained device bypass in a4e9bc9. In CI-8 the fault check failed, because
 the model bench stopped with no figure under the pull-up slip at two
-corners (failure 6.7). That slip is now listed as a miss.
+corners (failure 6.7). That slip is now listed as a miss. CI-10, on
+commit d722d0e, which differs from a4e9bc9 in documents and the wording
+of one message of the model bench, gave every figure and verdict of
+CI-9 unchanged.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -202,7 +205,10 @@ at a time for 6.2 minutes, while the other two faults were done after
 2 minutes. The same benches run at different speeds from one machine
 start to the next. Run CI-8, on commit 4b75a39 without device bypass in
 the function bench, took 39 min 30 s, and its column samples summed to
-120 minutes against 92.6 here. The time target stays listed in
+120 minutes against 92.6 here. Run CI-10 repeated the work of CI-9 on
+the same machine and took 36 min 51 s: 26 min 31 s for the spec check,
+whose runs summed to 194 minutes (column 100.3, function 47.6), and
+9 min 49 s for the fault check. The time target stays listed in
 `signoff/pending`, with three attempts recorded.
 
 ## 2 Ports
@@ -281,7 +287,7 @@ prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 | `scripts/draw_column.py` | the gdstk layout of the column slice, sized from the cell netlists (`make gds`) |
 | `rtl/bsram_sequencer.sv` | the sequencer, synthesised by `scripts/synth.tcl` and written to SPICE by `scripts/netlist_from_json.py` |
 | `flow/` | the kit's OpenROAD flow for the sequencer and its constraints, the `flow` bench |
-| `model/` | the standby leakage model and its fit, run by the `model` bench (`benches/model.py`) |
+| `model/` | the standby leakage and read access model and its fit, run by the `model` bench (`benches/model.py`) and `make model-sweep` |
 | `benches/` | ngspice testbenches, one for each figure prefix of the limits, and `measure.py`, which reads their output |
 | `scripts/make_stimulus.py` | input waveforms and expected data of the macro testbenches |
 | `scripts/crossings.py` | the shortest benches at the crossings of the ranges (`make crossings`, outside CI) |
