@@ -17,14 +17,15 @@ COLOURS = {1.62: "tab:blue", 1.8: "tab:green", 1.98: "tab:red"}
 TEMPERATURE_COLOURS = {-40.0: "tab:blue", 25.0: "tab:green", 85.0: "tab:red"}
 
 
-def read(path):
+def read(path, column):
+    """Rows of a sweep table with column as their value; the model curve must be there."""
     rows = []
     with open(path, newline="") as handle:
         lines = [line for line in handle if not line.startswith("#")]
     for row in csv.DictReader(lines):
         try:
             rows.append({"kind": row["kind"], "celsius": float(row["celsius"]),
-                         "supply": float(row["supply"]), "value": float(row["core_leakage_na"])})
+                         "supply": float(row["supply"]), "value": float(row[column])})
         except (KeyError, TypeError, ValueError) as error:
             raise SystemExit(f"plot_model: {path}: unreadable row {row}: {error}")
     if not any(row["kind"] == "model" for row in rows):
@@ -50,21 +51,6 @@ def leakage_figure(rows, out):
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
-
-
-def read_access(path):
-    rows = []
-    with open(path, newline="") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    for row in csv.DictReader(lines):
-        try:
-            rows.append({"kind": row["kind"], "celsius": float(row["celsius"]),
-                         "supply": float(row["supply"]), "value": float(row["access_ns"])})
-        except (KeyError, TypeError, ValueError) as error:
-            raise SystemExit(f"plot_model: {path}: unreadable row {row}: {error}")
-    if not any(row["kind"] == "model" for row in rows):
-        raise SystemExit(f"plot_model: {path} holds no model curve")
-    return rows
 
 
 def access_figure(rows, out):
@@ -96,10 +82,10 @@ def main(argv=None):
     parser.add_argument("--access-data", help="access.csv written by model/sweep.py")
     parser.add_argument("--access", default="doc/model_access.png")
     arguments = parser.parse_args(argv)
-    rows = read(arguments.sweep)
+    rows = read(arguments.sweep, "core_leakage_na")
     leakage_figure(rows, arguments.leakage)
     if arguments.access_data:
-        access_figure(read_access(arguments.access_data), arguments.access)
+        access_figure(read(arguments.access_data, "access_ns"), arguments.access)
     return 0
 
 
