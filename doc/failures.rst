@@ -285,3 +285,49 @@ Each entry gives what failed, the cause and the fix.
    or the cells, and the periphery carries 56 to 62% of the slice
    current, so only the pull-ups moved the row past its limit. Not mended: the slip stays planted and is listed as
    a miss in ``signoff/pending``.
+
+6.8 Search for a model fault that is caught
+   Slips in blocks of the read path and in the footer were tried in
+   patched copies of commit c2a87b7 with ``signoff sim`` of the model
+   bench on 2026-12-25, with the slice rebuilt by ``make gds`` and
+   matched by ``signoff extract`` each time unless noted. The access
+   model follows every block that it simulates, so only a slip whose
+   effect its decks leave out can move ``model_access``, and the
+   precharge is the one block of the read path that they hold off.
+
+   .. list-table:: Slips tried for the fourth fault
+      :header-rows: 1
+
+      * - Slip
+        - Figures
+      * - precharge pair at L = 1.5 um
+        - ``model_access`` 3.72% at ss_cold, macro 3.38 ns against the
+          model's 3.50 ns
+      * - precharge pair at W = 8.4 um
+        - no figure at ss_cold: the slice's cells lose their data below
+          the ``vgnd`` balance
+      * - precharge pair and equaliser at L = 1.5 um
+        - the slice fails LVS, and the macro read of word 0 at ss_cold
+          returns a wrong ``dout0``
+      * - amplifier input pair at W = 60 um
+        - no figure at ss_cold: the slice's operating point needs
+          stepping
+      * - footer at W = 40 um
+        - ``model_leakage`` 36.9% (tt), 32.0% (ff_hot), 18.0% (sf_cold),
+          no figure at fs_hot (the balance search ends with 1.45% of the
+          slice current in the ``vgnd`` source) and a wrong ``dout0`` in
+          the macro read at ss_cold
+      * - footer at nf = 4, same width
+        - ``model_leakage`` 14.6% (tt), 1.7% (ff_hot), 5.6% (fs_hot), no
+          figure at sf_cold (the cells lose their data below the balance)
+      * - footer at nf = 8, same width
+        - ``model_leakage`` 24.4% (tt), 18.0% (ss_cold), 3.9% (ff_hot),
+          5.5% (fs_hot), 3.2% (sf_cold), ``model_access`` 0.83%
+
+   The last slip moves the row past its limit at tt and leaves a figure
+   at every corner, so it is planted as ``tests/faults/footer_fingers.patch``.
+   The slice then settles at 514 mV of ``vgnd`` against the model's
+   441 mV and leaks 0.0139 nA against the model's 0.0173 nA at tt,
+   because the 0.5 um fingers leak less per um than the intended 2 um
+   ones (failure 3.7). The pull-up slip stays planted and listed as a
+   miss.
