@@ -232,10 +232,10 @@ run that now covers it. Rows marked open name the item in
      - The architecture still says that reset leaves the footers on, and
        describes ``bsram_sense_delay`` as an inverter chain.
      - minor
-     - The project's own files follow the design. The architecture is
-       not the project's to edit.
-     - Rows ``architecture_reset_footers`` and
-       ``architecture_sense_delay`` in ``signoff/pending``
+     - The project's own files follow the design, and the architecture
+       now describes reset with the footers off, the replica sense
+       timing and the model bench's access figure.
+     - Closed, no test needed
 
 2 Runs outside CI
 =================
@@ -308,232 +308,6 @@ states.
        bench reads 259.0 mV for column 0 (run CI-4), and the column bench
        with 5.5 fF on ``sae`` and 2.8 fF on each wordline, per column,
        reads 258.8 mV, 0.2 mV apart.
-   * - DR8
-     - The footer was to be sized at fs_hot, which is not the binding
-       corner for pull-ups of 0.5 um or longer.
-     - wastes time
-     - The footer is sized on the hold bench at all five corners.
-     - ``hold`` bench at five corners
-   * - DR9
-     - The CPU budget left out its largest items.
-     - wastes time
-     - Runs budgeted by count and measured; the netlist expansion of the
-       kit's binned models dominates a macro run.
-     - Run times in the README
-   * - DR10
-     - Clock to wordline under-budgeted.
-     - minor
-     - Budget 2.0 ns at ss_cold.
-     - ``read`` bench prints ``clock_to_wordline_ns``
-   * - DR11
-     - Read energy split under-counts the sequencer.
-     - minor
-     - Budget re-split to 4.3 pJ.
-     - ``energy`` bench prints ``idle_energy_pj`` beside the read
-   * - DR12
-     - A reset in mid-write ends the pulse early.
-     - minor
-     - The word being written is undefined after such a reset; every
-       other word is kept.
-     - ``reset`` bench (own row ``reset_during_write``)
-   * - DR13
-     - A reset in mid-write of word 15 that clears ``addr_q`` at once
-       moves the open wordline to word 0 while the bitlines still carry
-       word 15's data.
-     - serious
-     - ``addr_q`` and ``din_q`` are latches that open only while ``clk``
-       and ``pre_n`` are both low; ``rst_n`` drops ``wl_en`` and
-       ``write_en`` directly and never touches ``addr_q``.
-     - Logic bench (mid-write reset keeps ``addr_q``); ``reset`` bench
-       reads the other 15 words back on transistors at fs_hot
-   * - DR14
-     - No minimum clock high time, low time or period was defined, so
-       the phase budgets had no value.
-     - serious
-     - The minimum period is 10 ns with 5 ns high and 5 ns low, and
-       every macro bench runs at exactly these values.
-     - ``function`` bench at five corners; own rows
-       ``sense_in_high_phase`` and ``precharge_equal``
-   * - DR15
-     - ``dout`` moved in 31 of 32 write cycles at ff_hot and fs_hot, because
-       the isolation pfets passed a bitline held at 0 V into the output
-       latch while ``sae`` was low.
-     - serious
-     - A latch-type amplifier with the bitlines on its input gates only.
-       Its outputs rest at ``vdd`` while ``sae`` is low, so the output
-       latch takes data only while ``sae`` is high.
-     - Own row ``dout_still_in_writes`` (``function.write_dout_moves``,
-       at most 0, five corners)
-   * - DR16
-     - Precharge turned on while the written row's wordline was still
-       open, for 0.76 ns at ss_cold and 0.68 ns at fs_hot at the end of
-       every write.
-     - serious
-     - A dummy row, decoded and loaded like a real one, returns ``wl_far``
-       to the sequencer, and ``pre_n`` and the latches wait for it.
-     - Own row ``precharge_after_wordline``
-       (``function.precharge_overlap_ns``, at most 0, five corners);
-       logic bench
-   * - DR17
-     - ``sae`` fired after splits of 1.1 to 1.7 V, so the amplifier's
-       offset never mattered and the mismatch row could not fail on it.
-     - serious
-     - A replica bitline with two replica cells, on a replica wordline
-       decoded two gates ahead of a real row, fires ``sae`` in reads.
-       The access devices moved to L = 1 um so that the bitline does not
-       outrun the detector and driver. The offset bench then showed a
-       hysteresis of 45 mV from the nand output latch on ``out_t`` and
-       ``out_c``, and a sigma of 9 mV. Equal buffers now isolate the
-       latch, and the input pair and n latch are larger (3 sigma about
-       the mean under 15 mV at ss_cold and sf_cold).
-     - Own rows ``split_at_sae_smallest`` (at least 60 mV, three times
-       the 20 mV offset budget) and ``split_at_sae_largest`` (at most
-       600 mV); ``offset`` bench with 50 samples, own rows
-       ``sense_offset`` and ``sense_offset_after_one`` (within 20 mV,
-       ss_cold and sf_cold)
-   * - DR18
-     - The standby current at the ``vdd`` pin was not measured, and the
-       footerless periphery drew about nine times the core at tt.
-     - serious
-     - The wake bench prints the macro's own supply current at the end
-       of 10 s of standby with the clock stopped.
-     - Own rows ``standby_pin_tt`` (at most 5 nA) and
-       ``standby_pin_ff_hot`` (at most 500 nA)
-   * - DR19
-     - ``hold = clk | pre_n`` stayed low through a standby with the clock
-       stopped, so ``din`` edges switched every slice's write-driver
-       inverter on the core supply.
-     - serious
-     - ``hold = clk | pre_n | sleep``. The macro benches keep ``sleep`` high
-       through standby and drop it in the low phase before the wake edge.
-     - Logic bench (``addr_q`` and ``din_q`` still while ``sleep`` is high,
-       clock running and stopped)
-   * - DR20
-     - ``awake_q`` reset to 1, so a reset during a stopped-clock standby
-       turned every footer on.
-     - minor
-     - ``awake_q`` resets to 0. The first edge after a reset that samples
-       ``sleep = 0`` turns the footers on and carries out its access as
-       at a wake edge.
-     - Logic bench and reset test
-   * - DR21
-     - The hold bench drove ``wl``, ``pre_n`` and ``awake`` from plain
-       sources.
-     - minor
-     - The controls go through kit buffers on a fixture supply.
-     - ``hold`` bench
-   * - R1
-     - The dummy row's cells had their bitlines on ``vdd``, so each drew a
-       read current (47.8 uA at tt) while ``wl_far`` was high. Read energy
-       rose to 7.70 pJ at tt against the 7 pJ limit.
-     - serious
-     - The dummy cells sit wholly on ``vss``. They load the row with gate
-       charge and draw no read current.
-     - ``energy`` bench (``read_energy``)
-   * - R2
-     - The column bench loaded each wordline with the charge of a cell
-       with 0.25 um access devices (1.33 fF a column against 2.9 fF), so
-       its wordlines rose 0.15 ns early and its split at ``sae`` at
-       ss_cold was 587 to 773 mV against 131 to 221 mV with the right load.
-     - serious
-     - The load is 2.9 fF a column, measured on the L = 1 um cell.
-     - ``column`` bench (``function_mismatch``)
-   * - R3
-     - ``sae`` follows the replica wordline by gate delays, because three
-       replica cells empty ``rbl`` in about 0.2 ns. The split at ``sae``
-       therefore spreads by a factor of about four over the corners, and
-       wordline wire delay in the macro moves it.
-     - minor
-     - None now. The macro's split rows hold it between 60 and 600 mV at
-       every corner, on the extracted slice.
-     - Own rows ``split_at_sae_smallest`` and ``split_at_sae_largest``
-   * - R4
-     - The amplifier's 1.5 um2 input gates kick the high bitline from
-       1.67 to 1.07 V at sf_cold after ``sae``, while the wordline stays
-       open for 1.7 ns more.
-     - minor
-     - None now. No read disturb was seen at any corner, and the
-       decision is already latched.
-     - ``function`` and ``column`` benches (bit errors)
-   * - R5
-     - The architecture still says that reset leaves the footers on, and
-       describes ``bsram_sense_delay`` as an inverter chain.
-     - minor
-     - The project's own files follow the design. The architecture is
-       not the project's to edit.
-     - Rows ``architecture_reset_footers`` and
-       ``architecture_sense_delay`` in ``signoff/pending``
-
-2 Runs outside CI
-=================
-
-The checks below were run once and are not repeated in CI.
-Each was a ``signoff sim`` run of the bench named, on the schematic, on
-2026-12-24. The standby currents at t and 2t and the ff_hot currents
-come from the cells after the periphery leakage fix (failures, entry
-2.2). Every other check ran on the cells before that fix. The fix
-touched only the sense amplifier and the write driver, which the hold
-bench does not contain and which do not drive the footer line or the
-wordlines. The DR6 pair was repeated on the drawn slice, as its row
-states.
-
-.. list-table:: Review checks run outside CI
-   :header-rows: 1
-   :widths: 8 46 46
-
-   * - ID
-     - Check
-     - Result
-   * - DR1
-     - Footer on (``awake`` at vdd): bench figure against the forced-node
-       largest square of the same sample, within 5 mV
-     - Missed as written. The forced-node squares read 6 to 42 mV above
-       the bench, because forcing a node drives up to 50 mV onto
-       ``vgnd`` through the footer's on-resistance. With ``vgnd`` tied to
-       ``vss`` in both, they agree within 0.75 mV at all five corners and
-       within 1.43 mV over 10 samples at tt and ss_cold.
-   * - DR1
-     - Footer-width sweep at tt, footer off
-     - Margin rises with width: 252.6, 278.3, 312.0, 329.7, 346.9, 363.5
-       and 381.8 mV for 0.42, 1, 2, 4, 8, 16 and 32 um.
-   * - DR1
-     - gmin 1e-18 against 1e-19 S
-     - ``snm_mv`` moves by 1.3 mV or less, ``vgnd_mv`` by 1.3% or less;
-       ``core_leakage_na`` by 0.005% or less.
-   * - DR2
-     - Standby current at t and 2t (5 s and 10 s)
-     - Within 0.07% at every corner (tt 0.0248 nA, ss_cold 0.00126 nA).
-   * - DR2
-     - ``vgnd`` at the wake edge against the hold bench's balance at
-       ss_cold
-     - 680.7 mV after 10 s of standby against 727.9 mV, 94%. After 1 s it
-       was 577 mV (79%), which is why standby is now held for 10 s.
-   * - DR2
-     - Footer left on in the standby bench
-     - ``core_leakage_na`` rose from 0.091 to 0.375 nA at tt (cells before
-       the periphery fix). The planted fault itself is not built yet.
-   * - DR4
-     - Wake bench at ss_cold, sf_cold and fs_hot: ``awake`` at 90% at the
-       last footer, ``vgnd`` under 50 mV, wordline at 50%, from the wake
-       edge
-     - ss_cold 1.13, 1.18 and 2.40 ns; sf_cold 1.05, 1.03 and 2.17 ns;
-       fs_hot 0.74 ns, ``vgnd`` already 37 mV, 1.68 ns. The wordline opens
-       last at every corner, with ``vgnd`` at 0.8 mV or less.
-   * - DR5
-     - Fixture buffers doubled, all five corners
-     - ``fixture_na`` doubles, ``core_leakage_na`` moves by 0.1% or less.
-       At ff_hot the core draws 2.54 nA and the fixture 3.44 nA.
-   * - DR6
-     - Smallest split at ``sae`` of column 0 at ss_cold, no mismatch,
-       column bench against function bench
-     - First made near saturation, 1461.1 mV against 1464.6 mV. Repeated
-       with the replica timing and the drawn slice: the column bench read
-       252.1 mV against 227.4 mV, 25 mV optimistic, because a linear
-       load on ``sae`` moved its mid-point 35 ps late and the wordline
-       load measured at tt was too heavy at ss_cold. With 15 real
-       amplifiers on ``sae`` and 2.8 fF a column of wordline charge the
-       column bench reads 226.9 mV, 0.5 mV from the function bench. Both
-       runs used the amplifier before its offset repair.
    * - DR8
      - Footer-width sweep at ss_cold
      - ``vgnd`` never runs away: 633 mV at 32 um to 775 mV at 0.42 um,
