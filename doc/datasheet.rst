@@ -20,9 +20,18 @@ supply. The macro's main figure is this standby leakage of the core.
 A read precharges both bitlines in the low phase of the clock, opens one
 wordline in the high phase, and fires the latch-type sense amplifiers
 from a replica bitline of two cells, so the split at ``sae`` follows the
-cell's own read current at every corner. A dummy row returns the end of
-the wordline pulse (``wl_far``) before precharge is released. The
-sequencer is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+cell's own read current at every corner. ``sae`` also ends the read's
+wordline pulse, so the low bitline stops near the split, and precharge
+waits until ``sae`` has fallen. A dummy row returns the end of the
+wordline pulse (``wl_far``) before precharge is released. The sequencer
+is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+
+The specification names an inverter-chain delay for ``sae``. The macro
+times ``sae`` instead from a replica bitline, a detector on it and a
+driver chain (``bsram_sense_delay``), because a fixed chain gave splits of
+1.3 to 1.7 V at ``sae`` over the corners (review finding DR17). With
+such splits the amplifier's offset never mattered and the mismatch rows
+could not fail on it, and every read cost a full bitline swing.
 
 The blocks are shown below.
 
