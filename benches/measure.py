@@ -161,6 +161,66 @@ def precharge_overlap(data, vdd, words=16, step=2e-12):
     return longest
 
 
+def precharge_under_sae(data, vdd, step=2e-12):
+    """The longest time for which pre_n is below 50% of vdd while sae is above 50%."""
+    time = trace(data, "time")
+    grid = numpy.arange(time[0], time[-1], step)
+    both = ((numpy.interp(grid, time, trace(data, "v(xdut.pre_n)")) < 0.5 * vdd)
+            & (numpy.interp(grid, time, trace(data, "v(xdut.sae)")) > 0.5 * vdd))
+    if not both.any():
+        return 0.0
+    edges = numpy.diff(numpy.concatenate(([0], both.astype(numpy.int8), [0])))
+    return float((numpy.nonzero(edges == -1)[0] - numpy.nonzero(edges == 1)[0]).max()) * step
+
+
+def read_windows(data, cycles, vdd):
+    """For each read: sae rising, sae falling and pre_n falling after it, all at 50%."""
+    time, sae, pre_n = trace(data, "time"), trace(data, "v(xdut.sae)"), trace(data, "v(xdut.pre_n)")
+    windows = []
+    for cycle in cycles:
+        if cycle["kind"] != "read":
+            continue
+        start, stop = cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9
+        fire = first_crossing(time, sae, vdd / 2, True, start, stop, "sae")
+        release = first_crossing(time, sae, vdd / 2, False, fire, stop, "sae")
+        precharge = first_crossing(time, pre_n, vdd / 2, False, fire, stop, "pre_n")
+        windows.append((start, fire, release, precharge))
+    if not windows:
+        raise MeasureError("no read cycle")
+    return windows
+
+
+def bitline_lows(data, cycles, vdd, columns=COLUMNS):
+    """The lowest of bl and blb over the columns in each read, from the clock edge to the start of precharge."""
+    time = trace(data, "time")
+    lows = []
+    for start, _, _, precharge in read_windows(data, cycles, vdd):
+        inside = (time >= start) & (time <= precharge)
+        if inside.sum() < 2:
+            raise MeasureError("read window holds fewer than two points")
+        lows.append(min(float(trace(data, f"v(xdut.xcolumn{column}.{side})")[inside].min())
+                        for column in range(columns) for side in ("bl", "blb")))
+    return lows
+
+
+def kickbacks(data, cycles, vdd, columns=COLUMNS):
+    """The largest drop of the high bitline below its level at sae, while sae is high, in each read."""
+    time = trace(data, "time")
+    drops = []
+    for _, fire, release, _ in read_windows(data, cycles, vdd):
+        inside = (time >= fire) & (time <= release)
+        if inside.sum() < 2:
+            raise MeasureError("sae pulse holds fewer than two points")
+        largest = 0.0
+        for column in range(columns):
+            bl = trace(data, f"v(xdut.xcolumn{column}.bl)")
+            blb = trace(data, f"v(xdut.xcolumn{column}.blb)")
+            high = bl if sample(time, bl, fire) >= sample(time, blb, fire) else blb
+            largest = max(largest, sample(time, high, fire) - float(high[inside].min()))
+        drops.append(largest)
+    return drops
+
+
 def sense_margins(data, cycles, vdd, high_ns):
     """For each read, the time from sae rising to the falling clock edge, both at 50%."""
     time, clk, sae = trace(data, "time"), trace(data, "v(clk)"), trace(data, "v(xdut.sae)")
@@ -227,7 +287,7 @@ def supply_energy(data, start, stop, vdd, current="i(vdd)"):
 # benches
 # ----------------------------------------------------------------------
 
-def function(data, table, vdd):
+def pattern(data, table, vdd):
     cycles = table["cycles"]
     splits = splits_at_sae(data, cycles, vdd)
     return {"bit_errors": bit_errors(data, cycles, vdd),
@@ -238,6 +298,18 @@ def function(data, table, vdd):
             "largest_inequality_mv": 1e3 * max(inequality_at_edges(data, cycles, vdd)),
             "sense_margin_ns": 1e9 * min(sense_margins(data, cycles, vdd, table["high_ns"])),
             "largest_vgnd_mv": 1e3 * largest_vgnd(data, cycles)}
+
+
+def function(data, table, vdd):
+    """The pattern figures, and the read's own timing and bitline figures."""
+    cycles = table["cycles"]
+    figures = pattern(data, table, vdd)
+    figures.update({"precharge_under_sae_ns": 1e9 * precharge_under_sae(data, vdd),
+                    "precharge_after_sae_ns": 1e9 * min(precharge - release for _, _, release, precharge
+                                                        in read_windows(data, cycles, vdd)),
+                    "bitline_low_mv": 1e3 * min(bitline_lows(data, cycles, vdd)),
+                    "kickback_mv": 1e3 * max(kickbacks(data, cycles, vdd))})
+    return figures
 
 
 def measured_read(cycles):
@@ -310,7 +382,7 @@ def energy(data, table, vdd):
             "bit_errors": bit_errors(data, cycles, vdd)}
 
 
-BENCHES = {"function": function, "reset": function, "column": column, "read": read, "wake": wake, "energy": energy}
+BENCHES = {"function": function, "reset": pattern, "column": column, "read": read, "wake": wake, "energy": energy}
 
 
 def main(argv):

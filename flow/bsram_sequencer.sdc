@@ -29,7 +29,7 @@ set_input_delay -clock clk -min 1.0 $macro_inputs
 set gate_cap [expr {0.009004 / (4 * (0.65 + 1.00) * 0.15)}]
 
 # Gate areas in um2, as W x L of the devices that each net reaches
-set nand_input     [expr {0.84 * 0.35 + 1.68 * 0.15}]
+set nand_input     [expr {0.84 * 0.15 + 1.68 * 0.15}]
 set inverter_input [expr {0.84 * 0.35 + 0.42 * 0.15}]
 set precharge      [expr {2 * 0.84 * 0.15 + 0.42 * 0.15}]
 set sense_amp_sae  [expr {4 * 0.42 * 0.15 + 2 * 0.25}]

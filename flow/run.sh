@@ -72,12 +72,13 @@ report_worst_slack -min -digits 4
 TCL
   sta -no_init -no_splash -exit "$script" > "$report" 2>&1 || fail "OpenSTA failed at $corner, see $report"
 
-  # Only the tree's dummy loads, whose outputs are open, may lack parasitics
+  # Only the tree's dummy loads, buffers or inverters whose outputs are
+  # open, may lack parasitics
   grep -qx 'Found 0 partially unannotated drivers.' "$report" \
     || fail "partly unannotated nets at $corner, see $report"
   awk '/unannotated drivers\.$/ && !/partially/ {listed = 1; next}
        /partially unannotated/ {listed = 0}
-       listed && $1 !~ /^clkload[0-9]+\/X$/ {bad = 1}
+       listed && $1 !~ /^clkload[0-9]+\/[XY]$/ {bad = 1}
        END {exit bad}' "$report" || fail "unannotated nets at $corner, see $report"
 
   worst_setup=$(sed -n 's/^worst slack max \([-0-9.]*\)$/\1/p' "$report")

@@ -23,8 +23,8 @@ module bsram_sequencer (
 
   logic access_request, read_request, write_request;
   logic access_clk, read_clk, write_clk;
-  logic run, enable, read_open;
-  logic awake_q, hold;
+  logic run, enable, read_open, wordline_off;
+  logic awake_q, hold, hold_data, data_open;
 
   // ----------------------------------------------------------------------
   // Requests, latched in the low phase
@@ -68,19 +68,25 @@ module bsram_sequencer (
 
   // Instantiated to fix their structure and drive strength, because the
   // edge order of the four outputs rests on it.
-  sky130_fd_sc_hd__a22o_2 wordline_gate (
-    .A1(write_clk), .A2(enable), .B1(read_clk), .B2(read_open), .X(wl_en)
+  sky130_fd_sc_hd__a22oi_2 wordline_gate (
+    .A1(write_clk), .A2(enable), .B1(read_clk), .B2(read_open), .Y(wordline_off)
   );
+
+  // sae ends a read's wordline through one nfet of this gate, because the
+  // path through read_open took 1.2 ns and let the cell pull the low
+  // bitline to ground. read_open still holds wl_en low after sae falls.
+  sky130_fd_sc_hd__nor2_4 read_stop_gate (.A(sae), .B(wordline_off), .Y(wl_en));
 
   sky130_fd_sc_hd__and2_1 sense_gate (.A(read_clk), .B(enable), .X(sense));
 
   // pre_n holds until wl_far, the end of the dummy wordline, has fallen,
-  // because wl_en falls several stages before the real wordlines do.
+  // because wl_en falls several stages before the real wordlines do, and
+  // until sae has fallen, so that no amplifier is enabled under precharge.
   // write_en waits for pre_n to rise and falls with wl_en, ahead of pre_n.
   // Taking write_en into pre_n as well would close a loop through the two
   // gates.
-  sky130_fd_sc_hd__a211o_4 precharge_gate (
-    .A1(access_clk), .A2(enable), .B1(wl_en), .C1(wl_far), .X(pre_n)
+  sky130_fd_sc_hd__a2111o_4 precharge_gate (
+    .A1(access_clk), .A2(enable), .B1(wl_en), .C1(wl_far), .D1(sae), .X(pre_n)
   );
 
   sky130_fd_sc_hd__and4_4 write_enable_gate (
@@ -94,13 +100,21 @@ module bsram_sequencer (
   // Open only while clk, pre_n and sleep are all low. pre_n keeps addr_q
   // and din_q still until the wordlines are down, and sleep keeps input
   // activity in standby away from the core. An access at the wake edge is
-  // captured once sleep has fallen in the low phase before it.
-  sky130_fd_sc_hd__or3_2 hold_gate (.A(clk), .B(pre_n), .C(sleep), .X(hold));
+  // captured once sleep has fallen in the low phase before it. The data
+  // latches open only under a write request or a reset, so din moving in
+  // reads draws nothing from the write drivers, and din_q is known once
+  // the reset has passed a low phase.
+  assign data_open = we | ~rst_n;
+
+  sky130_fd_sc_hd__or3_2  hold_gate      (.A(clk), .B(pre_n), .C(sleep), .X(hold));
+  sky130_fd_sc_hd__or4b_2 data_hold_gate (.A(clk), .B(pre_n), .C(sleep), .D_N(data_open), .X(hold_data));
 
   always_latch
-    if (!hold) begin
+    if (!hold)
       addr_q <= addr;
-      din_q  <= din;
-    end
+
+  always_latch
+    if (!hold_data)
+      din_q <= din;
 
 endmodule

@@ -244,3 +244,99 @@ def test_largest_vgnd_takes_the_higher_column_after_the_first_access():
     assert measure.largest_vgnd(data, cycles) == pytest.approx(0.04)
     data = {"time": TIME, "v(xdut.xcolumn0.vgnd)": high, "v(xdut.xcolumn15.vgnd)": low}
     assert measure.largest_vgnd(data, cycles) == pytest.approx(0.04)
+
+
+# ----------------------------------------------------------------------
+# read timing and bitline figures
+# ----------------------------------------------------------------------
+
+def pulse(rise, fall, edge=0.1e-9):
+    return numpy.minimum(step(rise, edge=edge), step(fall, rising=False, edge=edge))
+
+
+def read_data(sae_fall, precharge_fall, low=(), kick=()):
+    """A read from 10 ns: pre_n high until precharge_fall, sae high from 12 ns until sae_fall.
+    low maps a column to the lowest level of its blb, reached at 13 ns; kick maps a
+    column to the dip of its high bl at 12.5 ns."""
+    data = {"time": TIME, "v(clk)": pulse(10e-9, 15e-9),
+            "v(xdut.pre_n)": pulse(9e-9, precharge_fall), "v(xdut.sae)": pulse(12e-9, sae_fall)}
+    for column in range(16):
+        depth = VDD - dict(low).get(column, VDD - 0.3)
+        fall = numpy.interp(TIME, [10e-9, 13e-9, precharge_fall, precharge_fall + 0.5e-9], [0, depth, depth, 0])
+        dip = dict(kick).get(column, 0.0) * numpy.exp(-((TIME - 12.5e-9) / 0.1e-9) ** 2)
+        data[f"v(xdut.xcolumn{column}.blb)"] = VDD - fall
+        data[f"v(xdut.xcolumn{column}.bl)"] = VDD - dip
+    return data
+
+
+READ = [{"kind": "read", "edge_ns": 10.0, "end_ns": 20.0}]
+
+
+def test_precharge_under_sae_of_a_late_sae():
+    assert measure.precharge_under_sae(read_data(16.0e-9, 15.6e-9), VDD) == pytest.approx(0.4e-9, abs=5e-12)
+
+
+def test_precharge_under_sae_is_zero_when_sae_falls_first():
+    data = read_data(15.3e-9, 15.6e-9)
+    assert measure.precharge_under_sae(data, VDD) == 0.0
+    _, _, release, precharge = measure.read_windows(data, READ, VDD)[0]
+    assert precharge - release == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_precharge_under_sae_without_sae_fails():
+    data = read_data(16.0e-9, 15.6e-9)
+    del data["v(xdut.sae)"]
+    with pytest.raises(measure.MeasureError):
+        measure.precharge_under_sae(data, VDD)
+
+
+def test_bitline_low_is_the_lowest_column_either_way():
+    assert measure.bitline_lows(read_data(15.3e-9, 15.6e-9, low={3: 1.2, 9: 0.9}), READ, VDD) == \
+        pytest.approx([0.9], abs=1e-3)
+    assert measure.bitline_lows(read_data(15.3e-9, 15.6e-9, low={3: 0.9, 9: 1.2}), READ, VDD) == \
+        pytest.approx([0.9], abs=1e-3)
+
+
+def test_bitline_low_stops_at_precharge():
+    # blb of every column falls to 1.5 V, then to 0 V after precharge would have begun
+    data = read_data(15.3e-9, 15.6e-9)
+    late = TIME > 15.7e-9
+    for column in range(16):
+        data[f"v(xdut.xcolumn{column}.blb)"][late] = 0.0
+    assert measure.bitline_lows(data, READ, VDD) == pytest.approx([1.5], abs=1e-3)
+
+
+def test_bitline_low_without_precharge_fails():
+    data = read_data(15.3e-9, 15.6e-9)
+    data["v(xdut.pre_n)"] = numpy.full_like(TIME, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.bitline_lows(data, READ, VDD)
+
+
+def test_kickback_is_the_largest_drop_of_the_high_side_either_way():
+    for kick in ({2: 0.08, 11: 0.2}, {2: 0.2, 11: 0.08}):
+        assert measure.kickbacks(read_data(15.3e-9, 15.6e-9, kick=kick), READ, VDD) == \
+            pytest.approx([0.2], abs=2e-3)
+
+
+def test_kickback_ignores_the_low_side_and_a_rise():
+    # the low side keeps falling after sae and the high side rises: no kickback
+    data = read_data(15.3e-9, 15.6e-9)
+    for column in range(16):
+        data[f"v(xdut.xcolumn{column}.bl)"] = VDD + 0.05 * step(12.5e-9) / VDD
+    assert measure.kickbacks(data, READ, VDD) == pytest.approx([0.0], abs=1e-6)
+
+
+def test_kickback_takes_the_high_side_when_bl_is_low():
+    data = read_data(15.3e-9, 15.6e-9, kick={5: 0.15})
+    for column in range(16):
+        data[f"v(xdut.xcolumn{column}.bl)"], data[f"v(xdut.xcolumn{column}.blb)"] = \
+            data[f"v(xdut.xcolumn{column}.blb)"], data[f"v(xdut.xcolumn{column}.bl)"]
+    assert measure.kickbacks(data, READ, VDD) == pytest.approx([0.15], abs=2e-3)
+
+
+def test_kickback_without_a_bitline_fails():
+    data = read_data(15.3e-9, 15.6e-9)
+    del data["v(xdut.xcolumn7.blb)"]
+    with pytest.raises(measure.MeasureError):
+        measure.kickbacks(data, READ, VDD)

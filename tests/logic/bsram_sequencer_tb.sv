@@ -157,14 +157,16 @@ module bsram_sequencer_tb;
     end
   end
 
-  // A write's wordline falls with clk, so pre_n waits for wl_far
+  // A write's wordline falls with clk, so pre_n waits for wl_far, and a
+  // read's pre_n waits for sae to fall
   always @(negedge clk) begin
     #1.5;
     if (checking) begin
       expect_bit("wl_en (low phase)", wl_en, 1'b0);
       expect_bit("write_en (low phase)", write_en, 1'b0);
       expect_bit("sense (low phase)", sense, 1'b0);
-      expect_bit("pre_n (low phase, wl_far)", pre_n, mode == WRITE && !reset_seen);
+      expect_bit("pre_n (low phase, wl_far or sae)", pre_n,
+                 (mode == WRITE || mode == READ) && !reset_seen);
     end
 
     #(WL_FAR_DELAY);
@@ -183,9 +185,12 @@ module bsram_sequencer_tb;
   logic        last_sleep  = 1'b0;
   logic [19:0] last_held   = '0;
 
-  always @(negedge pre_n)
+  always @(negedge pre_n) begin
     if (checking && wl_far !== 1'b0)
       fail("pre_n fell while wl_far is high");
+    if (checking && sae !== 1'b0)
+      fail("pre_n fell while sae is high");
+  end
 
   initial begin
     #0.05;
@@ -201,6 +206,8 @@ module bsram_sequencer_tb;
           fail("write_en high while awake is low");
         if (wl_far && !pre_n)
           fail("pre_n low while wl_far is high");
+        if (sae && !pre_n)
+          fail("pre_n low while sae is high");
         if (wl_en && last_wl_en && {addr_q, din_q} !== last_held)
           fail($sformatf("addr_q/din_q moved under wl_en: %h -> %h", last_held, {addr_q, din_q}));
         if (wl_far && last_wl_far && {addr_q, din_q} !== last_held)
