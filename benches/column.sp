@@ -79,7 +79,12 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 dout0 vdd column_slice
 * moved by 0.3 to 8.3 mV. It is read between timepoints about 125 ps
 * apart while it grows by 0.7 mV/ps, and a reltol of 9e-4 alone moves it
 * by 16 mV.
-.option method=trap klu bypass=1
+* Node and current tolerances of 1 mV and 10 nA, no looser than reltol
+* already allows on nodes above 1 V, let bypass skip more devices. With
+* one reset cycle less in the stimulus, the nominal run at ss_cold went
+* from 104 to 114 s of CPU to 82 s, and at tt from 95 s to 89 s, with the
+* same errors and the split 12.2 mV higher and 8.5 mV lower.
+.option method=trap klu bypass=1 vntol=1e-3 abstol=1e-8
 .tran 2n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(dout0) v(xdut.xcolumn0.bl) v(xdut.xcolumn0.blb)
 

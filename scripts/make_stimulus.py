@@ -139,8 +139,10 @@ def netlist(name, table, loads=BITS, inputs=INPUTS):
 
 
 def sequences():
+    # rst_n is already low through the supply ramp, so the long pattern
+    # benches take one reset cycle
     function = Sequence()
-    function.reset()
+    function.reset(1)
     function.idle()
     for pattern in (checkerboard, lambda word: inverse(checkerboard(word))):
         for word in range(WORDS):
@@ -171,7 +173,7 @@ def sequences():
 
     # a reset in mid-write of word 15 must leave every other word as it was
     reset = Sequence()
-    reset.reset()
+    reset.reset(1)
     reset.idle()
     for word in range(WORDS):
         reset.write(word, checkerboard(word))
@@ -192,7 +194,6 @@ def wake(hold_ns):
     sequence.read(10, inverse(0xA5A5))
     sequence.standby(hold_ns)
     sequence.read(5, 0xA5A5)
-    sequence.idle()
     return sequence
 
 
