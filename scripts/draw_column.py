@@ -15,8 +15,7 @@ CELL_FILES = {
     "bsram_bitcell": ("xpu_q", "xpu_qb", "xpd_q", "xpd_qb", "xax_q", "xax_qb"),
     "bsram_footer": ("xsleep",),
     "bsram_precharge": ("xpre_bl", "xpre_blb", "xeq"),
-    "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb",
-                           "xres_bl", "xres_blb"),
+    "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb"),
     "bsram_sense_amp": ("xpre_t", "xpre_c", "xpre_xt", "xpre_xc", "xlat_pt", "xlat_pc",
                         "xlat_nt", "xlat_nc", "xin_t", "xin_c", "xtail", "xbuf_tp", "xbuf_tn",
                         "xbuf_cp", "xbuf_cn", "xset", "xrst", "xhold_p", "xhold_n", "xkeep_p",
@@ -676,11 +675,10 @@ def footer(c, sizes, tracks, base):
 
 
 def precharge(c, sizes, tracks, base):
-    """Precharge, equaliser and restore pair above the footer; returns the top of the block."""
+    """Precharge and equaliser above the footer; returns the top of the block."""
     cells = sizes["bsram_precharge"]
     pre, eq = cells["xpre_bl"], cells["xeq"]
-    restore = sizes["bsram_write_driver"]["xres_bl"]
-    for device in (pre, eq, restore, cells["xpre_blb"], sizes["bsram_write_driver"]["xres_blb"]):
+    for device in (pre, eq, cells["xpre_blb"]):
         if device.nf != 1:
             raise NetlistError(f"{device.name} must have nf=1 to be drawn")
     mid, bl, blb = tracks.mid, tracks.bl, tracks.mirror(tracks.bl)
@@ -723,31 +721,12 @@ def precharge(c, sizes, tracks, base):
               max(near, vdd) + VIA / 2 + VIA_SIDE, vdd_y + VIA / 2 + VIA_END)
         via1(c, vdd, vdd_y)
 
-    # restore pair, gates crossed to the far bitline
-    pre_top = gate_y + pre.l + SD_END
-    low_y = snap(vdd_y + VIA / 2 + VIA_END + M1_SPACE + CUT / 2 + 0.03)
-    low_y = max(low_y, snap(pre_top + PC_PDIFF + CUT / 2))
-    high_y = snap(low_y + 2 * (CUT / 2 + 0.03) + M1_SPACE + 0.005)
-    restore_y = up(high_y + CUT / 2 + PC_PDIFF)
-    width = strip_width([(restore.l, restore.w)] * 2)
-    res = strip(c, "pdiff", snap(mid - width / 2), restore_y, [(restore.l, restore.w)] * 2)
-    (left0, left1), (right0, right1) = res.gates
-    for (x0, x1), y, track in (((left0, left1), high_y, blb), ((right0, right1), low_y, bl)):
-        x = snap((x0 + x1) / 2)
-        c.box("poly", x0, y, x1, restore_y)
-        poly_contact(c, x, y, vertical=False)
-        lane_strap(c, x, y, track, vertical=False)
-    res_y = snap(restore_y + restore.w / 2)
-    for x, track in ((res.contacts[0], bl), (res.contacts[2], blb)):
-        mcon(c, x, res_y)
-        c.box("met1", min(x, track) - VIA / 2 - VIA_SIDE, res_y - CUT / 2 - M1_END,
-              max(x, track) + VIA / 2 + VIA_SIDE, res_y + CUT / 2 + M1_END)
-        via1(c, track, res_y)
-
     # n tap and pre_n
-    tap_y = snap(restore_y + restore.w + DIFF_SPACE + CUT / 2)
+    # The tap's met1 keeps a space from the pads of the vdd contacts.
+    pre_top = gate_y + pre.l + SD_END
+    tap_y = up(max(pre_top + DIFF_SPACE + CUT / 2,
+                   vdd_y + VIA / 2 + VIA_END + M1_SPACE + VIA / 2 + VIA_SIDE))
     xs = tap_row(c, "ntap", EDGE, tracks.width - EDGE, tap_y)
-    c.box("li", mid - CUT / 2, res.lis[1][1], mid + CUT / 2, tap_y)
     for x in xs[::2]:
         c.centred("mcon", x, tap_y, CUT / 2, CUT / 2)
     c.box("met1", 0, tap_y - VIA / 2 - VIA_SIDE, tracks.width, tap_y + VIA / 2 + VIA_SIDE)
@@ -1265,7 +1244,6 @@ def column_width(sizes):
     beside_contact = PC_DIFF + CUT + PC_POLY + POLY_SPACE / 2
     pad = 2 * (VIA / 2 + VIA_SIDE)
     stacks = [(write[name].l, write[name].w) for name in ("xen_bl", "xdat_bl", "xdat_blb", "xen_blb")]
-    restore = [(write[name].l, write[name].w) for name in ("xres_bl", "xres_blb")]
 
     def pair(left, right):
         return sum(2 * island_region(amp[name]) + amp[name].l for name in (left, right)) + DIFF_SPACE + 2 * EDGE
@@ -1274,7 +1252,6 @@ def column_width(sizes):
         cell_geometry(sizes)["width"],
         2 * (EDGE + leg / 2 + 3 * (pad + M2_SPACE) - (pad - M2_WIDTH) / 2),
         strip_width(stacks) + 2 * EDGE,
-        strip_width(restore) + 2 * EDGE,
         2 * precharge_cells["xpre_bl"].w + DIFF_SPACE + 2 * EDGE,
         sizes["bsram_footer"]["xsleep"].finger + 2 * beside_contact,
         amp["xtail"].w + 2 * beside_contact,
