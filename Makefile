@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/bausteinsram.toml
 CORNER  ?= tt
 
-.PHONY: all netlists stimulus test typical signoff clean
+.PHONY: all netlists stimulus test typical signoff sense-alone clean
 
 all: netlists logic stimulus build/cells/bsram_bitcell_hold.sp gds
 
@@ -43,6 +43,10 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# one sense amplifier alone, outside sign-off
+sense-alone:
+	$(PYTHON) scripts/sense_alone.py --corner $(CORNER)
 
 clean:
 	rm -rf build

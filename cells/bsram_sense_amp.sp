@@ -32,38 +32,34 @@ Xin_c   x_c    blb    tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as
 * tail at L = 0.25 um, because it sits off under a full supply in standby
 Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* output buffers
-* Two equal inverters load out_t and out_c alike, whatever the output
-* latch holds. A latch gate on out_t or out_c gives a data-dependent
-* Miller load, which showed as 45 mV of hysteresis. The pfets sit off
-* under a full supply in standby. At W = 1.5 um, L = 0.25 um leaks 20
-* times less than 0.35 um at tt and 1.7 times more at ff_hot, where the
-* amplifier still leaks less than with a nand latch. The nfets are on
-* in standby and stay at the least size, which also keeps the switching
-* point well below the dip of the losing side.
-Xbuf_tp set    out_t  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
-Xbuf_tn set    out_t  vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-Xbuf_cp reset  out_c  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
-Xbuf_cn reset  out_c  vss  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* set buffer
+* The pfet sits off under a full supply in standby, so it is 1 um wide at
+* L = 0.25 um. The 0.42 um bin leaks about ten times more by GIDL.
+Xbuf_tp  set    out_t  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 
-* set-reset output latch
-* set and reset rest low while sae is low, so the latch keeps dout
-* through standby. Half of these devices then sit off under a full
-* supply: the nfets are 1 um wide at L = 0.25 um, because the 0.42 um
-* bin leaks five times more at that length. The pfets are 0.25 um long
-* for the same reason as the buffers.
-Xset    held_n set    vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xrst    held   reset  vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xhold_p held   held_n vdd  vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xhold_n held   held_n vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-* On a read of 0, held_n rises through Xkeep_p one stage after reset, so
-* it is twice as wide to bring both dout edges within 50 ps.
-Xkeep_p held_n held   vdd  vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-Xkeep_n held_n held   vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* output latch
+* held_n is set low by Xset from the buffer and pulled high by Xrst
+* straight from out_c, so both dout edges pass the same number of stages.
+* Each keeper path is cut by the device that its own write turns on, so
+* nothing fights. Xrst and Xkeep_nc load out_c as Xbuf_tp and Xbuf_tn
+* load out_t. Xkeep_nc sits next to vss so that its channel, and with it
+* its gate load, does not depend on the data held.
+Xset     held_n set    vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xrst     held_n out_c  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xkeep_pf keep_p held   vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xkeep_pc held_n set    keep_p vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xkeep_nf held_n held   keep_n vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xkeep_nc keep_n out_c  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+
+* held inverter
+* Both devices can sit off under a full supply in standby, hence 1/0.25 um.
+Xhold_p  held   held_n vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xhold_n  held   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * output driver
-* nfet at L = 0.25 um, off for a stored 1 through standby
-Xout_p  dout   held_n vdd  vdd sky130_fd_pr__pfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-Xout_n  dout   held_n vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0
+* 10 fF and a kit inverter; L = 0.25 um for standby like the latch
+Xout_p   dout   held_n vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xout_n   dout   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.414 nrs=0.414 sa=0 sb=0 sd=0
 
 .ends bsram_sense_amp
