@@ -39,8 +39,9 @@ Xbuf_tp  set    out_t  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.2
 Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 
 * output latch
-* held_n is set low by Xset from the buffer and pulled high by Xrst
-* straight from out_c, so both dout edges pass the same number of stages.
+* held_n is pulled low by Xset through the buffer and high by Xrst
+* straight from out_c. The pfet takes the falling out_c without a buffer,
+* so that the two dout edges arrive together.
 * Each keeper path is cut by the device that its own write turns on, so
 * nothing fights. Xrst and Xkeep_nc load out_c as Xbuf_tp and Xbuf_tn
 * load out_t. Xkeep_nc sits next to vss so that its channel, and with it
