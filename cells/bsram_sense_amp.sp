@@ -7,12 +7,13 @@
 * latch precharge
 * The bitlines reach only the input gates, and both latch outputs sit at
 * vdd while sae is low, so a write or an early read never reaches dout.
-* The four pfets are on in standby and refer no offset, so they stay at
-* the least size.
+* Both pfets are on in standby and refer no offset, so they stay at the
+* least size. x_t and x_c have no precharge of their own. They rise
+* through the n latch to about a threshold below vdd, and the charge
+* that a precharge to vdd put into them and into the tail on every read
+* is saved.
 Xpre_t  out_t  sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xpre_c  out_c  sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-Xpre_xt x_t    sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-Xpre_xc x_c    sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * cross-coupled latch
 * The n pair refers 0.6 of its threshold mismatch to the input, so each
