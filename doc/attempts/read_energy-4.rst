@@ -501,6 +501,54 @@ ss_cold. The preset-0 offset then spread from -4.4 to 24.4 mV at
 3 sigma, so the sense_offset row fails as it must. With C1 the same
 slip gave 2.6 to 30.2 mV.
 
+The macro was then simulated with C2 in the schematic slice, which
+carries no wire capacitance, beside the same runs on commit c2a87b7
+(the amplifier of run CI-9), with ``signoff sim
+signoff/bausteinsram.toml BENCH --corner CORNER --schematic``.
+
+.. list-table:: Macro with the schematic slice
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - c2a87b7
+     - C2
+   * - Read energy per word (pJ)
+     - tt
+     - 8.556
+     - 7.389
+   * - Write energy per word (pJ)
+     - tt
+     - 4.716
+     - 4.776
+   * - Idle cycle energy (pJ)
+     - tt
+     - 0.576
+     - 0.608
+   * - Function, bit errors
+     - tt
+     - 0
+     - 0
+   * - ``dout`` bits that move in writes
+     - tt
+     - 0
+     - 0
+   * - Split at ``sae``, smallest to largest (mV)
+     - tt
+     - 894 to 994
+     - 730 to 938
+   * - Read access (ns)
+     - ss_cold
+     - 3.13 (README, schematic)
+     - 3.077
+
+The largest split misses the 600 mV row on the schematic slice with
+either amplifier, because that slice has no bitline wire. The smallest
+split fell by 164 mV at tt, because with its drains floating the input
+pair holds more gate charge on the bitlines while idle. The smallest
+split at sf_cold (170 mV in run CI-9 against a 60 mV row) must be
+checked again on the drawn slice.
+
 5 Aims not met
 ==============
 
