@@ -539,13 +539,15 @@ signoff/bausteinsram.toml BENCH --corner CORNER --schematic``.
      - 730 to 938
    * - Read access (ns)
      - ss_cold
-     - 3.13 (README, schematic)
+     - 3.13 (commit 8ad8e9f, README section 1.1)
      - 3.077
 
 The largest split misses the 600 mV row on the schematic slice with
 either amplifier, because that slice has no bitline wire. The smallest
-split fell by 164 mV at tt, because with its drains floating the input
-pair holds more gate charge on the bitlines while idle. The smallest
+split fell by 164 mV at tt. The amplifier-alone testbench shows the
+same trend (a 110 mV draw leaves 70 mV in place of 79 mV on a read of
+0), which points at a larger load of the input pair on the bitlines
+while its drains float. The cause was not traced further. The smallest
 split at sf_cold (170 mV in run CI-9 against a 60 mV row) must be
 checked again on the drawn slice.
 
