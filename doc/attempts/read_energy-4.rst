@@ -537,6 +537,14 @@ signoff/bausteinsram.toml BENCH --corner CORNER --schematic``.
      - tt
      - 894 to 994
      - 730 to 938
+   * - Function, bit errors
+     - sf_cold
+     - 0
+     - 0
+   * - Split at ``sae``, smallest to largest (mV)
+     - sf_cold
+     - 582 to 704
+     - 390 to 571
    * - Read access (ns)
      - ss_cold
      - 3.13 (commit 8ad8e9f, README section 1.1)
@@ -547,9 +555,10 @@ either amplifier, because that slice has no bitline wire. The smallest
 split fell by 164 mV at tt. The amplifier-alone testbench shows the
 same trend (a 110 mV draw leaves 70 mV in place of 79 mV on a read of
 0), which points at a larger load of the input pair on the bitlines
-while its drains float. The cause was not traced further. The smallest
-split at sf_cold (170 mV in run CI-9 against a 60 mV row) must be
-checked again on the drawn slice.
+while its drains float. The cause was not traced further. At sf_cold
+the smallest split fell by 192 mV on the schematic slice, so the
+smallest split on the drawn slice (170 mV in run CI-9 against a 60 mV
+row) must be checked again once it is redrawn.
 
 5 Aims not met
 ==============
