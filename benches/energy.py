@@ -47,7 +47,7 @@ def supplies():
 # sense amplifier carry the prefix xsense_; those of its output latch and
 # driver are listed here.
 
-OUTPUT_LATCH_NETS = ("set", "reset", "held", "held_n", "store", "store_n")
+OUTPUT_LATCH_NETS = ("set", "held", "held_n", "keep_p", "keep_n")
 PORT_GROUPS = {"bl": "bitline", "blb": "bitline", "dout": "output_latch", "sae": "sae", "din": "sequencer",
                "write_en": "sequencer", "pre_n": "sequencer", "awake": "sequencer", "vgnd": "cell", "vss": "cell"}
 

@@ -24,11 +24,13 @@ Xlat_nt out_t  out_c  x_t  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as
 Xlat_nc out_c  out_t  x_c  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
 * input pair
-* 3 um2 a device, for a 3 sigma offset under 20 mV together with the n
-* latch. L stays at 0.5 um, because at 0.75 um the decision takes 1.5 ns
-* at ss_cold.
-Xin_t   x_t    bl     tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0
-Xin_c   x_c    blb    tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0
+* 2 um2 a device, the least area that keeps the 3 sigma offset under
+* 20 mV with the n latch (17.4 mV at sf_cold against 14.8 mV at 3 um2).
+* Its channel charge sets the decision energy and the kickback, both
+* 13 to 22% lower than at 3 um2. L stays at 0.5 um, because at 0.75 um
+* the decision takes 1.5 ns at ss_cold.
+Xin_t   x_t    bl     tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xin_c   x_c    blb    tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * tail at L = 0.25 um, because it sits off under a full supply in standby
 Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
