@@ -331,3 +331,68 @@ Each entry gives what failed, the cause and the fix.
    because the 0.5 um fingers leak less per um than the intended 2 um
    ones (failure 3.7). The pull-up slip stays planted and listed as a
    miss.
+
+7 Read energy repair
+====================
+
+7.1 Meters in series with vdd slowed the energy bench
+   The energy bench first split the supply with a 0 V source in series
+   between ``vdd`` and each group of blocks. The run at tt had not
+   finished after 15 CPU-minutes, against about one minute for the same
+   macro on one source, and a 100 ns cut of it ran more than four times
+   slower. Each group now has a supply source of its own to ground with
+   the stimulus's ramp, which ran as fast as one source (37.8 s against
+   36.5 s for the same cut).
+
+7.2 Data latches unknown after reset
+   With the data latches opened only while ``we`` is high, the Icarus
+   reset test counted 160 unknown outputs, because after a power-up
+   reset with ``we`` low the latches never opened. They now also open
+   while ``rst_n`` is low.
+
+7.3 Flow stopped on a clock-tree dummy load
+   After the data latches got a hold gate of their own, the flow stopped
+   with unannotated nets at the slow corner. Clock-tree synthesis had
+   placed a ``clkinvlp_4`` dummy load whose output is ``Y``, and
+   ``flow/run.sh`` accepted only dummy loads with an ``X`` output. It now
+   accepts either.
+
+7.4 Restore pair held to writes raised standby leakage
+   A series pfet kept the cross-coupled restore pair out of reads, but
+   the inverter that drove it from ``write_en`` sits off under a full
+   supply in standby, and the slice leaked 8 to 19% more at tt. The pair
+   was removed instead. A cell still flips 0.62 ns into the 5.07 ns
+   wordline pulse at fs_hot, as with the pair.
+
+7.5 Grounded-source input pair failed the offset
+   An input pair with grounded sources and drains switched by ``sae``
+   left the bitlines almost still (17 mV of kickback alone at tt), but at
+   ss_cold 46 of 50 mismatch samples fell outside the offset testbench's
+   80 mV bounds. With its gates near the supply the pair works in triode
+   at about 1 V of overdrive, so a 50 mV split changes its conductance by
+   only a few percent, less than the mismatch of the latch behind it.
+   The first size of it (A1) also collapsed both latch outputs to about
+   0.7 V within 0.1 ns of ``sae``, and ``dout`` glitched. The topology was
+   dropped, and the latch-type amplifier with its tail kept (read energy
+   attempt 4).
+
+7.6 Output latch pfets and keepers leaked by GIDL
+   Output-latch pfets of W = 0.42 um held off in standby leaked 3 to 6 pA
+   at tt, and keeper devices of W = 0.55 um 88 pA at ff_hot, because the
+   narrow bins leak far more by GIDL. Every device that can sit off under
+   a full supply in standby is now 1 um wide at L = 0.25 um.
+
+7.7 Output latch of nor gates skewed the dout edges
+   A cross-coupled nor latch behind two equal buffers put one more stage
+   in the falling edge, and the two ``dout`` edges came 194 ps apart. The
+   reset pfet now takes ``out_c`` straight, and the edges come within
+   45 ps at tt.
+
+7.8 Kickback of the latch-type amplifier
+   A weaker tail (W = 0.42 um at L = 1 um) cut the kickback of the
+   amplifier alone at tt only from 487 to 394 mV, and slowed ``sae`` to
+   ``dout`` from 0.77 to 1.9 ns, because the tail still reaches ground
+   once the latch has decided and the pair's whole channel then forms
+   from the bitlines. A pair of 2 um2 a device in place of 3 um2 gave
+   380 mV (runs of ``scripts/sense_alone.py`` at tt on 2026-12-25). The
+   kickback row stays open (read energy attempt 5).
