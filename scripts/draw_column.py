@@ -16,10 +16,9 @@ CELL_FILES = {
     "bsram_footer": ("xsleep",),
     "bsram_precharge": ("xpre_bl", "xpre_blb", "xeq"),
     "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb"),
-    "bsram_sense_amp": ("xpre_t", "xpre_c", "xpre_xt", "xpre_xc", "xlat_pt", "xlat_pc",
-                        "xlat_nt", "xlat_nc", "xin_t", "xin_c", "xtail", "xbuf_tp", "xbuf_tn",
-                        "xbuf_cp", "xbuf_cn", "xset", "xrst", "xhold_p", "xhold_n", "xkeep_p",
-                        "xkeep_n", "xout_p", "xout_n"),
+    "bsram_sense_amp": ("xpre_t", "xpre_c", "xlat_pt", "xlat_pc", "xlat_nt", "xlat_nc", "xin_t", "xin_c",
+                        "xtail", "xbuf_tp", "xbuf_tn", "xset", "xrst", "xkeep_pf", "xkeep_pc", "xkeep_nf",
+                        "xkeep_nc", "xhold_p", "xhold_n", "xout_p", "xout_n"),
 }
 
 
@@ -901,18 +900,78 @@ def centre(span):
     return snap((span[0] + span[1]) / 2)
 
 
+def gate_columns(mid, upper, lower):
+    """x of the first device, the two gates and the end of two gate columns, each shared by an upper and a lower device."""
+    lengths = [max(a.l, b.l) for a, b in zip(upper, lower)]
+    outer = [max(SD_END, 2 * CUT + CUT / 2 + DIFF_CUT_END - length / 2) for length in lengths]
+    even = upper[0].w == upper[1].w and lower[0].w == lower[1].w
+    width = sum(outer) + sum(lengths) + (SD_MID if even else SD_JOG)
+    x0 = snap(mid - width / 2)
+    g1 = snap(x0 + outer[0] + lengths[0] / 2)
+    g2 = snap(x0 + width - outer[1] - lengths[1] / 2)
+    return x0, g1, g2, snap(x0 + width)
+
+
+def nand_half(c, kind, y0, x0, x1, g1, g2, left, right):
+    regions = [g1 - left.l / 2 - x0, g2 - g1 - (left.l + right.l) / 2, x1 - g2 - right.l / 2]
+    return strip(c, kind, x0, y0, [(left.l, left.w), (right.l, right.w)], regions=regions,
+                 contacts=[CUT / 2 + DIFF_CUT_END, None, regions[2] - CUT / 2 - DIFF_CUT_END])
+
+
+def lane_strap(c, x, y, lane, vertical=True):
+    """A li contact at (x, y) strapped on met1 across to a met2 lane."""
+    mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
+    c.box("met1", min(x, lane) - CUT / 2 - M1_END, y - CUT / 2 - 0.03, max(x, lane) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
+    via1(c, lane, y, vertical=vertical)
+
+
+def gate_block(c, mid, top, upper, lower, lanes):
+    """Two gate columns between an upper and a lower strip, one n and one p.
+
+    upper and lower hold (kind, left device, right device). Each gate is fed
+    from its lane at a poly contact in the gap; a lane of None leaves the gate
+    to the bar from its neighbour. Returns both strips and the gap's y."""
+    x0, g1, g2, x1 = gate_columns(mid, upper[1:], lower[1:])
+    high = nand_half(c, upper[0], snap(top - max(d.w for d in upper[1:])), x0, x1, g1, g2, *upper[1:])
+    space = {"ndiff": PC_DIFF, "pdiff": PC_PDIFF}
+    gap = snap(high.y0 - space[upper[0]] - CUT / 2)
+    low_top = snap(gap - CUT / 2 - space[lower[0]])
+    low = nand_half(c, lower[0], snap(low_top - max(d.w for d in lower[1:])), x0, x1, g1, g2, *lower[1:])
+    for index, (x, lane) in enumerate(zip((g1, g2), lanes)):
+        devices = (upper[1 + index], lower[1 + index])
+        c.box("poly", x - min(d.l for d in devices) / 2, low.y0 + devices[1].w, x + min(d.l for d in devices) / 2, high.y0)
+        if lane is None:
+            continue
+        # The pad is filled down to the lower strip as wide as the wider gate, so no notch is left beside it.
+        poly_contact(c, x, gap)
+        lane_strap(c, x, gap, lane)
+        half = max(CUT / 2 + PC_POLY, *(d.l / 2 for d in devices))
+        c.box("poly", x - half, low.y0 + devices[1].w + POLY_DIFF, x + half, gap)
+    if None in lanes:
+        c.box("poly", g1 - upper[1].l / 2, gap - CUT / 2 - PC_POLY, g2 + upper[2].l / 2, gap + CUT / 2 + PC_POLY)
+    return high, low, gap
+
+
 def sense_amp(c, sizes, tracks, tap_y):
-    """Sense amplifier, output latch and driver under the write driver; returns the bottom."""
+    """Sense amplifier, output latch and dout driver under the write driver.
+
+    Returns the ends of the vss and bitline tracks and of the two edge lines."""
     cells = sizes["bsram_sense_amp"]
     for name, device in cells.items():
         if device.nf != 1:
             raise NetlistError(f"bsram_sense_amp: {name} must have nf=1 to be drawn")
     mid, width = tracks.mid, tracks.width
     bl, blb = tracks.bl, tracks.mirror(tracks.bl)
-    lanes = {"out_t": snap(EDGE_LINE[1] + M1_SPACE + CUT / 2 + M1_END + 0.005)}
-    lanes["out_c"] = tracks.mirror(lanes["out_t"])
-    lanes["x_t"] = snap(mid - DIFF_SPACE / 2 - CUT / 2 - DIFF_CUT_END - 0.06)
-    lanes["x_c"] = tracks.mirror(lanes["x_t"])
+
+    # met2 lanes
+    # keep_n takes the middle, between the out_t and out_c gate contacts, so
+    # that it crosses neither gate strap and both latch outputs stay matched.
+    first = snap(EDGE_LINE[1] + M1_SPACE + CUT / 2 + M1_END + 0.005)
+    step = (mid - first) / 3
+    lanes = {"out_t": first, "set": snap(first + step), "keep_n": mid, "held": tracks.mirror(first + 2 * step),
+             "held_n": tracks.mirror(first + step), "out_c": tracks.mirror(first)}
+    if step < VIA / 2 + VIA_SIDE + M2_SPACE + M2_WIDTH / 2:
+        raise NetlistError(f"the {width} um column has no room for the output latch lanes")
 
     # p tap under the write driver, end of the vss tracks
     tap1 = snap(tap_y - CUT / 2 - NWELL_OVER - 0.13 - CUT / 2)
@@ -936,11 +995,11 @@ def sense_amp(c, sizes, tracks, tap_y):
     via1(c, mid, gate_y, vertical=False)
     via2(c, mid, gate_y)
     rail(c, gate_y, width, "sae")
-    sae_top = gate_y
+    tail_y = rows.contacts[0]
+    c.label("li", "xsense_tail", mid, tail_y)
 
     # input pair, bitlines on the gates
     pair = island_pair(c, "ndiff", snap(tail_base - DIFF_SPACE), (cells["xin_t"], cells["xin_c"]), mid)
-    tail_y = rows.contacts[0]
     for half, outer in ((pair[0], 0), (pair[1], 1)):
         x = half.contacts[outer]
         li = half.lis[outer]
@@ -976,11 +1035,7 @@ def sense_amp(c, sizes, tracks, tap_y):
         inner = 1 - index
         x = upper.contacts[inner]
         c.box("li", x - CUT / 2, lower.lis[inner][1], x + CUT / 2, upper.lis[inner][3])
-        lane = lanes["x_t" if index == 0 else "x_c"]
-        y = snap(max(half.y0 for half in latch_n) + min(cells["xlat_nt"].w, cells["xlat_nc"].w) / 2)
-        c.box("li", min(x, lane) - CUT / 2, y - CUT / 2, max(x, lane) + CUT / 2, y + CUT / 2)
-        lane_via(c, lane, y)
-    lanes_top = {"x_t": y, "x_c": y}
+        c.label("li", f"xsense_{('x_t', 'x_c')[index]}", x, snap((lower.lis[inner][3] + upper.lis[inner][1]) / 2))
 
     # cross-coupling, drains outside and gates inside
     n_bottom = min(half.y0 for half in latch_n)
@@ -1003,7 +1058,6 @@ def sense_amp(c, sizes, tracks, tap_y):
     c.box("li", gate_l - CUT / 2, y2 - CUT / 2, out_r + CUT / 2, y2 + CUT / 2)
 
     # latch, p half
-    c.spans["matched"] = (p_bottom, pair_bottom + max(cells["xin_t"].w, cells["xin_c"].w))
     left = latch_n[0].regions[0][0]
     regions = [gate_l - up_t.l / 2 - left, gate_r - gate_l - (up_t.l + up_c.l) / 2,
                tracks.mirror(left) - gate_r - up_c.l / 2]
@@ -1015,102 +1069,35 @@ def sense_amp(c, sizes, tracks, tap_y):
     for x, lane in ((out_l, lanes["out_t"]), (out_r, lanes["out_c"])):
         c.box("li", min(x, lane) - CUT / 2, latch_y - CUT / 2, max(x, lane) + CUT / 2, latch_y + CUT / 2)
         lane_via(c, lane, latch_y)
-    lanes_top["out_t"] = lanes_top["out_c"] = latch_y
 
     # n tap between the latch and the precharge row
     tap2 = snap(p_bottom - DIFF_SPACE - CUT / 2)
     supply_rail(c, "ntap", tap2, tracks)
     c.box("li", mid - CUT / 2, tap2, mid + CUT / 2, latch_p.lis[1][1])
 
-    # precharge of both latch sides, one sae bar under them
-    devices = [cells[name] for name in ("xpre_t", "xpre_xt", "xpre_xc", "xpre_c")]
+    # precharge of out_t and out_c, vdd shared in the middle
+    pre_t, pre_c = cells["xpre_t"], cells["xpre_c"]
+    gates = [(pre_t.l, pre_t.w), (pre_c.l, pre_c.w)]
     pre_top = snap(tap2 - CUT / 2 - DIFF_SPACE)
-    height = max(device.w for device in devices)
-    devices = devices[:2]
-    gates = [(device.l, device.w) for device in devices]
-    span = strip_width(gates)
-    pre_left = strip(c, "pdiff", snap(mid - DIFF_SPACE / 2 - span), pre_top - height, gates)
-    mirrored = [(cells[name].l, cells[name].w) for name in ("xpre_xc", "xpre_c")]
-    pre_right = strip(c, "pdiff", snap(mid + DIFF_SPACE / 2), pre_top - height, mirrored)
-    for half in (pre_left, pre_right):
-        vdd_x = half.contacts[1]
-        c.box("li", vdd_x - CUT / 2, half.lis[1][3] - CUT, vdd_x + CUT / 2, tap2)
-    pre_y = snap(pre_top - height / 2)
-    pre_bottom = pre_top - height
-    sae_y = snap(pre_bottom - PC_HALF - 0.15 - 0.025)
-    for half, outer, inner, out_lane, x_lane in ((pre_left, 0, 2, "out_t", "x_t"), (pre_right, 2, 0, "out_c", "x_c")):
-        x = half.contacts[inner]
-        c.box("li", min(x, lanes[x_lane]) - CUT / 2, pre_y - CUT / 2, max(x, lanes[x_lane]) + CUT / 2, pre_y + CUT / 2)
-        lane_via(c, lanes[x_lane], pre_y)
-        # The precharge side of out_t joins its lane under the row, clear of the vdd contact.
-        x = half.contacts[outer]
-        c.box("li", x - CUT / 2, sae_y - CUT / 2, x + CUT / 2, half.lis[outer][3])
-        c.box("li", min(x, lanes[out_lane]) - CUT / 2, sae_y - CUT / 2, max(x, lanes[out_lane]) + CUT / 2, sae_y + CUT / 2)
-        lane_via(c, lanes[out_lane], sae_y)
-    for lane in ("x_t", "x_c"):
-        c.box("met2", lanes[lane] - M2_WIDTH / 2, pre_y, lanes[lane] + M2_WIDTH / 2, lanes_top[lane])
-        c.label("met2", f"xsense_{lane}", lanes[lane], snap((pre_y + lanes_top[lane]) / 2))
-    all_gates = pre_left.gates + pre_right.gates
+    pre_bottom = snap(pre_top - max(pre_t.w, pre_c.w))
+    pre = strip(c, "pdiff", snap(mid - strip_width(gates) / 2), pre_bottom, gates)
+    c.box("li", mid - CUT / 2, pre.lis[1][3], mid + CUT / 2, tap2)
+    pre_y = snap(pre_bottom + min(pre_t.w, pre_c.w) / 2)
+    for x, lane in ((pre.contacts[0], lanes["out_t"]), (pre.contacts[2], lanes["out_c"])):
+        c.box("li", min(x, lane) - CUT / 2, pre_y - CUT / 2, max(x, lane) + CUT / 2, pre_y + CUT / 2)
+        lane_via(c, lane, pre_y)
+    c.spans["matched"] = (pre_bottom, pair_bottom + max(cells["xin_t"].w, cells["xin_c"].w))
+
+    # sae bar under the precharge row
     bar_top = snap(pre_bottom - POLY_OVER)
-    bar_y = snap(pre_bottom - PC_HALF - 0.15)
-    for x0, x1 in all_gates:
+    sae_y = snap(pre_bottom - PC_HALF - 0.15 - 0.025)
+    for x0, x1 in pre.gates:
         c.box("poly", x0, bar_top, x1, pre_bottom)
-    c.box("poly", all_gates[0][0], bar_y, all_gates[-1][1], bar_top)
+    c.box("poly", pre.gates[0][0], snap(pre_bottom - PC_HALF - 0.15), pre.gates[1][1], bar_top)
     c.box("poly", mid - PC_HALF, sae_y, mid + PC_HALF, bar_top)
     poly_contact(c, mid, sae_y, vertical=False)
     lane_via(c, mid, sae_y)
-    c.box("met2", mid - M2_WIDTH / 2, sae_y, mid + M2_WIDTH / 2, sae_top)
-
-    ends = {"bl": pc_y, "vss": strap_y, "vss_right": tap1}
-    return (ends, *output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y))
-
-
-def nand_columns(mid, left, right):
-    """x of the first device, the two gates and the width of a gate pair; left and right set the spacing."""
-    outer = [max(SD_END, 2 * CUT + CUT / 2 + DIFF_CUT_END - device.l / 2) for device in (left, right)]
-    middle = SD_MID if left.w == right.w else SD_JOG
-    width = outer[0] + left.l + middle + right.l + outer[1]
-    x0 = snap(mid - width / 2)
-    g1 = snap(x0 + outer[0] + left.l / 2)
-    g2 = snap(g1 + left.l / 2 + middle + right.l / 2)
-    return x0, g1, g2, snap(x0 + width), outer, middle
-
-
-def nand_half(c, kind, y0, x0, x1, g1, g2, left, right, contacts):
-    regions = [g1 - left.l / 2 - x0, g2 - g1 - (left.l + right.l) / 2, x1 - g2 - right.l / 2]
-    return strip(c, kind, x0, y0, [(left.l, left.w), (right.l, right.w)], regions=regions,
-                 contacts=[CUT / 2 + DIFF_CUT_END if contacts[0] else False,
-                           None if contacts[1] else False,
-                           regions[2] - CUT / 2 - DIFF_CUT_END if contacts[2] else False])
-
-
-def lane_strap(c, x, y, lane, vertical=True):
-    """A li contact at (x, y) strapped on met1 across to a met2 lane."""
-    mcon(c, x, y, CUT / 2 + M1_END, CUT / 2 + 0.03)
-    c.box("met1", min(x, lane) - CUT / 2 - M1_END, y - CUT / 2 - 0.03, max(x, lane) + CUT / 2 + M1_END, y + CUT / 2 + 0.03)
-    via1(c, lane, y, vertical=vertical)
-
-
-def gate_link(c, x, y, lane, kind_y, line, wide):
-    """A poly contact on a gate at (x, y), fed from a met2 lane through met1.
-
-    The pad is filled across to kind_y as wide as the wider gate, so no notch is left beside it."""
-    poly_contact(c, x, y)
-    lane_strap(c, x, y, lane)
-    half = max(CUT / 2 + PC_POLY, wide / 2, line[2] / 2)
-    edge = kind_y + POLY_DIFF if y > kind_y else kind_y - POLY_DIFF
-    c.box("poly", x - half, min(y, edge), x + half, max(y, edge))
-    c.box("poly", line[0], min(y, line[1]), line[0] + line[2], max(y, line[1]))
-
-
-def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y):
-    """Output buffers, set-reset latch and the dout driver; returns the ends of the supply lines."""
-    mid = tracks.mid
-    lanes["held"] = snap(lanes["out_t"] + 2 * (VIA / 2 + VIA_SIDE) + M2_SPACE + 0.05)
-    lanes["held_n"] = tracks.mirror(lanes["held"])
-    # set and held never have vias at the same y, so a pad clears the other lane.
-    lanes["set"] = up(lanes["held"] + VIA / 2 + VIA_SIDE + M2_SPACE + M2_WIDTH / 2)
-    lanes["reset"] = tracks.mirror(lanes["set"])
+    c.box("met2", mid - M2_WIDTH / 2, sae_y, mid + M2_WIDTH / 2, gate_y)
 
     # p tap under the precharge row
     tap3 = snap(min(sae_y - VIA / 2 - VIA_END - M1_SPACE - VIA / 2 - VIA_SIDE,
@@ -1119,109 +1106,62 @@ def output_latch(c, cells, tracks, lanes, lanes_top, pre_bottom, sae_y, strap_y)
                     pre_bottom - NWELL_OVER - 0.13 - CUT / 2))
     supply_rail(c, "ptap", tap3, tracks)
 
-    # buffers, n half on top
-    buf_tp, buf_cp, buf_tn, buf_cn = (cells[name] for name in ("xbuf_tp", "xbuf_cp", "xbuf_tn", "xbuf_cn"))
-    x0, g1, g2, x1, _, _ = nand_columns(mid, buf_tp, buf_cp)
-    n_top = snap(tap3 - CUT / 2 - DIFF_SPACE)
-    n_a = nand_half(c, "ndiff", n_top - max(buf_tn.w, buf_cn.w), x0, x1, g1, g2, buf_tn, buf_cn, (1, 1, 1))
-    gap_a = snap(n_a.y0 - PC_DIFF - CUT / 2)
-    p_top = snap(gap_a - CUT / 2 - PC_PDIFF)
-    p_a = nand_half(c, "pdiff", p_top - max(buf_tp.w, buf_cp.w), x0, x1, g1, g2, buf_tp, buf_cp, (1, 1, 1))
-    c.box("li", n_a.contacts[1] - CUT / 2, n_a.lis[1][1], n_a.contacts[1] + CUT / 2, tap3)
-    for index in (0, 2):
-        x = n_a.contacts[index]
-        c.box("li", x - CUT / 2, p_a.lis[index][1], x + CUT / 2, n_a.lis[index][3])
-    for x, lane, device, other in ((g1, "out_t", buf_tn, buf_tp), (g2, "out_c", buf_cn, buf_cp)):
-        gate_link(c, x, gap_a, lanes[lane], p_a.y0 + other.w, (x - device.l / 2, n_a.y0, device.l), other.l)
-    strap_a = snap(p_a.y0 + min(buf_tp.w, buf_cp.w) / 2)
-    for index, lane in ((0, "set"), (2, "reset")):
-        lane_strap(c, p_a.contacts[index], strap_a, lanes[lane])
+    # set buffer on out_t, xrst and xkeep_nc mirrored on out_c
+    a_n, a_p, gap_a = gate_block(c, mid, snap(tap3 - CUT / 2 - DIFF_SPACE),
+                                 ("ndiff", cells["xbuf_tn"], cells["xkeep_nc"]),
+                                 ("pdiff", cells["xbuf_tp"], cells["xrst"]), (lanes["out_t"], lanes["out_c"]))
+    c.box("li", mid - CUT / 2, a_n.lis[1][3], mid + CUT / 2, tap3)
+    c.box("li", a_n.contacts[0] - CUT / 2, a_p.lis[0][1], a_n.contacts[0] + CUT / 2, a_n.lis[0][3])
+    strap_a = snap(a_p.y0 + min(cells["xbuf_tp"].w, cells["xrst"].w) / 2)
+    lane_strap(c, a_p.contacts[0], strap_a, lanes["set"])
+    lane_strap(c, a_p.contacts[2], strap_a, lanes["held_n"])
+    keep_n_top = snap(a_n.y0 + min(cells["xbuf_tn"].w, cells["xkeep_nc"].w) / 2)
+    lane_strap(c, a_n.contacts[2], keep_n_top, lanes["keep_n"])
 
-    # n tap shared by both p halves
-    tap4 = snap(p_a.y0 - DIFF_SPACE - CUT / 2)
+    # keeper, its two halves cut by set and held
+    tap4 = snap(a_p.y0 - DIFF_SPACE - CUT / 2)
     supply_rail(c, "ntap", tap4, tracks)
-    c.box("li", p_a.contacts[1] - CUT / 2, tap4, p_a.contacts[1] + CUT / 2, p_a.lis[1][1])
+    c.box("li", mid - CUT / 2, tap4, mid + CUT / 2, a_p.lis[1][1])
+    b_p, b_n, gap_b = gate_block(c, mid, snap(tap4 - CUT / 2 - DIFF_SPACE),
+                                 ("pdiff", cells["xkeep_pc"], cells["xkeep_pf"]),
+                                 ("ndiff", cells["xset"], cells["xkeep_nf"]), (lanes["set"], lanes["held"]))
+    c.box("li", b_p.contacts[2] - CUT / 2, b_p.lis[2][3], b_p.contacts[2] + CUT / 2, tap4)
+    c.label("li", "xsense_keep_p", b_p.contacts[1], snap(b_p.y0 + b_p.heights[1] / 2))
+    lane_strap(c, b_p.contacts[0], snap(b_p.y0 + min(cells["xkeep_pc"].w, cells["xkeep_pf"].w) / 2), lanes["held_n"])
+    low = min(cells["xset"].w, cells["xkeep_nf"].w)
+    straps = [snap(b_n.y0 + low * 3 / 4), snap(b_n.y0 + low / 4)]
+    if straps[0] - straps[1] < VIA / 2 + VIA_END + M1_SPACE + CUT / 2 + 0.03:
+        raise NetlistError(f"bsram_sense_amp: a {low} um keeper nfet is too narrow for its two straps")
+    lane_strap(c, b_n.contacts[1], straps[0], lanes["held_n"])
+    lane_strap(c, b_n.contacts[2], straps[1], lanes["keep_n"])
 
-    # cross-coupled pair, p half on top
-    # keep drives held_n on the left from held, hold drives held on the right
-    # from held_n, so each output strap crosses to the far lane.
-    keep_p, hold_p, keep_n, hold_n = (cells[name] for name in ("xkeep_p", "xhold_p", "xkeep_n", "xhold_n"))
-    x0, g1, g2, x1, _, _ = nand_columns(mid, keep_p, hold_p)
-    p_b_top = snap(tap4 - CUT / 2 - DIFF_SPACE)
-    p_b = nand_half(c, "pdiff", p_b_top - max(keep_p.w, hold_p.w), x0, x1, g1, g2, keep_p, hold_p, (1, 1, 1))
-    c.box("li", p_b.contacts[1] - CUT / 2, p_b.lis[1][3], p_b.contacts[1] + CUT / 2, tap4)
-    gap_b = snap(p_b.y0 - CUT / 2 - PC_PDIFF)
-    n_b_top = snap(gap_b - CUT / 2 - PC_DIFF)
-    n_b = nand_half(c, "ndiff", n_b_top - max(keep_n.w, hold_n.w), x0, x1, g1, g2, keep_n, hold_n, (1, 1, 1))
-    for index in (0, 2):
-        x = n_b.contacts[index]
-        c.box("li", x - CUT / 2, n_b.lis[index][1], x + CUT / 2, p_b.lis[index][3])
-    for x, lane, device, other in ((g1, "held", keep_n, keep_p), (g2, "held_n", hold_n, hold_p)):
-        gate_link(c, x, gap_b, lanes[lane], p_b.y0, (x - device.l / 2, n_b.y0 + device.w, device.l), other.l)
-    # The held_n strap runs above the narrower hold_p, clear of the held contact.
-    strap_b = (snap(p_b.y0 + (min(keep_p.w, hold_p.w) + max(keep_p.w, hold_p.w)) / 2)
-               if keep_p.w - hold_p.w > 2 * (CUT / 2 + 0.03) + M1_SPACE else snap(p_b.y0 + keep_p.w / 2))
-    strap_b_low = snap(n_b.y0 + min(keep_n.w, hold_n.w) / 2)
-    for half, index, lane, y in ((p_b, 0, "held_n", strap_b), (n_b, 2, "held", strap_b_low)):
-        lane_strap(c, half.contacts[index], y, lanes[lane])
-
-    # p tap under the latch
-    tap5 = snap(n_b.y0 - DIFF_SPACE - CUT / 2)
+    # held inverter and dout driver, both on held_n
+    tap5 = snap(b_n.y0 - DIFF_SPACE - CUT / 2)
     supply_rail(c, "ptap", tap5, tracks)
-    c.box("li", n_b.contacts[1] - CUT / 2, tap5, n_b.contacts[1] + CUT / 2, n_b.lis[1][3])
-
-    # set and reset pull-downs, gates fed from below
-    set_n, rst_n = cells["xset"], cells["xrst"]
-    x0, g1, g2, x1, _, _ = nand_columns(mid, set_n, rst_n)
-    s_top = snap(tap5 - CUT / 2 - DIFF_SPACE)
-    pulldown = nand_half(c, "ndiff", s_top - max(set_n.w, rst_n.w), x0, x1, g1, g2, set_n, rst_n, (1, 1, 1))
-    c.box("li", pulldown.contacts[1] - CUT / 2, pulldown.lis[1][3], pulldown.contacts[1] + CUT / 2, tap5)
-    gap_s = snap(pulldown.y0 - PC_DIFF - CUT / 2)
-    for x, lane, device in ((g1, "set", set_n), (g2, "reset", rst_n)):
-        gate_link(c, x, gap_s, lanes[lane], pulldown.y0, (x - device.l / 2, pulldown.y0, device.l), device.l)
-    low = min(set_n.w, rst_n.w)
-    straps = [snap(pulldown.y0 + low * 3 / 4), snap(pulldown.y0 + low / 4)]
-    if straps[0] - straps[1] < 2 * (CUT / 2 + 0.03) + M1_SPACE:
-        raise NetlistError(f"bsram_sense_amp: a {low} um pull-down is too narrow for its two straps")
-    for index, lane, y in ((0, "held_n", straps[0]), (2, "held", straps[1])):
-        lane_strap(c, pulldown.contacts[index], y, lanes[lane])
-    tap6 = snap(gap_s - max(VIA / 2 + VIA_END + M1_SPACE + VIA / 2 + VIA_SIDE,
-                            PC_HALF + LI_SPACE + CUT / 2,
-                            CUT / 2 + PC_DIFF + CUT / 2,
-                            PC_HALF + POLY_TAP + CUT / 2))
-    supply_rail(c, "ptap", tap6, tracks)
-
-    # dout driver
-    out_p, out_n = cells["xout_p"], cells["xout_n"]
-    first = max(SD_END, 2 * CUT + CUT / 2 + DIFF_CUT_END - out_p.l / 2)
-    left = snap(mid - out_p.l / 2 - first)
-    d_top = snap(tap6 - CUT / 2 - DIFF_SPACE)
-    far = island_region(out_n)
-    down = strip(c, "ndiff", left, d_top - out_n.w, [(out_n.l, out_n.w)],
-                 regions=[mid - out_n.l / 2 - left, far], contacts=[CUT / 2 + DIFF_CUT_END, far - CUT / 2 - DIFF_CUT_END])
-    c.box("li", down.contacts[1] - CUT / 2, down.lis[1][3], down.contacts[1] + CUT / 2, tap6)
-    gap_d = snap(down.y0 - PC_DIFF - CUT / 2)
-    u_top = snap(gap_d - CUT / 2 - PC_PDIFF)
-    far = island_region(out_p)
-    pullup = strip(c, "pdiff", left, u_top - out_p.w, [(out_p.l, out_p.w)],
-                regions=[first, far], contacts=[CUT / 2 + DIFF_CUT_END, far - CUT / 2 - DIFF_CUT_END])
-    gate_link(c, mid, gap_d, lanes["held_n"], u_top, (mid - out_n.l / 2, down.y0, out_n.l), out_p.l)
-    c.box("li", down.contacts[0] - CUT / 2, pullup.lis[0][1], down.contacts[0] + CUT / 2, down.lis[0][3])
-    dout_y = snap(pullup.y0 + out_p.w / 2)
-    via_stack(c, pullup.contacts[0], dout_y)
-    rail(c, dout_y, tracks.width, "dout")
-    tap7 = snap(pullup.y0 - DIFF_SPACE - CUT / 2)
-    supply_rail(c, "ntap", tap7, tracks)
-    c.box("li", pullup.contacts[1] - CUT / 2, tap7, pullup.contacts[1] + CUT / 2, pullup.lis[1][1])
+    c.box("li", b_n.contacts[0] - CUT / 2, tap5, b_n.contacts[0] + CUT / 2, b_n.lis[0][1])
+    c_n, c_p, gap_c = gate_block(c, mid, snap(tap5 - CUT / 2 - DIFF_SPACE),
+                                 ("ndiff", cells["xout_n"], cells["xhold_n"]),
+                                 ("pdiff", cells["xout_p"], cells["xhold_p"]), (None, lanes["held_n"]))
+    c.box("li", mid - CUT / 2, c_n.lis[1][3], mid + CUT / 2, tap5)
+    for index in (0, 2):
+        x = c_n.contacts[index]
+        c.box("li", x - CUT / 2, c_p.lis[index][1], x + CUT / 2, c_n.lis[index][3])
+    held_y = snap(c_n.y0 + cells["xhold_n"].w / 2)
+    lane_strap(c, c_n.contacts[2], held_y, lanes["held"])
+    dout_y = snap(c_p.y0 + cells["xout_p"].w / 2)
+    via_stack(c, c_p.contacts[0], dout_y)
+    rail(c, dout_y, width, "dout")
+    tap6 = snap(c_p.y0 - DIFF_SPACE - CUT / 2)
+    supply_rail(c, "ntap", tap6, tracks)
+    c.box("li", mid - CUT / 2, tap6, mid + CUT / 2, c_p.lis[1][1])
 
     # lanes
-    ends = {"out_t": (gap_a, lanes_top["out_t"]), "out_c": (gap_a, lanes_top["out_c"]),
-            "set": (gap_s, strap_a), "reset": (gap_s, strap_a),
-            "held": (straps[1], gap_b), "held_n": (gap_d, strap_b)}
+    ends = {"out_t": (gap_a, latch_y), "out_c": (gap_a, latch_y), "set": (gap_b, strap_a),
+            "keep_n": (straps[1], keep_n_top), "held_n": (gap_c, strap_a), "held": (held_y, gap_b)}
     for name, (low, high) in ends.items():
         c.box("met2", lanes[name] - M2_WIDTH / 2, low, lanes[name] + M2_WIDTH / 2, high)
         c.label("met2", f"xsense_{name}", lanes[name], snap((low + high) / 2))
-    return tap6, tap7
+    return {"bl": pc_y, "vss": strap_y, "vss_right": tap1}, tap5, tap6
 
 
 def column_tracks(sizes, width):
@@ -1257,11 +1197,13 @@ def column_width(sizes):
         amp["xtail"].w + 2 * beside_contact,
         pair("xin_t", "xin_c"),
         pair("xlat_nt", "xlat_nc"),
-        2 * strip_width([(amp[name].l, amp[name].w) for name in ("xpre_t", "xpre_xt")]) + DIFF_SPACE + 2 * EDGE,
-        nand_columns(0, amp["xbuf_tp"], amp["xbuf_cp"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
-        nand_columns(0, amp["xkeep_p"], amp["xhold_p"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
-        nand_columns(0, amp["xset"], amp["xrst"])[3] * 2 + 2 * (EDGE_LINE[1] + M1_SPACE),
+        strip_width([(amp[name].l, amp[name].w) for name in ("xpre_t", "xpre_c")]) + 2 * EDGE,
+        2 * (EDGE_LINE[1] + M1_SPACE + CUT / 2 + M1_END + 0.005 + 3 * (pad / 2 + M2_SPACE + M2_WIDTH / 2)),
     ]
+    for upper, lower in ((("xbuf_tn", "xkeep_nc"), ("xbuf_tp", "xrst")), (("xkeep_pc", "xkeep_pf"), ("xset", "xkeep_nf")),
+                         (("xout_n", "xhold_n"), ("xout_p", "xhold_p"))):
+        columns = gate_columns(0, [amp[name] for name in upper], [amp[name] for name in lower])
+        needs.append(2 * columns[3] + 2 * (EDGE_LINE[1] + M1_SPACE))
     return round(math.ceil(max(needs) / 0.01 - 1e-6) * 0.01, 2)
 
 

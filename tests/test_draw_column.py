@@ -119,11 +119,21 @@ def test_pair_and_latch_are_mirrored():
         assert inside and mirrored(inside, tracks.width) == inside
 
 
-def test_sizes_redraw():
+@pytest.mark.parametrize("width, length", [(4.0, 0.6), (6.0, 0.5), (4.0, 0.45)])
+def test_sizes_redraw(width, length):
     sizes = draw_column.read_sizes(ROOT / "cells")
     amp = dict(sizes["bsram_sense_amp"])
     for name in ("xin_t", "xin_c"):
-        amp[name] = draw_column.Device(name, amp[name].model, amp[name].nodes, 4.0, 0.6, 1)
+        amp[name] = draw_column.Device(name, amp[name].model, amp[name].nodes, width, length, 1)
     c, _, _ = draw_column.draw_slice({**sizes, "bsram_sense_amp": amp})
     low, high = c.spans["matched"]
-    assert high - low > 4.0
+    assert high - low > width
+
+
+def test_inner_nets_are_labelled():
+    sizes = draw_column.read_sizes(ROOT / "cells")
+    c, _, _ = draw_column.draw_slice(sizes)
+    ports = {"bl", "blb", "sae", "dout", "vdd", "vss"}
+    inner = {node for device in sizes["bsram_sense_amp"].values() for node in device.nodes} - ports
+    labels = {text for layer, text, *_ in c.labels if layer in ("li", "met1", "met2", "met3")}
+    assert {f"xsense_{node}" for node in inner} <= labels
