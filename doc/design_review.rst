@@ -12,10 +12,11 @@ bausteinsram design review
 The plan was reviewed before design work by reviewers who had no part in
 it, and a second set of cases was raised later from the plan and the
 specification. DR15 to DR21 come from a review of the first cut's
-netlists and waveforms. R1 to R5 come from a review of the repaired
-timing (replica bitline, dummy row and latch changes) by a reviewer who
-had no part in it, worked with the column and energy benches and an
-Icarus bench of its own. DR1 to DR14 were worked by reading and arithmetic.
+netlists and waveforms. DR22 to DR26 come from the read waveforms of the
+drawn macro at tt and explain most of its read energy. R1 to R5 come from
+a review of the repaired timing (replica bitline, dummy row and latch
+changes) by a reviewer who had no part in it, worked with the column and
+energy benches and an Icarus bench of its own. DR1 to DR14 were worked by reading and arithmetic.
 The table gives each failing case, its severity, the fix and the test or
 run that now covers it. Rows marked open name the item in
 ``signoff/pending`` that carries them.
@@ -236,6 +237,52 @@ run that now covers it. Rows marked open name the item in
        now describes reset with the footers off, the replica sense
        timing and the model bench's access figure.
      - Closed, no test needed
+   * - DR22
+     - The read wordline stays open 1.2 ns after ``sae`` rises, so the
+       read cell pulls the low bitline to 0.15 V on every read.
+     - serious
+     - ``sae`` ends the read's ``wl_en`` through one gate of the
+       sequencer, and the decoder's pull-downs are wider. The wordline now
+       falls through half the supply 0.48 ns after ``sae`` at tt. The low
+       bitline still reaches 0.55 V at tt, mostly through the kickback of
+       DR23.
+     - Own row ``bitline_swing`` (``function`` bench, every corner), open
+       in ``signoff/pending``
+   * - DR23
+     - The input pair's channel forms from the bitlines when the tail
+       switches, and the high bitline falls by about 0.5 V.
+     - serious
+     - Not mended. A pair with grounded sources left the bitlines alone
+       but failed the offset rows, and a weaker tail or a smaller pair cut
+       the kickback by a fifth at most. The pair is now 2 um2 a device,
+       the least that keeps the offset rows.
+     - Own row ``sense_kickback`` (``function`` bench, every corner), open
+       in ``signoff/pending``
+   * - DR24
+     - Precharge turns on 0.35 ns before ``sae`` falls.
+     - serious
+     - ``sae`` is an input of the precharge gate, so ``pre_n`` stays high
+       until ``sae`` has fallen.
+     - Own row ``precharge_after_sae`` (``function`` bench, every corner)
+       and the sequencer bench
+   * - DR25
+     - The amplifier takes 235 fJ a decision, 3.4 pJ a word with the
+       latch recharge.
+     - serious
+     - The precharge of the input pair's drains is gone and the pair is
+       2 um2 a device. The amplifier alone takes 147 fJ a decision at tt,
+       and the 16 amplifiers 2.07 pJ of a read in the macro.
+     - ``energy`` bench (``read_energy`` and its split by block),
+       ``make sense-alone``
+   * - DR26
+     - The output latch's keepers fight set and reset, and the
+       cross-coupled restore pfets draw charge in reads.
+     - serious
+     - Each half of the keeper is cut by the device that the opposite
+       write turns on, and the restore pair is removed, since writes at
+       fs_hot flip a cell as early without it.
+     - ``energy`` bench split (output latches, bitlines), ``column``
+       bench at ss_cold and ``function`` bench at fs_hot
 
 2 Runs outside CI
 =================

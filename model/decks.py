@@ -162,6 +162,14 @@ PERIPHERY = (("bsram_precharge", "xprecharge", ["bl", "blb", "pre_n", "vdd"]),
              ("bsram_sense_amp", "xsense", ["bl", "blb", "sae", "dout", "vdd", "vss"]))
 PERIPHERY_GROUND = ("vss", "pre_n", "write_en", "din", "sae", "0")
 
+# Inner nodes of the amplifier with sae low and the output latch holding
+# 1, as shares of the supply. The keeper's stack nodes, the input pair's
+# drains and the tail sit between off devices at the first iteration,
+# and without a start they make the matrix singular at a gmin of 1e-19 S.
+# The drains and the tail float about a threshold below the supply.
+LATCH_HOLDING_ONE = (("out_t", 1), ("out_c", 1), ("set", 0), ("held", 1), ("held_n", 0),
+                     ("keep_p", 0), ("keep_n", 0), ("x_t", 0.6), ("x_c", 0.6), ("tail", 0.6))
+
 
 def periphery_devices(netlist):
     text = pathlib.Path(netlist).read_text()
@@ -186,7 +194,8 @@ def periphery_deck(header, netlist, supply, gmin=GMIN):
     ]
     lines += [f"X{instance[1:]:<10} {' '.join(nets)} {cell}" for cell, instance, nets in PERIPHERY]
     lines += [
-        f".nodeset v(xsense.held)={supply:g} v(xsense.held_n)=0 v(dout)={supply:g}",
+        ".nodeset " + " ".join(f"v(xsense.{name})={level * supply:g}" for name, level in LATCH_HOLDING_ONE)
+        + f" v(dout)={supply:g}",
         "",
         ".control",
         "set num_threads=1",
@@ -298,8 +307,8 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
     node = lambda block, name: inner_node(flat, block, name)   # noqa: E731
 
     # the low node of every cell starts at vgnd, as it sits in standby
-    nodesets = [f"v({node('xsense', 'held')})={supply:g}", f"v({node('xsense', 'held_n')})=0",
-                f"v(dout)={supply:g}"]
+    nodesets = [f"v({node('xsense', name)})={level * supply:g}" for name, level in LATCH_HOLDING_ONE]
+    nodesets.append(f"v(dout)={supply:g}")
     for row in range(ROWS):
         low, high = (vgnd, supply) if stored_bit(row) else (supply, vgnd)
         nodesets += [f"v({node(f'xcell{row}', 'q')})={high:.6g}",
