@@ -325,12 +325,15 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
     vectors = crossing.probes(slice_devices(netlist))
 
     # itl1 is raised because at ss_cold the default 100 iterations end
-    # in gmin and source stepping failures
+    # in gmin and source stepping failures. The amplifier's floating
+    # drains and the keeper's stack nodes need more: with 1000 the
+    # solver fell back to gmin stepping at ss_cold, which left the cells
+    # at q = qb, and 5000 converged.
     lines = [
         "model slice standby operating point",
         f".include {header}",
         f".include {netlist}",
-        f".option gmin={gmin:g} abstol=1e-18 itl1=1000" + (" klu" if solver == "klu" else ""),
+        f".option gmin={gmin:g} abstol=1e-18 itl1=5000" + (" klu" if solver == "klu" else ""),
         "",
         f"Vdd    vdd      0 {supply:g}",
         "Vss    vss      0 0",
