@@ -396,3 +396,24 @@ Each entry gives what failed, the cause and the fix.
    from the bitlines. A pair of 2 um2 a device in place of 3 um2 gave
    380 mV (runs of ``scripts/sense_alone.py`` at tt on 2026-12-25). The
    kickback row stays open (read energy attempt 5).
+
+7.9 Model bench at ss_cold after the amplifier change
+   With the new amplifier the model bench stopped at ss_cold twice. First
+   the slice's standby operating points hit a singular matrix at the
+   keeper's stack node and at the pair's drains, which now float in
+   standby. Starting values for these nodes and 200,000 Newton
+   iterations in place of 1,000 cleared it (with fewer, some trials near
+   the balance fell back to gmin stepping and left the cells at
+   q = qb, and the KLU retry settled the output latch in the other
+   state). Then the bench ran and missed ``model_leakage`` with 36.1%,
+   against 10.3% before. The amplifier now leaks 0.62 fA at ss_cold
+   against about 2.8 fA, and it no longer hid the column's error: the
+   model put ``vgnd`` at 1009 mV against the slice's 729 mV. The cause
+   was the fit of the pull-up drains' junction at -40 C. Its GIDL
+   exponential took in points just above the nearly linear junction
+   current and passed about 30 times over the points at the cells'
+   reverse bias of 0.9 V. GIDL is now fitted only where it stands ten
+   times above the junction term. In ``signoff sim`` of the model bench
+   the errors became 3.8% (tt), 7.8% (ff_hot) and 5.1% (fs_hot), and the
+   footer finger fault still gives 24.7% at tt. This is the likely cause
+   of failure 6.6 as well, which was not rerun.

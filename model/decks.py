@@ -326,14 +326,15 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
 
     # itl1 is raised because at ss_cold the default 100 iterations end
     # in gmin and source stepping failures. The amplifier's floating
-    # drains and the keeper's stack nodes need more: with 1000 the
-    # solver fell back to gmin stepping at ss_cold, which left the cells
-    # at q = qb, and 5000 converged.
+    # drains and the keeper's stack nodes converge slowly: with up to
+    # 20000 iterations the solver still fell back to gmin stepping in some
+    # trials at ss_cold near the balance, which left the cells at q = qb,
+    # and 200000 converged in each. A trial stops as soon as it converges.
     lines = [
         "model slice standby operating point",
         f".include {header}",
         f".include {netlist}",
-        f".option gmin={gmin:g} abstol=1e-18 itl1=5000" + (" klu" if solver == "klu" else ""),
+        f".option gmin={gmin:g} abstol=1e-18 itl1=200000" + (" klu" if solver == "klu" else ""),
         "",
         f"Vdd    vdd      0 {supply:g}",
         "Vss    vss      0 0",

@@ -75,6 +75,14 @@ def channel_current(terms, vgs, vds, vsb, supply, celsius):
 # A reverse-biased drain leaks by its junction, flat in bias, and by GIDL,
 # which rises as exp(-b/v) once the gate-drain voltage is large.
 
+# GIDL is fitted only where it stands ten times above the junction term.
+# At -40 C the junction current grows almost linearly with bias over the
+# first volt, and points just above it bent the single exponential until
+# the fit passed 30 times over the points at the cells' reverse bias of
+# about 0.9 V (ss_cold: model vgnd 1009 mV against the slice's 729 mV).
+GIDL_FLOOR = 10.0
+
+
 def fit_drain_body(points, supply, celsius):
     """j0, g0 and b of j = j0 (1 - exp(-v/vt)) + g0 exp(-b (1/v - 1/supply)), per um2,
     from columns reverse (bias, V) and current (per um2), in rising bias."""
@@ -87,7 +95,7 @@ def fit_drain_body(points, supply, celsius):
         raise FitError("drain-body current at low bias is not a leakage")
     j0 = float(np.min(floor))
     excess = current - j0 * (1 - np.exp(-reverse / vt))
-    keep = excess > 0.5 * j0
+    keep = excess > GIDL_FLOOR * j0
     if keep.sum() < 2:
         return {"j0": j0, "g0": 0.0, "b": 0.0, "spread": 0.0}
     matrix = np.column_stack([np.ones(keep.sum()), -(1 / reverse[keep] - 1 / supply)])
