@@ -146,31 +146,29 @@ def outputs_moved(data, cycles, vdd, kind="write", share=0.1):
     return moved
 
 
+def longest_run(mask, step):
+    """The longest stretch of True in a mask sampled every step."""
+    if not mask.any():
+        return 0.0
+    edges = numpy.diff(numpy.concatenate(([0], mask.astype(numpy.int8), [0])))
+    return float((numpy.nonzero(edges == -1)[0] - numpy.nonzero(edges == 1)[0]).max()) * step
+
+
 def precharge_overlap(data, vdd, words=16, step=2e-12):
     """The longest time for which any wordline is above 10% of vdd while pre_n is below 50%."""
     time = trace(data, "time")
     grid = numpy.arange(time[0], time[-1], step)
     precharging = numpy.interp(grid, time, trace(data, "v(xdut.pre_n)")) < 0.5 * vdd
-    longest = 0.0
-    for word in range(words):
-        both = precharging & (numpy.interp(grid, time, trace(data, f"v(xdut.wl{word})")) > 0.1 * vdd)
-        if both.any():
-            edges = numpy.diff(numpy.concatenate(([0], both.astype(numpy.int8), [0])))
-            runs = numpy.nonzero(edges == -1)[0] - numpy.nonzero(edges == 1)[0]
-            longest = max(longest, float(runs.max()) * step)
-    return longest
+    return max(longest_run(precharging & (numpy.interp(grid, time, trace(data, f"v(xdut.wl{word})")) > 0.1 * vdd),
+                           step) for word in range(words))
 
 
 def precharge_under_sae(data, vdd, step=2e-12):
     """The longest time for which pre_n is below 50% of vdd while sae is above 50%."""
     time = trace(data, "time")
     grid = numpy.arange(time[0], time[-1], step)
-    both = ((numpy.interp(grid, time, trace(data, "v(xdut.pre_n)")) < 0.5 * vdd)
-            & (numpy.interp(grid, time, trace(data, "v(xdut.sae)")) > 0.5 * vdd))
-    if not both.any():
-        return 0.0
-    edges = numpy.diff(numpy.concatenate(([0], both.astype(numpy.int8), [0])))
-    return float((numpy.nonzero(edges == -1)[0] - numpy.nonzero(edges == 1)[0]).max()) * step
+    return longest_run((numpy.interp(grid, time, trace(data, "v(xdut.pre_n)")) < 0.5 * vdd)
+                       & (numpy.interp(grid, time, trace(data, "v(xdut.sae)")) > 0.5 * vdd), step)
 
 
 def read_windows(data, cycles, vdd):
