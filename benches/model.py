@@ -70,15 +70,18 @@ def slice_standby(setup, guess, gmin):
     devices = decks.slice_devices(setup["netlist"])
 
     # At gmin = 1e-19 S the default solver's Newton loop now and then
-    # fails at sf_cold, and gmin stepping then ends with every cell at
-    # q = qb. Such a trial, or one whose stepping failed, is run again
-    # with KLU, which converges there.
+    # fails, and gmin stepping then ends with every cell at q = qb. Such a
+    # trial is run again with KLU, which converges there but can settle
+    # the output latch in its other state, and then with the default
+    # solver and more iterations. A first try that converged without
+    # stepping stands even where the cells lost their data, since the
+    # balance search looks for that.
     def evaluate(vgnd):
-        for solver in decks.SOLVERS:
-            name = f"slice_op{len(runs)}" + ("" if solver == "sparse" else f"_{solver}")
+        for index, (solver, iterations) in enumerate(decks.SOLVERS):
+            name = f"slice_op{len(runs)}" + ("" if index == 0 else f"_{solver}_{iterations}")
             log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin,
-                                                solver), setup["folder"], name)
-            if decks.stepped(log) and solver != decks.SOLVERS[-1]:
+                                                solver, iterations), setup["folder"], name)
+            if index < len(decks.SOLVERS) - 1 and (index > 0 or decks.stepped(log)):
                 try:
                     values = decks.slice_op_state(log, devices, setup["supply"])
                 except spice.SimulationError:

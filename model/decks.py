@@ -283,7 +283,8 @@ PRINTS_PER_LINE = 8
 STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
 STEPPED_LINE = re.compile(r"starting (\w+ )?(gmin|source) stepping", re.I)
-SOLVERS = ("sparse", "klu")
+# Solver and Newton iterations of each try at a slice operating point.
+SOLVERS = (("sparse", 20000), ("klu", 20000), ("sparse", 200000))
 STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "vgnd", "state_latch", "state_dout") + tuple(
     f"state_cell{row}" for row in range(ROWS))
 
@@ -302,7 +303,7 @@ def slice_devices(netlist):
     return crossing.flatten(pathlib.Path(netlist).read_text(), "bsram_column", PORTS)
 
 
-def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
+def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", iterations=200000):
     flat = "xcell0_q" in pathlib.Path(netlist).read_text()
     node = lambda block, name: inner_node(flat, block, name)   # noqa: E731
 
@@ -326,15 +327,16 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse"):
 
     # itl1 is raised because at ss_cold the default 100 iterations end
     # in gmin and source stepping failures. The amplifier's floating
-    # drains and the keeper's stack nodes converge slowly: with up to
-    # 20000 iterations the solver still fell back to gmin stepping in some
-    # trials at ss_cold near the balance, which left the cells at q = qb,
-    # and 200000 converged in each. A trial stops as soon as it converges.
+    # drains and the keeper's stack nodes converge slowly. At ss_cold near
+    # the balance some trials needed more than 20000 iterations, and gmin
+    # stepping then left the cells at q = qb, while 200000 converged in
+    # each. At sf_cold one trial did not converge in 200000 iterations
+    # (185 s), which KLU solves at once.
     lines = [
         "model slice standby operating point",
         f".include {header}",
         f".include {netlist}",
-        f".option gmin={gmin:g} abstol=1e-18 itl1=200000" + (" klu" if solver == "klu" else ""),
+        f".option gmin={gmin:g} abstol=1e-18 itl1={iterations}" + (" klu" if solver == "klu" else ""),
         "",
         f"Vdd    vdd      0 {supply:g}",
         "Vss    vss      0 0",
