@@ -11,12 +11,14 @@ Crossings
 
 The column, hold, standby and offset benches were run once, without
 mismatch, at the four crossings of the specification's ranges below. The
-run was ``make crossings`` at commit 2f5a400 on 2026-12-24, which calls
+run was ``make crossings`` at commit aaf5d02 on 2026-12-25, with the
+amplifier of read energy attempt 5, which calls
 ``scripts/crossings.py``. That script runs ``signoff sim`` on a
 configuration that includes ``signoff/bausteinsram.toml`` and adds the
 crossings as corners, eight runs at a time, one ngspice thread each. The
-slice was the drawn one, as extracted. The 16 runs took 3 min 26 s. CI
-does not repeat them.
+slice was the drawn one, as extracted. The 16 runs took 1 min 24 s. CI
+does not repeat them. The first run of the record, at commit 2f5a400 on
+2026-12-24 with the amplifier of run CI-9, is described in section 3.
 
 The crossings are listed below.
 
@@ -69,10 +71,10 @@ point with the output latch preset to 0 and to 1.
      - 0
      - 0
    * - Column: smallest split at ``sae`` (mV)
-     - 355.5
-     - 330.4
-     - 240.4
-     - 361.8
+     - 410.2
+     - 325.4
+     - 257.4
+     - 389.0
    * - Hold: SNM (mV)
      - 323.0
      - 334.4
@@ -89,29 +91,32 @@ point with the output latch preset to 0 and to 1.
      - 0, 0
      - 0, 0
    * - Standby: core leakage, 16 slices (nA)
-     - 0.00537
-     - 2.18
      - withheld, see below
-     - 2.46
+     - 2.07
+     - withheld, see below
+     - 2.35
    * - Standby: reduction by the footers
-     - 164.7
-     - 1.45
      - withheld
-     - 1.60
+     - 1.47
+     - withheld
+     - 1.63
    * - Offset (mV)
-     - 0.63, 0.63
-     - 0.64, 0.64
-     - -0.64, 0.64
-     - 0.63, 0.63
+     - -0.63, 0.63
+     - -0.63, 0.63
+     - -0.63, 0.63
+     - -1.90, 0.63
    * - Offset: decision time (ps)
-     - 672
-     - 948
-     - 1148
-     - 645
+     - 593
+     - 791
+     - 1016
+     - 538
 
 Every row held at the corner that a crossing comes from is met there.
 The offset resolution of the search is 1.25 mV, so every flip point
-above lies within one step of zero.
+above lies within two steps of zero. ``make crossings`` exits with an
+error, because the standby rows have no value at the two cold crossings
+(3.2 and 3.3) and the stretch row of the reduction misses at the hot
+ones (3.4).
 
 3 Cases examined
 ================
@@ -135,10 +140,18 @@ above lies within one step of zero.
    is held at ss_cold, the tt and ff_hot rows are met at their own
    corners, and the hold bench gives 287 mV of SNM at this crossing.
 
-3.3 Footer reduction at the hot crossings
+3.3 Standby leakage withheld at ss, 1.98 V, -40 C
+   With the amplifier of read energy attempt 5, whose input pair's
+   drains and tail float in standby, the standby bench at ss_cold_1v98
+   also withheld its figure: the current at 10 s lay 60% from the one at
+   5 s, at about 0.2 fA a slice, while ``vgnd`` rose to 1005 mV. Every
+   bit and both output latches held. As in 3.2, no standby row is held
+   at a cold corner.
+
+3.4 Footer reduction at the hot crossings
    The stretch row for the reduction by the footers is held at tt only
-   (15.2 there). At 85 C with fast devices the footer settles ``vgnd`` at
-   56 to 90 mV, so the array's off devices gain little and the reduction
-   is 1.45 to 1.60. This is the known limit of one footer per column at
-   hot corners, and the ff_hot leakage row (500 nA) is met with 2.2 to
-   2.5 nA.
+   (15.4 there in run CI-11). At 85 C with fast devices the footer settles
+   ``vgnd`` at 56 to 90 mV, so the array's off devices gain little and the
+   reduction is 1.47 to 1.63. This is the known limit of one footer per column at
+   hot corners, and the ff_hot leakage row (500 nA) is met with 2.1 to
+   2.4 nA.

@@ -40,7 +40,7 @@ The blocks are shown below.
    clk rst_n ce we sleep addr[3:0] din[15:0]
     |    |    |  |    |       |         |
    +v----v----v--v----v-------v---------v-----------------+
-   | bsram_sequencer (37 sky130_fd_sc_hd cells)           |
+   | bsram_sequencer (40 sky130_fd_sc_hd cells)           |
    +--+--------+---------+---------+--------+--------+----+
       | addr_q | wl_en   | pre_n   | sense  | awake  | write_en, din_q
    +--v--------v-----+   |   +-----v------+ |        |
@@ -176,13 +176,14 @@ The mode is set at each rising edge as follows.
 Standby ends at the edge that samples ``sleep = 0``, and an access
 requested at that edge is carried out. ``sleep`` must fall in the low
 phase before that edge. The address and data latches stay shut while
-``sleep`` is high, so the inputs may move freely in standby.
+``sleep`` is high, so the inputs may move freely in standby. The data
+latches open only for writes, and during reset.
 
 3 Electrical characteristics
 ============================
 
 Unless a table names another run, every figure in this section comes
-from run CI-9, ``.ci/run`` in a fresh clone of commit a4e9bc9 with an
+from run CI-11, ``.ci/run`` in a fresh clone of commit 732fc56 with an
 empty HOME on 2026-12-25, and was simulated with the 16 drawn column
 slices as extracted (capacitance only) and every other block from its
 schematic. Sign-off prints these rows as met "on the schematic",
@@ -201,29 +202,55 @@ The dynamic figures are listed below.
      - Corner
      - Limit
    * - Read access, clock at 50% to the slowest ``dout`` at 50%
-     - 3.46 ns
+     - 3.22 ns
      - ss_cold
      - at most 8 ns (stretch 5 ns)
    * - Clock to wordline at 50%
-     - 1.75 ns
+     - 1.79 ns
      - ss_cold
      -
    * - Wake, wake edge to valid data
-     - 4.26 ns (ss_cold), 2.86 ns (tt), 2.26 ns (ff_hot)
+     - 4.13 ns (ss_cold), 2.66 ns (tt), 2.05 ns (ff_hot)
      - three corners
      - at most 10 ns at ss_cold
    * - Read energy per word, every bit flipping
-     - **10.39 pJ, over the limit**
+     - 6.71 pJ
      - tt
      - at most 7 pJ
    * - Write energy per word
-     - 5.95 pJ, the worst of two writes
+     - 5.56 pJ, the worst of two writes
      - tt
      -
    * - Idle cycle energy
-     - 0.58 pJ
+     - 0.32 pJ
      - tt
      -
+
+The energy bench gives every group of blocks a supply source of its own,
+so the read energy splits by group as listed below (the read that flips
+all 16 bits, tt).
+
+.. list-table:: Read energy by group
+   :header-rows: 1
+
+   * - Group
+     - Energy
+   * - Sense amplifiers
+     - 2.07 pJ
+   * - Output latches and drivers, with the ``dout`` loads
+     - 1.15 pJ
+   * - Bitline precharge
+     - 0.87 pJ
+   * - Sequencer and clock
+     - 0.82 pJ
+   * - Sense delay: replica detector, read gate, ``sae`` driver and line
+     - 0.71 pJ
+   * - Predecoders and wordline drivers
+     - 0.61 pJ
+   * - Replica bitline and dummy row
+     - 0.48 pJ
+   * - Cells and write drivers
+     - under 0.001 pJ
 
 3.2 Standby
 -----------
@@ -241,27 +268,27 @@ figure that a system budget needs.
      - ff_hot
      - Limit
    * - Core standby leakage
-     - 0.0180 nA
-     - 2.46 nA
+     - 0.0179 nA
+     - 2.35 nA
      - 5 nA at tt, 500 nA at ff_hot
    * - Core leakage without footers
-     - 0.275 nA
-     - 3.93 nA
+     - 0.274 nA
+     - 3.82 nA
      -
    * - Reduction by the footers
-     - 15.2
-     - 1.60
+     - 15.4
+     - 1.63
      - at least 10 at tt (stretch)
    * - ``vdd`` pin current, clock stopped
-     - 0.224 nA
-     - 10.9 nA
+     - 0.240 nA
+     - 11.2 nA
      - own rows, 5 and 500 nA
    * - Settled ``vgnd``
      - 428 mV
      - 90 mV
      -
 
-At ss_cold the pin current is 0.050 nA and ``vgnd`` reaches 662 mV
+At ss_cold the pin current is 0.063 nA and ``vgnd`` reaches 669 mV
 after 10 s of standby (wake bench).
 
 3.3 Hold margin
@@ -269,12 +296,13 @@ after 10 s of standby (wake bench).
 
 The hold SNM in standby, footer off, is the mean minus 3 sigma of 50
 mismatch samples at each corner: 244.0 mV at sf_cold is the lowest, and
-386.8 mV the highest, against at least 80 mV.
+341.0 mV at ff_hot the highest, against at least 80 mV.
 
-3.4 Margins of the review's own rows
-------------------------------------
+3.4 Margins of the own rows
+---------------------------
 
-The rows added by the design review hold at every corner as follows.
+The rows added by the design reviews hold at every corner as follows,
+except the two rows on the bitlines, which are open.
 
 .. list-table:: Own rows
    :header-rows: 1
@@ -283,10 +311,10 @@ The rows added by the design review hold at every corner as follows.
      - Worst figure
      - Limit
    * - ``sae`` ahead of the falling clock edge
-     - 2.66 ns (ss_cold)
+     - 2.72 ns (ss_cold)
      - at least 0
    * - Largest bitline inequality at a rising edge
-     - 0.93 mV (ss_cold)
+     - 0.25 mV (ss_cold)
      - at most 10 mV
    * - ``dout`` bits that move in writes
      - 0
@@ -294,56 +322,44 @@ The rows added by the design review hold at every corner as follows.
    * - Overlap of an open wordline with precharge
      - 0 ns
      - 0 ns
+   * - Overlap of precharge with ``sae`` high
+     - 0 ns
+     - 0 ns
    * - Smallest split at ``sae``
-     - 169.9 mV (sf_cold)
+     - 100.5 mV (sf_cold)
      - at least 60 mV
    * - Largest split at ``sae``
-     - 429.1 mV (ff_hot)
+     - 385.2 mV (tt)
      - at most 600 mV
    * - Sense amplifier offset, 3 sigma about the mean, 50 samples
-     - -15.1 to 14.1 mV (sf_cold), -13.9 to 12.9 mV (ss_cold)
+     - -17.4 to 17.2 mV (sf_cold), -17.1 to 17.1 mV (ss_cold)
      - within 20 mV
    * - Reset in mid-write, errors in other words
      - 0 (fs_hot)
      - 0
+   * - Lowest bitline of a read column, open
+     - 466.9 mV (ss_cold)
+     - at least 1000 mV
+   * - Kickback, largest drop of the high bitline while ``sae`` is high, open
+     - 578.1 mV (ff_hot)
+     - at most 50 mV
 
-3.5 Schematic and extracted slice
----------------------------------
+The two open rows and their three attempts each are listed in
+``signoff/pending`` and under ``doc/attempts/``. The amplifier's input
+pair draws its channel charge from the bitlines once its tail has
+switched, and the offset rows set the pair's area (review finding
+DR23).
 
-The schematic figures come from ``signoff sim --schematic`` runs of
-commit 8ad8e9f on 2026-12-24 at each row's corner, with no wire
-capacitance in the slice. Its cells and its read, energy and standby
-benches equal those of a4e9bc9.
-The energy run was made in a copy of commit 2f5a400, whose macro equals
-that of 8ad8e9f.
+3.5 Extracted slice
+-------------------
 
-.. list-table:: Schematic and extracted slice
-   :header-rows: 1
-
-   * - Figure
-     - Corner
-     - Schematic slice
-     - Extracted slice
-   * - Read access
-     - ss_cold
-     - 3.13 ns
-     - 3.46 ns
-   * - Clock to wordline
-     - ss_cold
-     - 1.59 ns
-     - 1.75 ns
-   * - Read energy per word
-     - tt
-     - 8.56 pJ
-     - 10.39 pJ
-   * - Standby core leakage
-     - tt
-     - 0.0180 nA
-     - 0.0180 nA
-   * - Standby core leakage
-     - ff_hot
-     - 2.37 nA
-     - 2.46 nA
+The drawn slice is 3.12 um wide at its pitch and covers 324.4 um2
+(``bsram_column.area_um2`` of ``signoff/bsram_column.toml``). The
+schematic slice, which carries no wire capacitance, was last compared
+with the extracted one on the earlier design of commit 8ad8e9f (read
+access 3.13 against 3.46 ns at ss_cold, read energy 8.56 against
+10.39 pJ at tt), and that comparison was not repeated on the present
+amplifier.
 
 4 Curves
 ========
@@ -366,16 +382,16 @@ The curves below are made by committed scripts from run outputs.
      - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
-     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-9
+     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-11
    * - Layout of the column slice
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
 
-At the sign-off corners the model bench of run CI-9 gave the figures
+At the sign-off corners the model bench of run CI-11 gave the figures
 below. Its access half runs at ss_cold, where it put the read access at
-3.50 ns against the macro read testbench's 3.46 ns (1.2%, limit 20%).
+3.09 ns against the macro read testbench's 3.22 ns (4.1%, limit 20%).
 
-.. list-table:: Model against the extracted slice's standby leakage, run CI-9
+.. list-table:: Model against the extracted slice's standby leakage, run CI-11
    :header-rows: 1
 
    * - Corner
@@ -383,27 +399,27 @@ below. Its access half runs at ss_cold, where it put the read access at
      - Extracted slice
      - Error
    * - tt
-     - 0.01731 nA
-     - 0.01795 nA
-     - 3.6%
+     - 0.01704 nA
+     - 0.01770 nA
+     - 3.8%
    * - ss_cold
-     - 52.6 fA
-     - 47.7 fA
-     - 10.3%
+     - 13.8 fA
+     - 13.9 fA
+     - 0.5%
    * - ff_hot
-     - 2.348 nA
-     - 2.458 nA
-     - 4.5%
+     - 2.169 nA
+     - 2.352 nA
+     - 7.8%
    * - fs_hot
-     - 1.251 nA
-     - 1.330 nA
-     - 6.0%
+     - 1.247 nA
+     - 1.313 nA
+     - 5.1%
    * - sf_cold
-     - 224 fA
-     - 222 fA
-     - 0.7%
+     - 326 fA
+     - 343 fA
+     - 5.2%
 
-The sweep (``make model-sweep MODEL_JOBS=6`` on commit 4d26a2a) ran
+The sweep (``make model-sweep MODEL_JOBS=8`` on commit 5be500d) ran
 the model bench at typical process at the nine points below, each with
 the read testbench on the macro beside it. Each leakage curve passes
 through the model's three points at its supply, its current terms
@@ -417,40 +433,38 @@ Each access term is carried between the three supplies by a parabola.
      - Leakage error
      - Access error
    * - -40 C, 1.62 V
-     - 24.9%, missed
-     - 1.9%
-   * - -40 C, 1.8 V
-     - 9.0%
-     - 4.3%
-   * - -40 C, 1.98 V
-     - 1.5%
-     - 5.8%
-   * - 25 C, 1.62 V
-     - 3.5%
+     - 0.3%
      - 3.0%
-   * - 25 C, 1.8 V
+   * - -40 C, 1.8 V
+     - 0.3%
+     - 4.4%
+   * - -40 C, 1.98 V
+     - 0.4%
+     - 3.0%
+   * - 25 C, 1.62 V
      - 3.6%
-     - 2.4%
+     - 4.5%
+   * - 25 C, 1.8 V
+     - 3.8%
+     - 4.1%
    * - 25 C, 1.98 V
-     - 2.3%
-     - 1.9%
+     - 2.4%
+     - 4.0%
    * - 85 C, 1.62 V
-     - 5.4%
-     - 2.5%
+     - 4.9%
+     - 4.0%
    * - 85 C, 1.8 V
-     - 5.0%
-     - 2.5%
+     - 7.3%
+     - 4.0%
    * - 85 C, 1.98 V
-     - 7.0%
-     - 1.9%
+     - 11.3%
+     - 4.3%
 
-At -40 C and 1.62 V the model puts ``vgnd`` at 844 mV where the slice
-settles at 635 mV, and overestimates the slice's 3.3 fA by 25%. The
-cause was not found. The sign-off corners at -40 C (ss_cold and
-sf_cold) are met. The model puts the split at ``sae`` at about 490 mV
-at ss_cold, where the macro has 258 to 317 mV (run CI-9), although
-its access time lies within 1.2% there, because the split reaches the access time only
-through the sense delay.
+The junction of the cells' pull-up drains is fitted with its GIDL term
+only where that term stands ten times above the junction current. An
+earlier fit took in points just above the junction current at -40 C,
+put ``vgnd`` about 280 mV above the slice's at the cold corners and
+missed the slice by 24.9% at -40 C and 1.62 V (failure note 7.9).
 
 .. image:: split_at_sae.png
 
@@ -512,8 +526,8 @@ as the fault that moves a figure of the model.
      - a via left out of the write driver in the layout script
      - LVS of the slice
    * - ``tests/faults/sense_pair_length.patch``
-     - one input device of the amplifier at L = 0.45 um
-     - ``sense_offset``
+     - one input device of the amplifier at L = 0.45 um in place of 0.5 um
+     - ``sense_offset`` (29.6 mV at sf_cold against 20 mV, run CI-11)
    * - ``tests/faults/write_request_sleep.patch``
      - the write request built without ``sleep``
      - ``logic_bench``
@@ -529,39 +543,38 @@ as the fault that moves a figure of the model.
      - the footer drawn as eight 0.5 um fingers in place of two 2 um
        fingers, in the finger count that the schematic and the layout
        script share
-     - ``model_leakage``: 24.4% at tt against 3.6%, with a figure at every
-       corner (``signoff sim`` in a patched copy, failure note 6.8)
+     - ``model_leakage`` (24.7% at tt and 24.9% at ss_cold, run CI-11), with a figure at every corner
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
 an Icarus reset test, both run on the RTL and on the mapped netlist,
-and is placed and routed by the kit's OpenROAD flow (0 route violations, worst setup slack 2.57 ns and hold slack
-0.32 ns over the slow and fast corners with a 5% derate, run CI-9).
+and is placed and routed by the kit's OpenROAD flow (0 route
+violations, worst setup slack 2.40 ns and hold slack 0.38 ns over the
+slow and fast corners with a 5% derate, run CI-11).
 
 6 Known limits
 ==============
 
 The macro is not finished in the following respects.
 
-- The read energy is 10.39 pJ at tt against the 7 pJ limit. The 16 sense
-  amplifiers take 5.7 pJ of it, most of it the gate charge of an input
-  pair sized for a 20 mV offset, and the drawn bitlines add 17 fF of
-  wire each. Three attempts reached 8.50 pJ at best (attempt records
-  under ``doc/attempts/``).
-- A whole CI run took 30 min 2 s on an idle machine (run CI-9) against
-  the aim of 30 minutes, 36 min 51 s for the same work in run CI-10,
-  and 39 min 30 s in run CI-8 before device bypass in the function
-  bench. The fault check gives each fault 2 of
-  the 8 cores, which leaves the amplifier fault's 100 offset runs at two
-  at a time (attempt records under ``doc/attempts/``).
+- The kickback of the sense amplifier onto the high bitline is
+  485 mV at tt against 50 mV, and the lowest bitline of a read
+  column reaches 543.6 mV at tt against a floor of 1000 mV. Both rows
+  are open after three attempts each. A pair whose channel stays formed
+  left the bitlines alone but missed the offset rows by far.
+- The read energy of 6.71 pJ meets the 7 pJ limit, but not the aim of
+  6 pJ. The amplifier alone takes 147 fJ a decision against an aim of
+  100 fJ, and its output latch 59 fJ a flip against 40 fJ, both at tt.
+- The write driver has no cross-coupled pair any more, and the dummy
+  row carries half a row on a driver of 0.42 of a wordline driver. The
+  architecture still names a cross-coupled driver and a dummy row
+  loaded like a real one (``signoff/pending``, row
+  ``architecture_write_driver``).
+- Run CI-11 took 25 min 21 s on 8 cores, within the aim of 30 minutes, but its runs summed to 159.4 core-minutes against the budget of 150 for a CI machine of two cores (attempt records under ``doc/attempts/``).
 - The planted pull-up slip is not counted as caught, because at ff_hot
   and fs_hot the slipped cells lose their data before the virtual
   ground settles and the model bench prints no figure there. The footer
   finger slip is the planted model fault that is caught.
-- The leakage model misses the extracted slice by 24.9% at -40 C and
-  1.62 V at typical process, a point of the datasheet sweep outside the
-  sign-off corners, and the access model's split at ``sae`` lies 170 to 230 mV above
-  the macro's at ss_cold (failure notes 6.5 and 6.6).
 - The sequencer's outputs into the array carry loads but no output delay
   in the flow's constraints, so their timing is judged by the transistor
   benches only.

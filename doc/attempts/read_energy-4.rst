@@ -580,3 +580,16 @@ The two ``dout`` edges lie 45 ps apart at tt, but 73 ps at ss_cold and
 The layout of the slice still follows the amplifier of run CI-9, so the
 layout script stops on the devices that C2 removed, and every figure
 above is from the schematic.
+
+6 Input pair at 2 um2
+=====================
+
+After this record the input pair of C2 was reduced to 4/0.5 um, the
+least area that keeps the offset rows, and the slice was redrawn for the
+new cell. The amplifier alone at tt (``scripts/sense_alone.py``) then
+took 146.8 fJ a decision against 168.7 fJ, kicked the bitlines by
+380 mV against 487 mV, and gave ``sae`` to ``dout`` in 732 and 769 ps.
+The offset rows over 50 samples (``signoff sim ... offset
+--schematic``) gave -17.1 to 17.1 mV at ss_cold and -17.4 to 17.2 mV at
+sf_cold, against 20 mV. The macro with this amplifier on the drawn
+slice is read energy attempt 5.
