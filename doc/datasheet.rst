@@ -570,7 +570,10 @@ The macro is not finished in the following respects.
   architecture still names a cross-coupled driver and a dummy row
   loaded like a real one (``signoff/pending``, row
   ``architecture_write_driver``).
-- Run CI-11 took 25 min 21 s on 8 cores, within the aim of 30 minutes, but its runs summed to 159.4 core-minutes against the budget of 150 for a CI machine of two cores (attempt records under ``doc/attempts/``).
+- Run CI-11 took 25 min 21 s on 8 cores and run CI-12 24 min 43 s,
+  within the aim of 30 minutes, but their runs summed to 159.4 and
+  154.6 core-minutes against the budget of 150 for a CI machine of two
+  cores (attempt records under ``doc/attempts/``).
 - The planted pull-up slip is not counted as caught, because at ff_hot
   and fs_hot the slipped cells lose their data before the virtual
   ground settles and the model bench prints no figure there. The footer

@@ -26,7 +26,9 @@ Result
    Run CI-11 took 25 min 21 s on 8 cores, and its runs summed to 159.4
    core-minutes: column 63.4, function 41.3, offset 12.0, the planted
    amplifier fault 12.1, hold 6.3, model 6.0, wake 5.3, reset 3.6, the
-   planted model faults 5.5 and the rest 3.9.
+   planted model faults 5.5 and the rest 3.9. Run CI-12, with the model
+   bench's KLU retry ahead of the long one (commit aaf5d02), took
+   24 min 43 s and 154.6 core-minutes, the model bench 3.2 of them.
 
 Tried and not kept
    A relative tolerance of 2e-3 in the column bench saved 40% and moved

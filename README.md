@@ -174,9 +174,11 @@ The sums by bench are listed below.
 
 One trial of the model bench at sf_cold spent 3 minutes in 200,000
 Newton iterations before falling back to KLU. The later commit aaf5d02
-tries KLU first in such a case, which brought the model bench at
-sf_cold from 197 to 25 CPU-seconds in a `signoff sim` run, with the same
-figure.
+tries KLU first in such a case. Run CI-12, a fresh clone of commit
+19f2502 under the same conditions, gave every figure and verdict of
+CI-11 unchanged in 24 min 43 s, and its runs summed to 154.6
+core-minutes (model 3.2 in place of 6.0), still over the budget. The
+documents were brought up to date after CI-12, without other changes.
 
 ## 2 Ports
 
