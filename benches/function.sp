@@ -17,7 +17,11 @@ Xdut clk rst_n ce we sleep addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5
 * largest, ss_cold), the sense margin by up to 34 ps and the highest vgnd
 * by up to 5.6 mV; the splits are read between timepoints about 125 ps
 * apart while they grow by about 0.7 mV/ps (failure 6.4).
-.option method=trap klu bypass=1
+* Node and current tolerances of 1 mV and 10 nA, as in the column bench,
+* took the run at tt from 7.2 to 6.1 min (two runs at once) with the same
+* errors, dout moves and overlaps, the splits 3.8 and 10.6 mV lower and
+* the largest inequality at 0.36 mV in place of 0.09 mV.
+.option method=trap klu bypass=1 vntol=1e-3 abstol=1e-8
 .tran 2n {stop_ns*1e-9}
 .save v(clk) v(xdut.sae) v(xdut.xcolumn0.vgnd) v(xdut.xcolumn15.vgnd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7) v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15) v(xdut.pre_n) v(xdut.wl_far)
