@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* bsram_write_driver.sp   pull-down bitline write driver
+* bsram_write_driver.sp   cross-coupled bitline write driver
 * ----------------------------------------------------------------------
 
 .subckt bsram_write_driver bl blb din write_en vdd vss
@@ -17,9 +17,20 @@ Xdat_bl sink_bl din_n  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58
 Xen_blb blb   write_en sink_blb vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 Xdat_blb sink_blb din  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
-* The driver has no cross-coupled restore pair. Such a pair also acted in
-* reads and drew supply charge there, and a series pfet to confine it to
-* writes needed an enable inverter that added standby leakage. At fs_hot
-* a cell flips in the first eighth of the wordline pulse without it.
+* write enable inversion
+* The stack of two L = 0.5 um nfets sits off under the full supply in
+* standby and leaks 3.4 pA at ff_hot, against 25.5 pA for one L = 0.15 um
+* device and 4.7 pA for two of L = 1 um.
+Xen_inv_p  write_en_n write_en vdd      vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xen_inv_n1 write_en_n write_en en_stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xen_inv_n2 en_stack write_en vss      vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+* cross-coupled restore
+* The enable pfet cuts the rail in reads and standby. With both bitlines
+* precharged the rail floats up to vdd, so no device here sees a full Vds
+* in standby, and minimum sizes hold the high bitline at fs_hot.
+Xres_en  restore write_en_n vdd     vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xres_bl  bl      blb        restore vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xres_blb blb     bl         restore vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 .ends bsram_write_driver

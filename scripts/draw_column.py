@@ -15,7 +15,8 @@ CELL_FILES = {
     "bsram_bitcell": ("xpu_q", "xpu_qb", "xpd_q", "xpd_qb", "xax_q", "xax_qb"),
     "bsram_footer": ("xsleep",),
     "bsram_precharge": ("xpre_bl", "xpre_blb", "xeq"),
-    "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb"),
+    "bsram_write_driver": ("xinv_p", "xinv_n", "xen_bl", "xdat_bl", "xen_blb", "xdat_blb", "xen_inv_p",
+                           "xen_inv_n1", "xen_inv_n2", "xres_en", "xres_bl", "xres_blb"),
     "bsram_sense_amp": ("xpre_t", "xpre_c", "xlat_pt", "xlat_pc", "xlat_nt", "xlat_nc", "xin_t", "xin_c",
                         "xtail", "xbuf_tp", "xbuf_tn", "xset", "xrst", "xkeep_pf", "xkeep_pc", "xkeep_nf",
                         "xkeep_nc", "xhold_p", "xhold_n", "xout_p", "xout_n"),
@@ -738,12 +739,87 @@ def precharge(c, sizes, tracks, base):
     return rail_y + VIA2 / 2 + VIA2_M3
 
 
+def restore_pair(c, cells, tracks, top, lines):
+    """Restore pair, its enable pfet and the write_en inverter above the write stacks; returns the stacks' top.
+
+    lines holds the x spans of the stacks' two enable gates, which carry
+    write_en up into the inverter's nfets."""
+    inv_p, inv_n, supply, pair = (cells[name] for name in ("xen_inv_p", "xen_inv_n1", "xres_en", "xres_bl"))
+    bl, blb = tracks.bl, tracks.mirror(tracks.bl)
+    left, right = centre(lines[0]), centre(lines[1])
+
+    # n tap under the array, clear of its vss rail
+    tap_y = snap(min(top + DIFF_SPACE - NWELL_NDIFF - NWELL_OVER - CUT / 2,
+                     -(VIA / 2 + VIA_END) - M1_SPACE - VIA / 2 - VIA_SIDE))
+    xs = tap_row(c, "ntap", EDGE, tracks.width - EDGE, tap_y)
+    for x in xs[::2]:
+        c.centred("mcon", x, tap_y, CUT / 2, CUT / 2)
+    c.box("met1", 0, tap_y - VIA / 2 - VIA_SIDE, tracks.width, tap_y + VIA / 2 + VIA_SIDE)
+    for x in (tracks.vdd, tracks.mirror(tracks.vdd)):
+        via1(c, x, tap_y)
+
+    # restore pair, gates crossed to the far bitline
+    far_y = snap(tap_y - VIA / 2 - VIA_SIDE - M1_SPACE - VIA / 2 - VIA_END)
+    near_y = snap(far_y - 2 * (CUT / 2 + 0.03) - M1_SPACE - 0.005)
+    pair_top = snap(near_y - CUT / 2 - PC_PDIFF)
+    gates = [(pair.l, pair.w)] * 2
+    res = strip(c, "pdiff", snap(tracks.mid - strip_width(gates) / 2), pair_top - pair.w, gates)
+    # The pads move apart where the gates stand too close for them.
+    spread = up(max(0.0, CUT + 2 * PC_POLY + POLY_SPACE - (centre(res.gates[1]) - centre(res.gates[0]))) / 2)
+    for (x0, x1), y, track, shift in ((res.gates[0], far_y, blb, -spread), (res.gates[1], near_y, bl, spread)):
+        c.box("poly", x0, pair_top, x1, y)
+        poly_contact(c, centre((x0, x1)) + shift, y)
+        lane_strap(c, centre((x0, x1)) + shift, y, track)
+    res_y = snap(pair_top - pair.w / 2)
+    for x, track in ((res.contacts[0], bl), (res.contacts[2], blb)):
+        mcon(c, x, res_y)
+        c.box("met1", min(x, track) - VIA / 2 - VIA_SIDE, res_y - CUT / 2 - M1_END,
+              max(x, track) + VIA / 2 + VIA_SIDE, res_y + CUT / 2 + M1_END)
+        via1(c, track, res_y)
+
+    # inverter pfet on the write_en line and the rail's enable pfet
+    upper = [(inv_p.l, inv_p.w), (supply.l, supply.w)]
+    start = snap(left - inv_n.l / 2 - SD_END)
+    row_y = snap(res.y0 - 2 * POLY_OVER - POLY_SPACE - max(inv_p.w, supply.w))
+    row = strip(c, "pdiff", start, row_y, upper, regions=[left - inv_p.l / 2 - start, None, None],
+                contacts=[CUT / 2 + DIFF_CUT_END, None, None])
+    vdd_y = snap(row_y + min(inv_p.w, supply.w) / 2)
+    mcon(c, row.contacts[1], vdd_y, CUT / 2 + M1_END, VIA / 2 + VIA_END)
+    c.box("met1", row.contacts[1] - CUT / 2 - M1_END, vdd_y - VIA / 2 - VIA_END, tracks.vdd + VIA / 2 + VIA_SIDE,
+          vdd_y + VIA / 2 + VIA_END)
+    via1(c, tracks.vdd, vdd_y)
+    x = res.contacts[1]
+    c.box("li", x - CUT / 2, row.lis[2][3] - CUT, x + CUT / 2, res.lis[1][1])
+
+    # write_en_n gate contact under the enable pfet
+    pad_x, pad_y = centre(row.gates[1]), snap(row_y - PC_PDIFF - CUT / 2)
+    c.box("poly", row.gates[1][0], pad_y, row.gates[1][1], row_y)
+    poly_contact(c, pad_x, pad_y)
+
+    # inverter nfets in series, one on each enable line
+    n_top = snap(min(row_y - NWELL_OVER - NWELL_NDIFF, pad_y - PC_HALF - POLY_SPACE - POLY_OVER))
+    stack = strip(c, "ndiff", start, n_top - inv_n.w, [(inv_n.l, inv_n.w)] * 2,
+                  regions=[SD_END, right - left - inv_n.l, SD_END], contacts=[None, False, None])
+    c.box("poly", left - inv_p.l / 2, n_top, left + inv_p.l / 2, row_y)
+    for x0, x1 in lines:
+        c.box("poly", x0, stack.y0 - DIFF_SPACE, x1, stack.y0)
+    x = stack.contacts[0]
+    c.box("li", x - CUT / 2, stack.lis[0][1], x + CUT / 2, row.lis[0][3])
+    c.box("li", x - CUT / 2, pad_y - CUT / 2, pad_x, pad_y + CUT / 2)
+    vss_y, vss = snap(n_top - inv_n.w / 2), tracks.mirror(tracks.vss)
+    mcon(c, stack.contacts[2], vss_y, CUT / 2 + M1_END, VIA / 2 + VIA_END)
+    c.box("met1", vss - VIA / 2 - VIA_SIDE, vss_y - VIA / 2 - VIA_END, stack.contacts[2] + CUT / 2 + M1_END,
+          vss_y + VIA / 2 + VIA_END)
+    via1(c, vss, vss_y)
+    return snap(stack.y0 - DIFF_SPACE), n_top
+
+
 def write_driver(c, sizes, tracks, top):
-    """Write stacks and data inverter under the array; returns the y of its n tap row."""
+    """Restore pair, write stacks and inverters under the array; returns the y of the lowest n tap row."""
     cells = sizes["bsram_write_driver"]
     enable, data = cells["xen_bl"], cells["xdat_bl"]
     inv_n, inv_p = cells["xinv_n"], cells["xinv_p"]
-    for name in ("xen_bl", "xen_blb", "xdat_bl", "xdat_blb", "xinv_n", "xinv_p"):
+    for name in CELL_FILES["bsram_write_driver"]:
         if cells[name].nf != 1:
             raise NetlistError(f"bsram_write_driver: {name} must have nf=1 to be drawn")
     mid, bl = tracks.mid, tracks.bl
@@ -751,13 +827,16 @@ def write_driver(c, sizes, tracks, top):
     # write stacks, bitline at each end and vss shared in the middle
     gates = [(enable.l, enable.w), (data.l, data.w), (data.l, data.w), (enable.l, enable.w)]
     height = max(enable.w, data.w)
-    y0 = snap(top - height)
     left = snap(mid - strip_width(gates) / 2)
+    right = snap(left + strip_width(gates))
+    lines = ((left + SD_END, left + SD_END + enable.l), (right - SD_END - enable.l, right - SD_END))
+    top, n_top = restore_pair(c, cells, tracks, top, lines)
+    y0 = snap(top - height)
     row = strip(c, "ndiff", left, y0, gates, contacts=[None, False, None, False, None])
-    # One implant from the array legs down over the stacks, since their
-    # own would meet the legs' in a neck narrower than the implant width.
+    # One implant over the inverter nfets and the stacks, since their own
+    # would meet in a neck narrower than the implant width.
     c.box("nsdm", EDGE - IMPLANT_OVER, y0 - IMPLANT_OVER, tracks.width - EDGE + IMPLANT_OVER,
-          top + DIFF_SPACE / 2)
+          n_top + IMPLANT_OVER)
     bl_y = snap(row.lis[0][3] - CUT / 2 - 0.02)
     for x, track in ((row.contacts[0], bl), (row.contacts[4], tracks.mirror(bl))):
         mcon(c, x, bl_y, CUT / 2 + M1_END, VIA / 2 + VIA_END)
@@ -1184,6 +1263,7 @@ def column_width(sizes):
     beside_contact = PC_DIFF + CUT + PC_POLY + POLY_SPACE / 2
     pad = 2 * (VIA / 2 + VIA_SIDE)
     stacks = [(write[name].l, write[name].w) for name in ("xen_bl", "xdat_bl", "xdat_blb", "xen_blb")]
+    restore = [(write[name].l, write[name].w) for name in ("xres_bl", "xres_blb")]
 
     def pair(left, right):
         return sum(2 * island_region(amp[name]) + amp[name].l for name in (left, right)) + DIFF_SPACE + 2 * EDGE
@@ -1192,6 +1272,7 @@ def column_width(sizes):
         cell_geometry(sizes)["width"],
         2 * (EDGE + leg / 2 + 3 * (pad + M2_SPACE) - (pad - M2_WIDTH) / 2),
         strip_width(stacks) + 2 * EDGE,
+        strip_width(restore) + 2 * EDGE,
         2 * precharge_cells["xpre_bl"].w + DIFF_SPACE + 2 * EDGE,
         sizes["bsram_footer"]["xsleep"].finger + 2 * beside_contact,
         amp["xtail"].w + 2 * beside_contact,
