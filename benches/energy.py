@@ -48,6 +48,10 @@ def supplies():
 # driver are listed here.
 
 OUTPUT_LATCH_NETS = ("set", "held", "held_n", "keep_p", "keep_n")
+# The write driver's restore rail feeds the bitlines through the
+# cross-coupled pair, whose devices join the two nets, so the rail is
+# metered with the bitlines.
+RESTORE_NETS = ("restore",)
 PORT_GROUPS = {"bl": "bitline", "blb": "bitline", "dout": "output_latch", "sae": "sae", "din": "sequencer",
                "write_en": "sequencer", "pre_n": "sequencer", "awake": "sequencer", "vgnd": "cell", "vss": "cell"}
 
@@ -61,7 +65,7 @@ def net_group(net):
     if net.startswith("xcell"):
         return "cell"
     if net.startswith("xwrite_"):
-        return "write_driver"
+        return "bitline" if net[len("xwrite_"):] in RESTORE_NETS else "write_driver"
     if net.startswith("xprecharge_"):
         return "bitline"
     if net.startswith("xsense_"):

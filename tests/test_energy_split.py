@@ -50,6 +50,18 @@ def test_slice_elements_move_to_their_groups():
     assert supply_of(text, "C6") == ["vdd_decoder"]
 
 
+def test_restore_rail_is_metered_with_the_bitlines():
+    lines = ["X7 vdd write_en xwrite_write_en_n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+             "X8 xwrite_restore xwrite_write_en_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+             "X9 xwrite_restore blb bl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+             "C10 xwrite_restore vdd 2e-16"]
+    text = energy.metered_slice(SLICE.replace(".ends", "\n".join(lines) + "\n.ends"))
+    assert supply_of(text, "X7") == ["vdd_write_driver", "vdd_write_driver"]
+    assert supply_of(text, "X8") == ["vdd_bitline", "vdd_bitline"]
+    assert supply_of(text, "X9") == ["vdd_bitline"]
+    assert supply_of(text, "C10") == ["vdd_bitline"]
+
+
 def test_slice_ports_carry_every_supply_in_place_of_vdd():
     header = energy.metered_slice(SLICE).splitlines()[0].split()
     assert header[1] == "bsram_column_metered"
