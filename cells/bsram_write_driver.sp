@@ -18,9 +18,10 @@ Xen_blb blb   write_en sink_blb vss sky130_fd_pr__nfet_01v8 L=0.25 W=3 nf=1 ad=0
 Xdat_blb sink_blb din  vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * write enable inversion
-* The stack of two L = 0.5 um nfets sits off under the full supply in
-* standby and leaks 3.4 pA at ff_hot, against 25.5 pA for one L = 0.15 um
-* device and 4.7 pA for two of L = 1 um.
+* Two L = 0.5 um nfets in series hold the off side's standby leakage to
+* 3.4 pA at ff_hot (25.5 pA for one L = 0.15 um device, 4.7 pA for two of
+* L = 1 um) and still pull write_en_n down 0.16 ns after write_en at
+* ss_cold. The pfet is on in standby, so it is of minimum size.
 Xen_inv_p  write_en_n write_en vdd      vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xen_inv_n1 write_en_n write_en en_stack vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xen_inv_n2 en_stack write_en vss      vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
@@ -28,7 +29,8 @@ Xen_inv_n2 en_stack write_en vss      vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 n
 * cross-coupled restore
 * The enable pfet cuts the rail in reads and standby. With both bitlines
 * precharged the rail floats up to vdd, so no device here sees a full Vds
-* in standby, and minimum sizes hold the high bitline at fs_hot.
+* in standby. Minimum sizes hold the high bitline at 1.59 V through a
+* write at fs_hot and add the least bitline load.
 Xres_en  restore write_en_n vdd     vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xres_bl  bl      blb        restore vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 Xres_blb blb     bl         restore vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
