@@ -565,11 +565,19 @@ The macro is not finished in the following respects.
 - The read energy of 6.71 pJ meets the 7 pJ limit, but not the aim of
   6 pJ. The amplifier alone takes 147 fJ a decision against an aim of
   100 fJ, and its output latch 59 fJ a flip against 40 fJ, both at tt.
-- The write driver has no cross-coupled pair any more, and the dummy
-  row carries half a row on a driver of 0.42 of a wordline driver. The
-  architecture still names a cross-coupled driver and a dummy row
-  loaded like a real one (``signoff/pending``, row
-  ``architecture_write_driver``).
+- The dummy row carries half a row on a driver of 0.42 of a wordline
+  driver. The architecture still names a dummy row loaded like a real
+  one (``signoff/pending``, row ``architecture_dummy_row``).
+- The figures of section 3 predate the write driver's cross-coupled
+  restore pair, and no CI run has been made since it was added. The
+  runs that were made are listed at the end of this section.
+- The restore pair and its band lengthen the bitlines by 4.4 um, and
+  the read energy rose by 0.042 pJ, mostly in the amplifiers
+  (0.023 pJ) and the bitlines (0.022 pJ).
+- The ``column`` bench loads ``write_en`` with the input charge of 15
+  columns as measured before the write_en inverter was added, and was
+  not rerun. The inverter adds about 3.5 fF of input charge a column at
+  tt.
 - Run CI-11 took 25 min 21 s on 8 cores and run CI-12 24 min 43 s,
   within the aim of 30 minutes, but their runs summed to 159.4 and
   154.6 core-minutes against the budget of 150 for a CI machine of two
@@ -584,3 +592,75 @@ The macro is not finished in the following respects.
 - Write margin is judged only by the function benches' writes, with no
   margin figure of its own.
 - Noise is not simulated, and antenna rules are not run on the slice.
+
+The restore pair was checked by single ``signoff sim`` runs on
+2026-12-25, one bench at one corner each, on the drawn slice as
+extracted. The figures without the pair are from run CI-11 for the
+standby bench and from the same runs of commit 5708b4b on the same
+machine for the others. They are listed below.
+
+.. list-table:: Figures with the restore pair
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Corner
+     - Without
+     - With
+   * - Core standby leakage
+     - ``standby``
+     - tt
+     - 0.0179 nA
+     - 0.0184 nA
+   * - Core standby leakage
+     - ``standby``
+     - ff_hot
+     - 2.35 nA
+     - 2.39 nA
+   * - Reduction by the footers
+     - ``standby``
+     - tt
+     - 15.4
+     - 14.98
+   * - Read energy per word
+     - ``energy``
+     - tt
+     - 6.709 pJ
+     - 6.751 pJ
+   * - Write energy per word
+     - ``energy``
+     - tt
+     - 5.563 pJ
+     - 6.005 pJ
+   * - Bit errors
+     - ``function``
+     - fs_hot
+     - 0
+     - 0
+   * - Smallest split at ``sae``
+     - ``function``
+     - fs_hot
+     - 316.4 mV
+     - 299.1 mV
+   * - Lowest bitline of a read column
+     - ``function``
+     - fs_hot
+     - 561.7 mV
+     - 604.5 mV
+   * - Kickback
+     - ``function``
+     - fs_hot
+     - 421.3 mV
+     - 403.3 mV
+   * - Slice area
+     - DRC and LVS
+     -
+     - 324.4 um2
+     - 338.2 um2
+
+In a write at fs_hot a cell's nodes cross 0.95 ns after the wordline's
+50% point, against 0.90 ns without the pair, in a copy of the
+``function`` bench cut after the first inverse writes. The added
+inverters slow ``write_en`` by 72 ps. The high bitline stays at 1.59 V
+to the end of the pulse, where it fell to 1.0 to 1.2 V without the
+pair.

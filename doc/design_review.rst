@@ -279,8 +279,8 @@ run that now covers it. Rows marked open name the item in
        cross-coupled restore pfets draw charge in reads.
      - serious
      - Each half of the keeper is cut by the device that the opposite
-       write turns on, and the restore pair is removed, since writes at
-       fs_hot flip a cell as early without it.
+       write turns on. The restore pair sits on a rail that a pfet from
+       ``write_en_n`` cuts outside writes.
      - ``energy`` bench split (output latches, bitlines), ``column``
        bench at ss_cold and ``function`` bench at fs_hot
 

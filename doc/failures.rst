@@ -362,7 +362,10 @@ Each entry gives what failed, the cause and the fix.
    the inverter that drove it from ``write_en`` sits off under a full
    supply in standby, and the slice leaked 8 to 19% more at tt. The pair
    was removed instead. A cell still flips 0.62 ns into the 5.07 ns
-   wordline pulse at fs_hot, as with the pair.
+   wordline pulse at fs_hot, as with the pair. It was later put back on
+   a rail of its own, cut by a pfet whose inverter pulls down through
+   two L = 0.5 um nfets in series. They leak 3.4 pA at ff_hot, and the
+   slice's core leakage rose 2.6% at tt and 1.8% at ff_hot.
 
 7.5 Grounded-source input pair failed the offset
    An input pair with grounded sources and drains switched by ``sae``

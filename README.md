@@ -45,6 +45,10 @@ bitline-swing rows and the planted pull-up slip as the open items, and
 `SIGNOFF PASS` for the drawn slice's `signoff/bsram_column.toml`. Every open item is listed in
 `signoff/pending`.
 
+The write driver's cross-coupled restore pair was added after run CI-12,
+and the figures here predate it. The single runs made since are listed
+in the datasheet's known limits.
+
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The binding and stretch rows of the specification are listed below.
