@@ -630,6 +630,16 @@ def transposed_strip(c, kind, y0, x0, gates, regions=None, contacts=None):
     return found
 
 
+def vdd_tap_row(c, tracks, y):
+    """An n tap across the slice, strapped to both vdd tracks."""
+    xs = tap_row(c, "ntap", EDGE, tracks.width - EDGE, y)
+    for x in xs[::2]:
+        c.centred("mcon", x, y, CUT / 2, CUT / 2)
+    c.box("met1", 0, y - VIA / 2 - VIA_SIDE, tracks.width, y + VIA / 2 + VIA_SIDE)
+    for x in (tracks.vdd, tracks.mirror(tracks.vdd)):
+        via1(c, x, y)
+
+
 def footer(c, sizes, tracks, base):
     """Sleep transistor above the array, fingers across the column; returns its top."""
     sleep = sizes["bsram_footer"]["xsleep"]
@@ -726,12 +736,7 @@ def precharge(c, sizes, tracks, base):
     pre_top = gate_y + pre.l + SD_END
     tap_y = up(max(pre_top + DIFF_SPACE + CUT / 2,
                    vdd_y + VIA / 2 + VIA_END + M1_SPACE + VIA / 2 + VIA_SIDE))
-    xs = tap_row(c, "ntap", EDGE, tracks.width - EDGE, tap_y)
-    for x in xs[::2]:
-        c.centred("mcon", x, tap_y, CUT / 2, CUT / 2)
-    c.box("met1", 0, tap_y - VIA / 2 - VIA_SIDE, tracks.width, tap_y + VIA / 2 + VIA_SIDE)
-    for x in (tracks.vdd, tracks.mirror(tracks.vdd)):
-        via1(c, x, tap_y)
+    vdd_tap_row(c, tracks, tap_y)
     rail_y = snap(tap_y + VIA / 2 + VIA_END + M1_SPACE + VIA2 / 2 + VIA2_M3)
     c.box("met2", mid - VIA / 2 - VIA_SIDE, pc_y, mid + VIA / 2 + VIA_SIDE, rail_y)
     via2(c, mid, rail_y)
@@ -751,12 +756,7 @@ def restore_pair(c, cells, tracks, top, lines):
     # n tap under the array, clear of its vss rail
     tap_y = snap(min(top + DIFF_SPACE - NWELL_NDIFF - NWELL_OVER - CUT / 2,
                      -(VIA / 2 + VIA_END) - M1_SPACE - VIA / 2 - VIA_SIDE))
-    xs = tap_row(c, "ntap", EDGE, tracks.width - EDGE, tap_y)
-    for x in xs[::2]:
-        c.centred("mcon", x, tap_y, CUT / 2, CUT / 2)
-    c.box("met1", 0, tap_y - VIA / 2 - VIA_SIDE, tracks.width, tap_y + VIA / 2 + VIA_SIDE)
-    for x in (tracks.vdd, tracks.mirror(tracks.vdd)):
-        via1(c, x, tap_y)
+    vdd_tap_row(c, tracks, tap_y)
 
     # restore pair, gates crossed to the far bitline
     far_y = snap(tap_y - VIA / 2 - VIA_SIDE - M1_SPACE - VIA / 2 - VIA_END)
