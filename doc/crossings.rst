@@ -11,12 +11,13 @@ Crossings
 
 The column, hold, standby and offset benches were run once, without
 mismatch, at the four crossings of the specification's ranges below. The
-run was ``make crossings`` at commit aaf5d02 on 2026-12-25, with the
-amplifier of read energy attempt 5, which calls
+run was ``make crossings CROSSINGS_JOBS=5`` at commit 180f6b0 on
+2026-12-25, with the amplifier of read energy attempt 5 and the write
+driver's restore pair held to writes, which calls
 ``scripts/crossings.py``. That script runs ``signoff sim`` on a
 configuration that includes ``signoff/bausteinsram.toml`` and adds the
-crossings as corners, eight runs at a time, one ngspice thread each. The
-slice was the drawn one, as extracted. The 16 runs took 1 min 24 s. CI
+crossings as corners, five runs at a time, one ngspice thread each. The
+slice was the drawn one, as extracted. The 16 runs took 1 min 44 s. CI
 does not repeat them. The first run of the record, at commit 2f5a400 on
 2026-12-24 with the amplifier of run CI-9, is described in section 3.
 
@@ -71,10 +72,10 @@ point with the output latch preset to 0 and to 1.
      - 0
      - 0
    * - Column: smallest split at ``sae`` (mV)
-     - 410.2
-     - 325.4
-     - 257.4
-     - 389.0
+     - 396.9
+     - 315.2
+     - 250.8
+     - 374.1
    * - Hold: SNM (mV)
      - 323.0
      - 334.4
@@ -92,14 +93,14 @@ point with the output latch preset to 0 and to 1.
      - 0, 0
    * - Standby: core leakage, 16 slices (nA)
      - withheld, see below
-     - 2.07
+     - 2.11
      - withheld, see below
-     - 2.35
+     - 2.39
    * - Standby: reduction by the footers
      - withheld
-     - 1.47
+     - 1.46
      - withheld
-     - 1.63
+     - 1.62
    * - Offset (mV)
      - -0.63, 0.63
      - -0.63, 0.63
@@ -143,7 +144,7 @@ ones (3.4).
 3.3 Standby leakage withheld at ss, 1.98 V, -40 C
    With the amplifier of read energy attempt 5, whose input pair's
    drains and tail float in standby, the standby bench at ss_cold_1v98
-   also withheld its figure: the current at 10 s lay 60% from the one at
+   also withheld its figure: the current at 10 s lay 52% from the one at
    5 s, at about 0.2 fA a slice, while ``vgnd`` rose to 1005 mV. Every
    bit and both output latches held. As in 3.2, no standby row is held
    at a cold corner.
@@ -152,6 +153,6 @@ ones (3.4).
    The stretch row for the reduction by the footers is held at tt only
    (15.4 there in run CI-11). At 85 C with fast devices the footer settles
    ``vgnd`` at 56 to 90 mV, so the array's off devices gain little and the
-   reduction is 1.47 to 1.63. This is the known limit of one footer per column at
+   reduction is 1.46 to 1.62. This is the known limit of one footer per column at
    hot corners, and the ff_hot leakage row (500 nA) is met with 2.1 to
    2.4 nA.
