@@ -365,3 +365,91 @@ states.
 
 The mid-write reset of DR12 and DR13 runs in CI as the ``reset`` bench at
 fs_hot, and is not repeated here.
+
+3 Changes to the plan
+=====================
+
+Two blocks now differ from the architecture. The dummy row carries
+eight dummy cells, half a row, on a driver of its own at 0.42 of a
+wordline driver, where the architecture has a row decoded and loaded
+like a real one. It saves about 0.25 pJ of a read. The write driver's
+cross-coupled restore pair sits on a rail that a pfet cuts outside
+writes. Its gate comes from a ``write_en`` inverter in each slice,
+whose pull-down is two L = 0.5 um nfets in series, so the pair draws
+nothing in reads and the inverter leaks 3.4 pA at ff_hot.
+
+Both changes were reviewed on 2026-12-25 by a reviewer who had no part
+in them and got the specification, the architecture and the two
+changes. The reviewer ran the ``function`` bench at ff_hot, fs_hot,
+ss_cold and sf_cold and the ``standby`` bench at ff_hot with ``signoff
+sim`` on commit d401ee1, and worked the other cases by reading. tt was
+not run. The cases and their results are listed below.
+
+.. list-table:: Review of the plan changes
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Case
+     - Severity
+     - Result or fix
+     - Test
+   * - C1
+     - Restore pair in a read. The rail only shares charge with the high
+       bitline, since the pfet on the low bitline has its gate on the
+       high one. In the standby bench's last read at ff_hot the rail
+       dipped to 1.40 V and was back at 1.90 V 10 ns later.
+     - none
+     - No path from ``vdd`` in a read (simulated).
+     - ``energy`` bench split (bitlines)
+   * - C2
+     - End of a write. ``write_en`` falls with ``wl_en``, so the rail is
+       cut before ``pre_n`` falls, 262 ps (ff_hot) to 710 ps (sf_cold)
+       after the last wordline is down to 10%.
+     - none
+     - Precharge and the pair both pull up and can't fight.
+     - Own row ``precharge_after_wordline``
+   * - C3
+     - Sleep edge and standby. The rail, ``write_en_n`` and both
+       bitlines sat at 1.98 V from 1 ms to 10 s at ff_hot, so only the
+       inverter's two nfets see the full supply.
+     - none
+     - Core leakage 2.39 nA at ff_hot (simulated).
+     - ``standby`` bench
+   * - C4
+     - Reset in mid-write. ``rst_n`` ends ``write_en`` at once, and the
+       rail is cut with it.
+     - none
+     - Worked by reading only.
+     - ``reset`` bench at fs_hot
+   * - C5
+     - ``wl_far`` against the last real wordline in writes, where it
+       alone holds precharge off. It lags by 62 to 112 ps at half the
+       supply at the four corners run.
+     - none
+     - ``precharge_overlap_ns`` is 0 at every corner run.
+     - Own row ``precharge_after_wordline``
+   * - C6
+     - ``wl_far`` in reads. It can cross half the supply up to 5 ps
+       before the real wordline at sf_cold, against the dummy driver's
+       comment, which claimed a lag in every cycle.
+     - minor
+     - No harm, because ``pre_n`` also waits for ``sae`` to fall, 3.5 to
+       4.0 ns later. The comment now states the lag for writes only.
+     - ``precharge_after_sae`` and ``precharge_after_wordline`` rows
+   * - C7
+     - The function bench steps 66 to 120 ps near the wordline edges, about
+       the size of the lag in C5, so a shrinking margin would show only
+       once it went negative.
+     - minor
+     - Not changed. A finer step would add CPU time that the CI budget
+       does not leave, and the overlap row still fails on any overlap.
+     - Own row ``precharge_after_wordline``
+   * - C8
+     - The dummy select line carries about 14 fF against 18 to 20 fF on
+       a real predecode line, and neither carries wire load, so wire
+       delay on the real lines would come out of the lag of C5.
+     - minor
+     - Not changed. ``pre_n`` follows the last wordline by at least
+       262 ps, which covers such a delay (worked by estimate).
+     - Own row ``precharge_after_wordline``
