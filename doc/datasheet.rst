@@ -23,8 +23,12 @@ from a replica bitline of two cells, so the split at ``sae`` follows the
 cell's own read current at every corner. ``sae`` also ends the read's
 wordline pulse, so the low bitline stops near the split, and precharge
 waits until ``sae`` has fallen. A dummy row returns the end of the
-wordline pulse (``wl_far``) before precharge is released. The sequencer
-is synthesised from SystemVerilog onto sky130_fd_sc_hd cells.
+wordline pulse (``wl_far``) before precharge is released. A write pulls
+one bitline of each column low through the write driver, whose
+cross-coupled pfets hold the other one high. They sit on a rail that a
+pfet from the driver's own ``write_en`` inverter cuts outside writes, so
+they draw nothing in reads. The sequencer is synthesised from
+SystemVerilog onto sky130_fd_sc_hd cells.
 
 The specification names an inverter-chain delay for ``sae``. The macro
 times ``sae`` instead from a replica bitline, a detector on it and a
@@ -183,7 +187,7 @@ latches open only for writes, and during reset.
 ============================
 
 Unless a table names another run, every figure in this section comes
-from run CI-11, ``.ci/run`` in a fresh clone of commit 732fc56 with an
+from run CI-13, ``.ci/run`` in a fresh clone of commit 396add5 with an
 empty HOME on 2026-12-25, and was simulated with the 16 drawn column
 slices as extracted (capacitance only) and every other block from its
 schematic. Sign-off prints these rows as met "on the schematic",
@@ -210,15 +214,15 @@ The dynamic figures are listed below.
      - ss_cold
      -
    * - Wake, wake edge to valid data
-     - 4.13 ns (ss_cold), 2.66 ns (tt), 2.05 ns (ff_hot)
+     - 4.15 ns (ss_cold), 2.67 ns (tt), 2.05 ns (ff_hot)
      - three corners
      - at most 10 ns at ss_cold
    * - Read energy per word, every bit flipping
-     - 6.71 pJ
+     - 6.75 pJ
      - tt
      - at most 7 pJ
    * - Write energy per word
-     - 5.56 pJ, the worst of two writes
+     - 6.01 pJ, the worst of two writes
      - tt
      -
    * - Idle cycle energy
@@ -236,17 +240,17 @@ all 16 bits, tt).
    * - Group
      - Energy
    * - Sense amplifiers
-     - 2.07 pJ
+     - 2.09 pJ
    * - Output latches and drivers, with the ``dout`` loads
      - 1.15 pJ
-   * - Bitline precharge
-     - 0.87 pJ
+   * - Bitline precharge and the write driver's restore rail
+     - 0.90 pJ
    * - Sequencer and clock
-     - 0.82 pJ
+     - 0.81 pJ
    * - Sense delay: replica detector, read gate, ``sae`` driver and line
      - 0.71 pJ
    * - Predecoders and wordline drivers
-     - 0.61 pJ
+     - 0.60 pJ
    * - Replica bitline and dummy row
      - 0.48 pJ
    * - Cells and write drivers
@@ -268,27 +272,27 @@ figure that a system budget needs.
      - ff_hot
      - Limit
    * - Core standby leakage
-     - 0.0179 nA
-     - 2.35 nA
+     - 0.0184 nA
+     - 2.39 nA
      - 5 nA at tt, 500 nA at ff_hot
    * - Core leakage without footers
-     - 0.274 nA
-     - 3.82 nA
+     - 0.275 nA
+     - 3.86 nA
      -
    * - Reduction by the footers
-     - 15.4
-     - 1.63
+     - 15.0
+     - 1.62
      - at least 10 at tt (stretch)
    * - ``vdd`` pin current, clock stopped
-     - 0.240 nA
-     - 11.2 nA
+     - 0.251 nA
+     - 11.3 nA
      - own rows, 5 and 500 nA
    * - Settled ``vgnd``
      - 428 mV
      - 90 mV
      -
 
-At ss_cold the pin current is 0.063 nA and ``vgnd`` reaches 669 mV
+At ss_cold the pin current is 0.057 nA and ``vgnd`` reaches 666 mV
 after 10 s of standby (wake bench).
 
 3.3 Hold margin
@@ -311,10 +315,10 @@ except the two rows on the bitlines, which are open.
      - Worst figure
      - Limit
    * - ``sae`` ahead of the falling clock edge
-     - 2.72 ns (ss_cold)
+     - 2.70 ns (ss_cold)
      - at least 0
    * - Largest bitline inequality at a rising edge
-     - 0.25 mV (ss_cold)
+     - 0.80 mV (tt)
      - at most 10 mV
    * - ``dout`` bits that move in writes
      - 0
@@ -326,22 +330,25 @@ except the two rows on the bitlines, which are open.
      - 0 ns
      - 0 ns
    * - Smallest split at ``sae``
-     - 100.5 mV (sf_cold)
+     - 102.0 mV (sf_cold)
      - at least 60 mV
    * - Largest split at ``sae``
-     - 385.2 mV (tt)
+     - 367.0 mV (tt)
      - at most 600 mV
    * - Sense amplifier offset, 3 sigma about the mean, 50 samples
      - -17.4 to 17.2 mV (sf_cold), -17.1 to 17.1 mV (ss_cold)
      - within 20 mV
+   * - Sense amplifier offset without mismatch, output latch preset to 0
+     - -0.63 mV (ss_cold and sf_cold)
+     - within 5 mV
    * - Reset in mid-write, errors in other words
      - 0 (fs_hot)
      - 0
    * - Lowest bitline of a read column, open
-     - 466.9 mV (ss_cold)
+     - 507.6 mV (ss_cold)
      - at least 1000 mV
    * - Kickback, largest drop of the high bitline while ``sae`` is high, open
-     - 578.1 mV (ff_hot)
+     - 531.7 mV (ff_hot)
      - at most 50 mV
 
 The two open rows and their three attempts each are listed in
@@ -353,7 +360,7 @@ DR23).
 3.5 Extracted slice
 -------------------
 
-The drawn slice is 3.12 um wide at its pitch and covers 324.4 um2
+The drawn slice is 3.12 um wide at its pitch and covers 338.2 um2
 (``bsram_column.area_um2`` of ``signoff/bsram_column.toml``). The
 schematic slice, which carries no wire capacitance, was last compared
 with the extracted one on the earlier design of commit 8ad8e9f (read
@@ -382,16 +389,16 @@ The curves below are made by committed scripts from run outputs.
      - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
-     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-11
+     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-13
    * - Layout of the column slice
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
 
-At the sign-off corners the model bench of run CI-11 gave the figures
+At the sign-off corners the model bench of run CI-13 gave the figures
 below. Its access half runs at ss_cold, where it put the read access at
-3.09 ns against the macro read testbench's 3.22 ns (4.1%, limit 20%).
+3.10 ns against the macro read testbench's 3.22 ns (3.7%, limit 20%).
 
-.. list-table:: Model against the extracted slice's standby leakage, run CI-11
+.. list-table:: Model against the extracted slice's standby leakage, run CI-13
    :header-rows: 1
 
    * - Corner
@@ -399,24 +406,24 @@ below. Its access half runs at ss_cold, where it put the read access at
      - Extracted slice
      - Error
    * - tt
-     - 0.01704 nA
      - 0.01770 nA
-     - 3.8%
+     - 0.01836 nA
+     - 3.6%
    * - ss_cold
-     - 13.8 fA
-     - 13.9 fA
-     - 0.5%
+     - 15.0 fA
+     - 14.7 fA
+     - 2.0%
    * - ff_hot
-     - 2.169 nA
-     - 2.352 nA
-     - 7.8%
+     - 2.210 nA
+     - 2.393 nA
+     - 7.7%
    * - fs_hot
-     - 1.247 nA
-     - 1.313 nA
-     - 5.1%
+     - 1.259 nA
+     - 1.325 nA
+     - 5.0%
    * - sf_cold
-     - 326 fA
-     - 343 fA
+     - 340 fA
+     - 359 fA
      - 5.2%
 
 The sweep (``make model-sweep MODEL_JOBS=8`` on commit 5be500d) ran
@@ -527,15 +534,17 @@ as the fault that moves a figure of the model.
      - LVS of the slice
    * - ``tests/faults/sense_pair_length.patch``
      - one input device of the amplifier at L = 0.45 um in place of 0.5 um
-     - ``sense_offset`` (29.6 mV at sf_cold against 20 mV, run CI-11)
+     - ``sense_offset_nominal`` (10.9 mV at ss_cold and 12.2 mV at
+       sf_cold against 5 mV, run CI-13). The 100-run ``sense_offset`` row
+       also fails with it (29.6 mV at sf_cold against 20 mV, run CI-11)
    * - ``tests/faults/write_request_sleep.patch``
      - the write request built without ``sleep``
      - ``logic_bench``
    * - ``tests/faults/pull_up_length.patch``
      - both cell pull-ups at L = 0.25 um, in the size that the schematic
        and the layout script share
-     - not counted as caught: ``model_leakage`` reaches 31.3% at tt
-       against 3.6% (limit 20%), as the model keeps the intended length,
+     - not counted as caught: ``model_leakage`` reaches 30.7% at tt
+       against 3.6% (limit 20%, run CI-13), as the model keeps the intended length,
        but at ff_hot and fs_hot the slipped cells lose their data below
        the ``vgnd`` balance and the model bench prints no figure, which
        the fault check counts as not measured (failure note 6.7)
@@ -543,14 +552,14 @@ as the fault that moves a figure of the model.
      - the footer drawn as eight 0.5 um fingers in place of two 2 um
        fingers, in the finger count that the schematic and the layout
        script share
-     - ``model_leakage`` (24.7% at tt and 24.9% at ss_cold, run CI-11), with a figure at every corner
+     - ``model_leakage`` (24.1% at tt and 24.3% at ss_cold, run CI-13), with a figure at every corner
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
 an Icarus reset test, both run on the RTL and on the mapped netlist,
 and is placed and routed by the kit's OpenROAD flow (0 route
 violations, worst setup slack 2.40 ns and hold slack 0.38 ns over the
-slow and fast corners with a 5% derate, run CI-11).
+slow and fast corners with a 5% derate, run CI-13).
 
 6 Known limits
 ==============
@@ -558,109 +567,27 @@ slow and fast corners with a 5% derate, run CI-11).
 The macro is not finished in the following respects.
 
 - The kickback of the sense amplifier onto the high bitline is
-  485 mV at tt against 50 mV, and the lowest bitline of a read
-  column reaches 543.6 mV at tt against a floor of 1000 mV. Both rows
-  are open after three attempts each. A pair whose channel stays formed
-  left the bitlines alone but missed the offset rows by far.
-- The read energy of 6.71 pJ meets the 7 pJ limit, but not the aim of
+  459 mV at tt against 50 mV, and the lowest bitline of a read
+  column reaches 606.5 mV at tt against a floor of 1000 mV (run CI-13).
+  Both rows are open after three attempts each. A pair whose channel
+  stays formed left the bitlines alone but missed the offset rows by
+  far.
+- The read energy of 6.75 pJ meets the 7 pJ limit, but not the aim of
   6 pJ. The amplifier alone takes 147 fJ a decision against an aim of
   100 fJ, and its output latch 59 fJ a flip against 40 fJ, both at tt.
+  The write driver's restore pair and its band lengthen the bitlines by
+  4.4 um and added 0.04 pJ to the read, through the bitline load.
 - The dummy row carries half a row on a driver of 0.42 of a wordline
-  driver. The architecture still names a dummy row loaded like a real
-  one (``signoff/pending``, row ``architecture_dummy_row``).
-- The figures of section 3 predate the write driver's cross-coupled
-  restore pair, and no CI run has been made since it was added. The
-  runs that were made are listed at the end of this section.
-- The restore pair and its band lengthen the bitlines by 4.4 um, and
-  the read energy rose by 0.042 pJ, mostly in the amplifiers
-  (0.023 pJ) and the bitlines (0.022 pJ).
-- The ``column`` bench loads ``write_en`` with the input charge of 15
-  columns as measured before the write_en inverter was added, and was
-  not rerun. The inverter adds about 3.5 fF of input charge a column at
-  tt.
-- Run CI-11 took 25 min 21 s on 8 cores and run CI-12 24 min 43 s,
-  within the aim of 30 minutes, but their runs summed to 159.4 and
-  154.6 core-minutes against the budget of 150 for a CI machine of two
-  cores (attempt records under ``doc/attempts/``).
+  driver, where the architecture has a row loaded like a real one. The
+  change and its review are in the design review record, section 3.
 - The planted pull-up slip is not counted as caught, because at ff_hot
   and fs_hot the slipped cells lose their data before the virtual
   ground settles and the model bench prints no figure there. The footer
   finger slip is the planted model fault that is caught.
-- The sequencer's outputs into the array carry loads but no output delay
-  in the flow's constraints, so their timing is judged by the transistor
-  benches only.
 - Write margin is judged only by the function benches' writes, with no
-  margin figure of its own.
+  margin figure of its own. In a copy of the ``function`` bench cut
+  after the first inverse writes at fs_hot, a cell's nodes cross
+  0.95 ns after the wordline's 50% point of a 4.59 ns pulse, and the
+  restore pair holds the high bitline at 1.59 V to the end of the pulse
+  (single run on 2026-12-25).
 - Noise is not simulated, and antenna rules are not run on the slice.
-
-The restore pair was checked by single ``signoff sim`` runs on
-2026-12-25, one bench at one corner each, on the drawn slice as
-extracted. The figures without the pair are from run CI-11 for the
-standby bench and from the same runs of commit 5708b4b on the same
-machine for the others. They are listed below.
-
-.. list-table:: Figures with the restore pair
-   :header-rows: 1
-
-   * - Figure
-     - Bench
-     - Corner
-     - Without
-     - With
-   * - Core standby leakage
-     - ``standby``
-     - tt
-     - 0.0179 nA
-     - 0.0184 nA
-   * - Core standby leakage
-     - ``standby``
-     - ff_hot
-     - 2.35 nA
-     - 2.39 nA
-   * - Reduction by the footers
-     - ``standby``
-     - tt
-     - 15.4
-     - 14.98
-   * - Read energy per word
-     - ``energy``
-     - tt
-     - 6.709 pJ
-     - 6.751 pJ
-   * - Write energy per word
-     - ``energy``
-     - tt
-     - 5.563 pJ
-     - 6.005 pJ
-   * - Bit errors
-     - ``function``
-     - fs_hot
-     - 0
-     - 0
-   * - Smallest split at ``sae``
-     - ``function``
-     - fs_hot
-     - 316.4 mV
-     - 299.1 mV
-   * - Lowest bitline of a read column
-     - ``function``
-     - fs_hot
-     - 561.7 mV
-     - 604.5 mV
-   * - Kickback
-     - ``function``
-     - fs_hot
-     - 421.3 mV
-     - 403.3 mV
-   * - Slice area
-     - DRC and LVS
-     -
-     - 324.4 um2
-     - 338.2 um2
-
-In a write at fs_hot a cell's nodes cross 0.95 ns after the wordline's
-50% point, against 0.90 ns without the pair, in a copy of the
-``function`` bench cut after the first inverse writes. The added
-inverters slow ``write_en`` by 72 ps. The high bitline stays at 1.59 V
-to the end of the pulse, where it fell to 1.0 to 1.2 V without the
-pair.

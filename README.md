@@ -33,8 +33,8 @@ voltage.
 
 ## 1 Results
 
-Every figure below comes from run CI-11: `.ci/run` in a fresh clone of
-commit 732fc56 with an empty HOME, on 2026-12-25, unless another run is
+Every figure below comes from run CI-13: `.ci/run` in a fresh clone of
+commit 396add5 with an empty HOME, on 2026-12-25, unless another run is
 named. Every macro bench simulated 16 drawn column slices as extracted
 (capacitance only), with the sequencer, decoder, replica and sense
 timing from their schematics. Sign-off prints such rows as met "on the
@@ -45,10 +45,6 @@ bitline-swing rows and the planted pull-up slip as the open items, and
 `SIGNOFF PASS` for the drawn slice's `signoff/bsram_column.toml`. Every open item is listed in
 `signoff/pending`.
 
-The write driver's cross-coupled restore pair was added after run CI-12,
-and the figures here predate it. The single runs made since are listed
-in the datasheet's known limits.
-
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 The binding and stretch rows of the specification are listed below.
@@ -58,23 +54,23 @@ The binding and stretch rows of the specification are listed below.
 | Function, whole macro | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_hot, sf_cold | extracted slices |
 | Function, one column, 50 mismatch samples | 0 bit errors in every sample | 0 | ss_cold | extracted slice |
 | Hold SNM in standby, mean - 3 sigma of 50 samples | 244.0 mV (sf_cold) to 341.0 mV (ff_hot) | at least 80 mV | all five | schematic cells |
-| Standby core leakage | 0.0179 nA | at most 5 nA | tt | extracted slice |
-| Standby core leakage | 2.35 nA | at most 500 nA | ff_hot | extracted slice |
-| Leakage reduction by the footers (stretch) | 15.4 | at least 10 | tt | extracted slice |
-| Wake to valid read | 4.13 ns | at most 10 ns | ss_cold | extracted slices |
+| Standby core leakage | 0.0184 nA | at most 5 nA | tt | extracted slice |
+| Standby core leakage | 2.39 nA | at most 500 nA | ff_hot | extracted slice |
+| Leakage reduction by the footers (stretch) | 15.0 | at least 10 | tt | extracted slice |
+| Wake to valid read | 4.15 ns | at most 10 ns | ss_cold | extracted slices |
 | Read access, clock to data | 3.22 ns | at most 8 ns | ss_cold | extracted slices |
 | Read access (stretch) | 3.22 ns | at most 5 ns | ss_cold | extracted slices |
-| Read energy per word | 6.71 pJ | at most 7 pJ | tt | extracted slices |
-| Model against extracted leakage | 3.8% (tt), 0.5% (ss_cold), 7.8% (ff_hot), 5.1% (fs_hot), 5.2% (sf_cold) | within 20% | all five | model against extracted slice |
+| Read energy per word | 6.75 pJ | at most 7 pJ | tt | extracted slices |
+| Model against extracted leakage | 3.6% (tt), 2.0% (ss_cold), 7.7% (ff_hot), 5.0% (fs_hot), 5.2% (sf_cold) | within 20% | all five | model against extracted slice |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
 | Sequencer flow | 0 violations, setup slack 2.40 ns, hold slack 0.38 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
 
 The read energy splits by group of blocks as follows (energy bench, tt,
-the read that flips all 16 bits): sense amplifiers 2.07 pJ, output
-latches and drivers with their loads 1.15 pJ, bitline precharge
-0.87 pJ, sequencer and clock 0.82 pJ, sense delay and `sae`
-0.71 pJ, decoder and wordlines 0.61 pJ, replica bitline and dummy row
-0.48 pJ. The five attempts at this row are recorded in `doc/attempts/`.
+the read that flips all 16 bits): sense amplifiers 2.09 pJ, output
+latches and drivers with their loads 1.15 pJ, bitline precharge and the
+write driver's restore rail 0.90 pJ, sequencer and clock 0.81 pJ, sense
+delay and `sae` 0.71 pJ, decoder and wordlines 0.60 pJ, replica bitline
+and dummy row 0.48 pJ. The five attempts at this row are recorded in `doc/attempts/`.
 
 The project's own rows hold the review cases, the clock limits and the
 sense timing.
@@ -82,22 +78,23 @@ sense timing.
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
 | Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
-| `sae` ahead of the falling clock edge | 2.72 ns (ss_cold) to 3.83 ns (ff_hot) | at least 0 | all five |
-| Largest bitline inequality at a rising clock edge | 0.25 mV (ss_cold) | at most 10 mV | all five |
+| `sae` ahead of the falling clock edge | 2.70 ns (ss_cold) to 3.82 ns (ff_hot) | at least 0 | all five |
+| Largest bitline inequality at a rising clock edge | 0.80 mV (tt) | at most 10 mV | all five |
 | `dout` bits that move during write cycles | 0 | 0 | all five |
 | Longest overlap of an open wordline with precharge on | 0 ns | 0 ns | all five |
 | Longest overlap of precharge on with `sae` high | 0 ns | 0 ns | all five |
-| Smallest bitline split at `sae` | 100.5 mV (sf_cold) | at least 60 mV | all five |
-| Largest bitline split at `sae` | 385.2 mV (tt) | at most 600 mV | all five |
-| Lowest bitline of a read column between two precharges | **466.9 mV (ss_cold) to 677.4 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
-| Kickback, largest drop of the high bitline while `sae` is high | **395.2 mV (ss_cold) to 578.1 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
+| Smallest bitline split at `sae` | 102.0 mV (sf_cold) | at least 60 mV | all five |
+| Largest bitline split at `sae` | 367.0 mV (tt) | at most 600 mV | all five |
+| Lowest bitline of a read column between two precharges | **507.6 mV (ss_cold) to 731.8 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
+| Kickback, largest drop of the high bitline while `sae` is high | **375.9 mV (ss_cold) to 531.7 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
 | Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -17.4 to 17.2 mV (sf_cold), -17.1 to 17.1 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.240 nA | at most 5 nA | tt |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 11.2 nA | at most 500 nA | ff_hot |
-| Model against the macro's read access time | 4.1% (model 3.09 ns, macro 3.22 ns) | at most 20% | ss_cold |
+| Sense amplifier offset without mismatch, output latch preset to 0 | -0.63 mV | within 5 mV | ss_cold, sf_cold |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.251 nA | at most 5 nA | tt |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 11.3 nA | at most 500 nA | ff_hot |
+| Model against the macro's read access time | 3.7% (model 3.10 ns, macro 3.22 ns) | at most 20% | ss_cold |
 
 The pin current is the figure that a system designer budgets for
-standby. It is about 13 times the core's at tt, because the
+standby. It is about 14 times the core's at tt, because the
 sequencer, predecoders, wordline drivers and sense delay have no footer.
 
 ### 1.1 Drawn slice
@@ -105,7 +102,7 @@ sequencer, predecoders, wordline drivers and sense delay have no footer.
 The slice is drawn by `scripts/draw_column.py` and checked by
 `signoff/bsram_column.toml` (KLayout and Magic DRC, netgen LVS,
 capacitance extraction and its own standby rows). It is 3.12 um wide
-at its pitch and covers 324.4 um2. The schematic slice, which carries no
+at its pitch and covers 338.2 um2. The schematic slice, which carries no
 wire capacitance, was last compared with the extracted one on the
 earlier design of commit 8ad8e9f (read access 3.13 against 3.46 ns at
 ss_cold, read energy 8.56 against 10.39 pJ at tt); that comparison was
@@ -129,16 +126,16 @@ corner (`model/access_runs.py`). The bench runs the access half at
 ss_cold only, together with the read testbench on the macro as its
 reference, and at every point of `make model-sweep`.
 
-The model bench's figures in run CI-11 are listed below, where the limit
+The model bench's figures in run CI-13 are listed below, where the limit
 is 20% at every corner.
 
 | Corner | Model (nA) | Extracted slice (nA) | Model `vgnd` (mV) | Slice `vgnd` (mV) | Error |
 |---|---|---|---|---|---|
-| tt | 0.01704 | 0.01770 | 438 | 428 | 3.8% |
-| ss_cold | 0.0000138 | 0.0000139 | 730 | 729 | 0.5% |
-| ff_hot | 2.169 | 2.352 | 68 | 90 | 7.8% |
-| fs_hot | 1.247 | 1.313 | 26 | 29 | 5.1% |
-| sf_cold | 0.000326 | 0.000343 | 579 | 557 | 5.2% |
+| tt | 0.01770 | 0.01836 | 438 | 428 | 3.6% |
+| ss_cold | 0.0000150 | 0.0000147 | 730 | 729 | 2.0% |
+| ff_hot | 2.210 | 2.393 | 68 | 90 | 7.7% |
+| fs_hot | 1.259 | 1.325 | 26 | 29 | 5.0% |
+| sf_cold | 0.000340 | 0.000359 | 579 | 556 | 5.2% |
 
 The sweep of `make model-sweep MODEL_JOBS=8` on commit 5be500d put the
 model within 0.3 to 11.3% of the extracted slice's leakage and within 3.0
@@ -156,33 +153,31 @@ the flow's.
 
 ### 1.3 Run times
 
-Run CI-11 took 25 min 21 s of wall time on 8 cores, within the
-specification's aim of 30 minutes. Its runs summed to 159.4
-core-minutes, each folder counted from its first file to its last,
-against the budget of 150 core-minutes for a CI machine of two cores.
+Run CI-13 took 21 min 27 s of wall time on 8 cores, within the
+specification's aim of 30 minutes. Its runs summed to 143.7
+core-minutes, each run folder counted from its first file to its last,
+within the budget of 150 core-minutes for a CI machine of two cores.
 The sums by bench are listed below.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| column | 50 | 63.4 |
-| function | 5 | 41.3 |
-| offset | 100 | 12.0 |
-| planted amplifier fault (offset) | 100 | 12.1 |
-| hold | 250 | 6.3 |
-| model | 5 | 6.0 |
-| wake | 3 | 5.3 |
-| reset | 1 | 3.6 |
-| planted pull-up and footer faults (model) | 10 | 5.5 |
-| read, energy, flow | 1 each | 1.3, 1.1, 1.0 |
-| standby, the slice's own standby rows, logic, planted logic fault | 6 | 0.4 |
+| column | 50 | 62.3 |
+| function | 5 | 34.9 |
+| offset | 102 | 14.4 |
+| hold | 250 | 7.2 |
+| planted footer and pull-up faults (model) | 10 | 3.4, 3.2 |
+| wake | 3 | 5.7 |
+| model | 5 | 3.8 |
+| reset | 1 | 3.7 |
+| read, energy, flow | 1 each | 1.5, 1.3, 1.3 |
+| planted amplifier fault (nominal offset) | 2 | 0.3 |
+| standby, the slice's own standby rows, logic, planted logic fault | 6 | 0.6 |
 
-One trial of the model bench at sf_cold spent 3 minutes in 200,000
-Newton iterations before falling back to KLU. The later commit aaf5d02
-tries KLU first in such a case. Run CI-12, a fresh clone of commit
-19f2502 under the same conditions, gave every figure and verdict of
-CI-11 unchanged in 24 min 43 s, and its runs summed to 154.6
-core-minutes (model 3.2 in place of 6.0), still over the budget. The
-documents were brought up to date after CI-12, without other changes.
+The planted amplifier fault reruns only the two nominal offset runs of
+its own row, and the function bench takes the column bench's solver
+tolerances (attempt 5 of the CI time in `doc/attempts/`). The runs of
+CI-11 and CI-12, before these changes, summed to 159.4 and 154.6
+core-minutes.
 
 ## 2 Ports
 
