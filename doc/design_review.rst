@@ -244,7 +244,7 @@ run that now covers it. Rows marked open name the item in
      - ``sae`` ends the read's ``wl_en`` through one gate of the
        sequencer, and the decoder's pull-downs are wider. The wordline now
        falls through half the supply 0.48 ns after ``sae`` at tt. The low
-       bitline still reaches 0.55 V at tt, mostly through the kickback of
+       bitline still reaches 0.61 V at tt (run CI-13), mostly through the kickback of
        DR23.
      - Own row ``bitline_swing`` (``function`` bench, every corner), open
        in ``signoff/pending``
@@ -271,7 +271,7 @@ run that now covers it. Rows marked open name the item in
      - serious
      - The precharge of the input pair's drains is gone and the pair is
        2 um2 a device. The amplifier alone takes 147 fJ a decision at tt,
-       and the 16 amplifiers 2.07 pJ of a read in the macro.
+       and the 16 amplifiers 2.09 pJ of a read in the macro (run CI-13).
      - ``energy`` bench (``read_energy`` and its split by block),
        ``make sense-alone``
    * - DR26

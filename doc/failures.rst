@@ -420,3 +420,19 @@ Each entry gives what failed, the cause and the fix.
    the errors became 3.8% (tt), 7.8% (ff_hot) and 5.1% (fs_hot), and the
    footer finger fault still gives 24.7% at tt. This is the likely cause
    of failure 6.6 as well, which was not rerun.
+
+7.10 Restore pair beside the data inverter
+   The first drawing placed the write_en inverter beside the data
+   inverter, where an L = 0.5 um nfet needs 1.07 um and only 1.01 um was
+   free, and the n-well shape ruled out turning the stack on its side. The
+   pair, its enable pfet and the inverter now sit in a band between the
+   array and the write stacks, which lengthens the bitlines by 4.4 um.
+   Two crossed gate contacts in that band first broke the poly spacing
+   rule (poly.2), and their pads now move apart where the gates stand
+   too close.
+
+7.11 Energy bench refused the restore pair
+   The energy bench meters each group of blocks on a supply of its own,
+   and it refused the restore pair's devices, which join a bitline to
+   the restore rail. The rail is now metered with the bitlines, and a
+   unit test covers it.
