@@ -426,7 +426,7 @@ below. Its access half runs at ss_cold, where it put the read access at
      - 359 fA
      - 5.2%
 
-The sweep (``make model-sweep MODEL_JOBS=8`` on commit 5be500d) ran
+The sweep (``make model-sweep MODEL_JOBS=8`` on commit 396add5) ran
 the model bench at typical process at the nine points below, each with
 the read testbench on the macro beside it. Each leakage curve passes
 through the model's three points at its supply, its current terms
@@ -440,32 +440,32 @@ Each access term is carried between the three supplies by a parabola.
      - Leakage error
      - Access error
    * - -40 C, 1.62 V
-     - 0.3%
+     - 0.2%
      - 3.0%
    * - -40 C, 1.8 V
      - 0.3%
-     - 4.4%
+     - 4.1%
    * - -40 C, 1.98 V
      - 0.4%
-     - 3.0%
+     - 3.1%
    * - 25 C, 1.62 V
-     - 3.6%
-     - 4.5%
+     - 3.3%
+     - 4.3%
    * - 25 C, 1.8 V
-     - 3.8%
-     - 4.1%
+     - 3.6%
+     - 3.9%
    * - 25 C, 1.98 V
-     - 2.4%
-     - 4.0%
+     - 2.3%
+     - 4.1%
    * - 85 C, 1.62 V
      - 4.9%
-     - 4.0%
+     - 4.2%
    * - 85 C, 1.8 V
-     - 7.3%
-     - 4.0%
+     - 7.2%
+     - 4.1%
    * - 85 C, 1.98 V
-     - 11.3%
-     - 4.3%
+     - 11.2%
+     - 4.1%
 
 The junction of the cells' pull-up drains is fitted with its GIDL term
 only where that term stands ten times above the junction current. An

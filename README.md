@@ -137,9 +137,9 @@ is 20% at every corner.
 | fs_hot | 1.259 | 1.325 | 26 | 29 | 5.0% |
 | sf_cold | 0.000340 | 0.000359 | 579 | 556 | 5.2% |
 
-The sweep of `make model-sweep MODEL_JOBS=8` on commit 5be500d put the
-model within 0.3 to 11.3% of the extracted slice's leakage and within 3.0
-to 4.5% of the macro's read access at nine points of typical process
+The sweep of `make model-sweep MODEL_JOBS=8` on commit 396add5 put the
+model within 0.2 to 11.2% of the extracted slice's leakage and within 3.0
+to 4.3% of the macro's read access at nine points of typical process
 (datasheet, section 4).
 
 The sequencer is placed and routed by the kit's OpenROAD flow scripts
