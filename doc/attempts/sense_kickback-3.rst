@@ -26,5 +26,16 @@ Analysis
    a pair small enough to kick by 50 mV (about 0.2 um2) would spread by
    about three times the 20 mV allowed. A pair whose channel stays formed
    avoids the kickback but loses the gain that the offset needs (attempt
-   1). The row stays open with its best figure, the 482 mV of the macro
-   at tt.
+   1). The row stays open with its best figure, 459 mV at tt on the
+   extracted slices in run CI-13, with the write driver's restore pair.
+
+   Two other remedies were worked by arithmetic only and not simulated.
+   A dummy device of the pair's size on each bitline, with its source and
+   drain on ``sae``, would give back the same charge, but ``sae`` would
+   then carry about 21 fC a device, some 1.2 pJ a read, against the
+   0.25 pJ left under the 7 pJ limit at 6.75 pJ (run CI-13). Pfets that
+   cut the pair's gates from the bitlines at ``sae`` would leave the
+   bitlines still, but the pair would draw the same channel charge from
+   its own gate nodes, so the energy moves rather than falls. The pfets
+   would add about 0.16 pJ of ``sae`` load, and their charge injection
+   an offset of its own.
