@@ -22,4 +22,6 @@ Analysis
    kickback (about 0.48 V) below the supply. The kickback is set by the
    offset rows through the pair's area (amplifier kickback, attempt 3),
    and a faster close costs more energy elsewhere than it saves in the
-   bitlines (attempt 2). The row stays open with its best figure.
+   bitlines (attempt 2). The row stays open with its best figure,
+   606.5 mV at tt on the extracted slices in run CI-13, with the write
+   driver's restore pair.
