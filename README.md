@@ -173,7 +173,9 @@ The sums by bench are listed below.
 | planted amplifier fault (nominal offset) | 2 | 0.3 |
 | standby, the slice's own standby rows, logic, planted logic fault | 6 | 0.6 |
 
-The planted amplifier fault reruns only the two nominal offset runs of
+The column bench takes about 75 s a sample, over the architecture's
+share of 60 s, and the other benches keep within their shares. The
+planted amplifier fault reruns only the two nominal offset runs of
 its own row, and the function bench takes the column bench's solver
 tolerances (attempt 5 of the CI time in `doc/attempts/`). The runs of
 CI-11 and CI-12, before these changes, summed to 159.4 and 154.6
