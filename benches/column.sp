@@ -12,8 +12,9 @@ bausteinsram column testbench
 * Each other column is its input charge over vdd (2.4, 7.8 and 5.6 fF on
 * pre_n, write_en and awake, at tt) and the wire of the drawn slice as
 * extracted (1.46, 3.28, 1.53, 1.44 and 1.42 fF on wordline, sae, pre_n,
-* write_en and awake). The write driver's enable inverter added 3.5 fF
-* to the 4.3 fF that write_en took without it. The wordline and sae charges, 2.8 and 5.5 fF a
+* write_en and awake). The write driver's enable inverter adds 3.5 fF to
+* the 4.3 fF that write_en took without it, the difference of two ramps
+* of write_en on the slice. The wordline and sae charges, 2.8 and 5.5 fF a
 * column, make column 0's smallest split at sae at ss_cold match the
 * function bench within 1 mV. The charges measured at tt (2.9 and
 * 6.0 fF) moved the sae mid-point 35 ps late and gave 25 mV more split.
