@@ -51,10 +51,10 @@ def fit_devices(setup):
     return terms, points
 
 
-def periphery(setup, gmin):
-    log = spice.run(decks.periphery_deck(setup["header"], setup["netlist"], setup["supply"], gmin),
-                    setup["folder"], "periphery")
-    values = decks.periphery_state(log, decks.periphery_devices(setup["netlist"]), setup["supply"])
+def periphery(setup, gmin, data):
+    log = spice.run(decks.periphery_deck(setup["header"], setup["netlist"], setup["supply"], gmin, data),
+                    setup["folder"], f"periphery_data{data}")
+    values = decks.periphery_state(log, decks.periphery_devices(setup["netlist"], data), setup["supply"])
     if values["held_split"] < setup["supply"] / 2:
         raise spice.SimulationError("periphery run lost the output latch state")
     current = values["periphery_current"]
@@ -64,10 +64,13 @@ def periphery(setup, gmin):
     return current
 
 
-def slice_standby(setup, guess, gmin):
-    """Standby current of the extracted slice at its vgnd balance."""
+def slice_standby(setup, guess, gmin, data, balanced=None):
+    """Standby current of the extracted slice at its vgnd balance, din held at data.
+
+    balanced is a vgnd already found balanced in the other data state,
+    which is tried first."""
     runs = []
-    devices = decks.slice_devices(setup["netlist"])
+    devices = decks.slice_devices(setup["netlist"], data)
 
     # At gmin = 1e-19 S the default solver's Newton loop now and then
     # fails, and gmin stepping then ends with every cell at q = qb. Such a
@@ -78,9 +81,9 @@ def slice_standby(setup, guess, gmin):
     # balance search looks for that.
     def evaluate(vgnd):
         for index, (solver, iterations) in enumerate(decks.SOLVERS):
-            name = f"slice_op{len(runs)}" + ("" if index == 0 else f"_{solver}_{iterations}")
+            name = f"slice_data{data}_op{len(runs)}" + ("" if index == 0 else f"_{solver}_{iterations}")
             log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin,
-                                                solver, iterations), setup["folder"], name)
+                                                solver, iterations, data), setup["folder"], name)
             if index < len(decks.SOLVERS) - 1 and (index > 0 or decks.stepped(log)):
                 try:
                     values = decks.slice_op_state(log, devices, setup["supply"])
@@ -93,7 +96,7 @@ def slice_standby(setup, guess, gmin):
         runs.append(name)
         return values, decks.holds_state(values)
 
-    best, trials = balance.settle(evaluate, setup["supply"], guess)
+    best, trials = balance.settle(evaluate, setup["supply"], guess, balanced)
     return {"slice_current": best.values["slice_current"], "vgnd": best.values["vgnd"],
             "residual": best.residual, "operating_points": len(trials)}
 
@@ -104,13 +107,17 @@ def slice_transient(setup):
     deck = decks.standby_deck(setup["header"], setup["netlist"], cells,
                               (ROOT / "benches" / "standby.sp").read_text())
     log = spice.run(deck, setup["folder"], "standby", timeout=1800)
-    values = spice.figures(log, ("model_slice_na", "model_drift_pct", "vgnd_mv", "lost_bits", "latch_errors"))
+    names = [f"model_{kind}{data}_{unit}" for data in decks.DATA_STATES
+             for kind, unit in (("slice", "na"), ("drift", "pct"))]
+    values = spice.figures(log, names + ["lost_bits", "latch_errors"])
     if values["lost_bits"] != 0 or values["latch_errors"] != 0:
-        raise spice.SimulationError("the slice lost its data or its output latch in standby")
-    if abs(values["model_drift_pct"]) > DRIFT_LIMIT_PCT:
-        raise spice.SimulationError(f"the slice's leakage still moves {values['model_drift_pct']:.3g}% "
-                                    "between the quarters of the hold")
-    return values
+        raise spice.SimulationError("a slice lost its data or its output latch in standby")
+    for data in decks.DATA_STATES:
+        drift = values[f"model_drift{data}_pct"]
+        if abs(drift) > DRIFT_LIMIT_PCT:
+            raise spice.SimulationError(f"the slice's leakage with din = {data} still moves {drift:.3g}% "
+                                        "between the quarters of the hold")
+    return {data: values[f"model_slice{data}_na"] for data in decks.DATA_STATES}
 
 
 # ----------------------------------------------------------------------
@@ -133,32 +140,47 @@ def main(argv=None):
             print(f"{name} = {value:.6g}", flush=True)
 
     terms, points = fit_devices(setup)
-    periphery_current = periphery(setup, arguments.gmin)
-    predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
-    model_na = design("columns") * predicted["slice"] * 1e9
+    columns = design("columns")
+    states = {}
+    balanced = None
+    for data in decks.DATA_STATES:
+        periphery_current = periphery(setup, arguments.gmin, 0)
+        predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
+        measured = slice_standby(setup, predicted["vgnd"], arguments.gmin, data, balanced)
+        balanced = measured["vgnd"]
+        slice_na = columns * measured["slice_current"] * 1e9
+        if not slice_na > 0:
+            raise spice.SimulationError(f"slice leakage {slice_na} nA with din = {data} is not a leakage")
+        model_na = columns * predicted["slice"] * 1e9
+        states[data] = {"predicted": predicted, "measured": measured, "model_na": model_na, "slice_na": slice_na,
+                        "error_pct": abs(model_na - slice_na) / slice_na * 100}
 
-    measured = slice_standby(setup, predicted["vgnd"], arguments.gmin)
-    slice_na = design("columns") * measured["slice_current"] * 1e9
-    if not slice_na > 0:
-        raise spice.SimulationError(f"slice leakage {slice_na} nA is not a leakage")
+    # The datasheet's standby figures are those of the data state that
+    # leaks more, which is din = 1 at the cold corners and din = 0 hot.
+    worse = max(states.values(), key=lambda state: state["slice_na"])
     figures = {
-        "leakage_error_pct": abs(model_na - slice_na) / slice_na * 100,
-        "model_leakage_na": model_na,
-        "slice_leakage_na": slice_na,
-        "model_vgnd_mv": predicted["vgnd"] * 1e3,
-        "slice_vgnd_mv": measured["vgnd"] * 1e3,
-        "model_periphery_share_pct": 100 * predicted["periphery"] / predicted["slice"],
-        "slice_balance_residual_pct": 100 * measured["residual"],
-        "slice_operating_points": measured["operating_points"],
+        "leakage_error_pct": max(state["error_pct"] for state in states.values()),
+        "model_leakage_na": worse["model_na"],
+        "slice_leakage_na": worse["slice_na"],
+        "model_vgnd_mv": worse["predicted"]["vgnd"] * 1e3,
+        "slice_vgnd_mv": worse["measured"]["vgnd"] * 1e3,
+        "model_periphery_share_pct": 100 * worse["predicted"]["periphery"] / worse["predicted"]["slice"],
+        "slice_balance_residual_pct": 100 * max(state["measured"]["residual"] for state in states.values()),
+        "slice_operating_points": sum(state["measured"]["operating_points"] for state in states.values()),
     }
+    for data, name in zip(decks.DATA_STATES, ("zero", "one")):
+        figures[f"leakage_error_{name}_pct"] = states[data]["error_pct"]
+        figures[f"model_leakage_{name}_na"] = states[data]["model_na"]
+        figures[f"slice_leakage_{name}_na"] = states[data]["slice_na"]
     if arguments.transient:
         held = slice_transient(setup)
-        figures["transient_leakage_na"] = held["model_slice_na"]
-        figures["transient_vgnd_mv"] = held["vgnd_mv"]
-        figures["op_against_transient_pct"] = 100 * (slice_na - held["model_slice_na"]) / held["model_slice_na"]
+        for data, name in zip(decks.DATA_STATES, ("zero", "one")):
+            figures[f"transient_leakage_{name}_na"] = held[data]
+            figures[f"op_against_transient_{name}_pct"] = 100 * (states[data]["slice_na"] - held[data]) / held[data]
 
     record = {"corner": setup["corner"], "supply": setup["supply"], "celsius": setup["celsius"],
-              "terms": terms, "points": points, "predicted": predicted, "figures": figures}
+              "terms": terms, "points": points, "figures": figures,
+              "predicted": {str(data): state["predicted"] for data, state in states.items()}}
     (setup["folder"] / "model.json").write_text(json.dumps(record, indent=1))
 
     for name, value in figures.items():

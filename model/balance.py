@@ -39,8 +39,11 @@ class Trial:
         return math.asinh(self.inflow / (RESIDUAL / 10 * abs(self.values["slice_current"])))
 
 
-def settle(evaluate, supply, guess):
-    """Balanced standby trial of the slice. evaluate(vgnd) returns (values, holds)."""
+def settle(evaluate, supply, guess, balanced=None):
+    """Balanced standby trial of the slice. evaluate(vgnd) returns (values, holds).
+
+    balanced is a vgnd found balanced in a state of the slice that differs
+    only off vgnd, and is accepted at once where it still balances."""
     trials = []
 
     def trial(vgnd):
@@ -49,6 +52,11 @@ def settle(evaluate, supply, guess):
         values, holds = evaluate(vgnd)
         trials.append(Trial(vgnd, values, holds))
         return trials[-1]
+
+    if balanced is not None:
+        known = trial(balanced)
+        if known.holds and known.residual <= RESIDUAL:
+            return checked(known), trials
 
     # bracket
     top = supply - TOP_MARGIN
@@ -98,8 +106,13 @@ def settle(evaluate, supply, guess):
                        f"the slice current at the highest vgnd that holds")
     if best.residual > RESIDUAL:
         raise FitError(f"the vgnd source still carries {100 * best.residual:.3g}% of the slice current")
+    return checked(best), trials
+
+
+def checked(best):
+    """The balanced trial, once its supply current agrees with its ground currents."""
     ground = best.values["ground_current"]
     if abs(ground - best.values["slice_current"]) > KIRCHHOFF * abs(best.values["slice_current"]):
         raise FitError(f"slice current {best.values['slice_current']:.4g} A and its ground currents "
                        f"{ground:.4g} A disagree")
-    return best, trials
+    return best

@@ -150,17 +150,40 @@ def device_points(log, plan):
 
 
 # ----------------------------------------------------------------------
+# Latched write data
+# ----------------------------------------------------------------------
+# The data latches hold din_q through standby, so each slice's write
+# driver sits with din at 0 or at 1 for as long as standby lasts. The
+# two states leave different devices of its data inverter off at full
+# Vds, so every standby run is made in both.
+
+DATA_STATES = (0, 1)
+
+
+def data_net(data):
+    """Net that the slice's din is tied to in a standby run."""
+    if data not in DATA_STATES:
+        raise SimulationError(f"latched data {data!r} is neither 0 nor 1")
+    return "vdd" if data else "din"
+
+
+# ----------------------------------------------------------------------
 # Periphery block run
 # ----------------------------------------------------------------------
-# Precharge on, write driver idle with din low, amplifier off with its
-# output latch holding 1, as the standby bench leaves them. The operating
-# point is checked for that latch state, since a failed one falls back
-# to a transient start that can leave the latch anywhere.
+# Precharge on, write driver idle with din at the latched data, amplifier
+# off with its output latch holding 1, as the standby bench leaves them.
+# The operating point is checked for that latch state, since a failed
+# one falls back to a transient start that can leave the latch anywhere.
 
 PERIPHERY = (("bsram_precharge", "xprecharge", ["bl", "blb", "pre_n", "vdd"]),
              ("bsram_write_driver", "xwrite", ["bl", "blb", "din", "write_en", "vdd", "vss"]),
              ("bsram_sense_amp", "xsense", ["bl", "blb", "sae", "dout", "vdd", "vss"]))
 PERIPHERY_GROUND = ("vss", "pre_n", "write_en", "din", "sae", "0")
+
+
+def periphery_blocks(data):
+    return [(cell, instance, [data_net(data) if net == "din" else net for net in nets])
+            for cell, instance, nets in PERIPHERY]
 
 # Inner nodes of the amplifier with sae low and the output latch holding
 # 1, as shares of the supply. The keeper's stack nodes, the input pair's
@@ -171,14 +194,14 @@ LATCH_HOLDING_ONE = (("out_t", 1), ("out_c", 1), ("set", 0), ("held", 1), ("held
                      ("keep_p", 0), ("keep_n", 0), ("x_t", 0.6), ("x_c", 0.6), ("tail", 0.6))
 
 
-def periphery_devices(netlist):
+def periphery_devices(netlist, data=0):
     text = pathlib.Path(netlist).read_text()
-    return [device for cell, instance, nets in PERIPHERY
+    return [device for cell, instance, nets in periphery_blocks(data)
             for device in crossing.flatten(text, cell, nets, prefix=instance)]
 
 
-def periphery_deck(header, netlist, supply, gmin=GMIN):
-    vectors = crossing.probes(periphery_devices(netlist))
+def periphery_deck(header, netlist, supply, gmin=GMIN, data=0):
+    vectors = crossing.probes(periphery_devices(netlist, data))
     lines = [
         "model periphery run",
         f".include {header}",
@@ -192,7 +215,7 @@ def periphery_deck(header, netlist, supply, gmin=GMIN):
         "Vdin  din      0 0",
         "Vsae  sae      0 0",
     ]
-    lines += [f"X{instance[1:]:<10} {' '.join(nets)} {cell}" for cell, instance, nets in PERIPHERY]
+    lines += [f"X{instance[1:]:<10} {' '.join(nets)} {cell}" for cell, instance, nets in periphery_blocks(data)]
     lines += [
         ".nodeset " + " ".join(f"v(xsense.{name})={level * supply:g}" for name, level in LATCH_HOLDING_ONE)
         + f" v(dout)={supply:g}",
@@ -225,6 +248,10 @@ def periphery_state(log, devices, supply):
 # Extracted slice in standby
 # ----------------------------------------------------------------------
 
+# footered slices of the standby testbench with din at 0 and at 1
+STANDBY_SOURCES = ("Vdd", "Vdd3")
+
+
 def standby_deck(header, netlist, cells_text, standby_text):
     """The standby testbench's own deck, with the signoff models and cells in place of its include."""
     body = [line for line in standby_text.splitlines()
@@ -241,14 +268,16 @@ def standby_deck(header, netlist, cells_text, standby_text):
     # hold. At -40 C it is a few fA a slice, and the value at one time
     # point is then set by the solver's step-to-step charge, not by leakage.
     end = max(index for index, line in enumerate(body) if re.match(r"^\s*\.endc\b", line, re.I))
-    averages = [
-        "meas tran model_early avg i(Vdd) from=2.5 to=5",
-        "meas tran model_late  avg i(Vdd) from=5 to=10",
-        "let model_slice_na = -16e9 * model_late",
-        "let model_drift_pct = 100 * (model_late - model_early) / model_late",
-        'echo "model_slice_na = $&model_slice_na"',
-        'echo "model_drift_pct = $&model_drift_pct"',
-    ]
+    averages = []
+    for data, source in zip(DATA_STATES, STANDBY_SOURCES):
+        averages += [
+            f"meas tran model_early{data} avg i({source}) from=2.5 to=5",
+            f"meas tran model_late{data}  avg i({source}) from=5 to=10",
+            f"let model_slice{data}_na = -16e9 * model_late{data}",
+            f"let model_drift{data}_pct = 100 * (model_late{data} - model_early{data}) / model_late{data}",
+            f'echo "model_slice{data}_na = $&model_slice{data}_na"',
+            f'echo "model_drift{data}_pct = $&model_drift{data}_pct"',
+        ]
     body = body[:end] + averages + body[end:]
 
     # The default abstol of 1 pA is more than a cold slice leaks in all,
@@ -279,6 +308,7 @@ def standby_deck(header, netlist, cells_text, standby_text):
 
 ROWS = 16
 PORTS = ["low"] * 21 + ["dout", "vdd", "vss"]
+DIN_PORT = 18
 PRINTS_PER_LINE = 8
 STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
@@ -299,11 +329,16 @@ def stored_bit(row):
     return row % 2
 
 
-def slice_devices(netlist):
-    return crossing.flatten(pathlib.Path(netlist).read_text(), "bsram_column", PORTS)
+def slice_ports(data):
+    """Nets on the slice's ports, every input low but din at the latched data."""
+    return [data_net(data) if index == DIN_PORT and data else net for index, net in enumerate(PORTS)]
 
 
-def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", iterations=200000):
+def slice_devices(netlist, data=0):
+    return crossing.flatten(pathlib.Path(netlist).read_text(), "bsram_column", slice_ports(data))
+
+
+def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", iterations=200000, data=0):
     flat = "xcell0_q" in pathlib.Path(netlist).read_text()
     node = lambda block, name: inner_node(flat, block, name)   # noqa: E731
 
@@ -323,7 +358,8 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", ite
     checks += [f"let state_latch = (v({node('xsense', 'held')}) - v({node('xsense', 'held_n')})) / v(vdd)",
                "let state_dout = v(dout) / v(vdd)"]
     names = [line.split()[1] for line in checks]
-    vectors = crossing.probes(slice_devices(netlist))
+    vectors = crossing.probes(slice_devices(netlist, data))
+    ports = slice_ports(data)
 
     # itl1 is raised because at ss_cold the default 100 iterations end
     # in gmin and source stepping failures. The amplifier's floating
@@ -342,8 +378,8 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", ite
         "Vss    vss      0 0",
         "Vlow   low      0 0",
         f"Vgnd   xdut.vgnd 0 {vgnd:.6g}",
-        "Xdut low low low low low low low low low low low low low low low low",
-        "+     low low low low low dout vdd vss bsram_column",
+        "Xdut " + " ".join(ports[:16]),
+        "+     " + " ".join(ports[16:]) + " bsram_column",
         "Cdout  dout     0 10f",
         "",
     ]

@@ -41,6 +41,32 @@ def test_balance_found_from_a_rough_guess(root, guess):
     assert len(trials) == len(calls) <= 20
 
 
+def test_a_balance_of_the_other_data_state_is_taken_in_one_trial():
+    evaluate, calls = column(0.43, periphery=3e-12)
+    first, _ = balance.settle(evaluate, 1.62, 0.3)
+    best, trials = balance.settle(evaluate, 1.62, 0.3, balanced=first.vgnd)
+    assert len(trials) == 1 and best.vgnd == first.vgnd
+    assert best.values["slice_current"] == pytest.approx(1e-12 * math.exp(-4.3) + 3e-12, rel=0.01)
+
+
+def test_a_balance_that_no_longer_holds_is_searched_again():
+    evaluate, _ = column(0.43)
+    best, trials = balance.settle(evaluate, 1.62, 0.3, balanced=0.2)
+    assert len(trials) > 1 and best.residual <= balance.RESIDUAL
+    assert best.values["slice_current"] == pytest.approx(1e-12 * math.exp(-4.3) + 0.5e-12, rel=0.01)
+
+
+def test_a_balance_that_breaks_kirchhoff_is_refused():
+    evaluate, _ = column(0.4)
+
+    def noisy(vgnd):
+        values, holds = evaluate(vgnd)
+        return dict(values, ground_current=0.6 * values["slice_current"]), holds
+
+    with pytest.raises(FitError, match="disagree"):
+        balance.settle(noisy, 1.62, 0.3, balanced=0.4)
+
+
 def test_collapsed_cells_count_as_above_the_balance():
     evaluate, _ = column(0.5, collapse=0.6)
     best, _ = balance.settle(evaluate, 1.62, 0.55)
@@ -149,6 +175,37 @@ def test_deck_sets_low_nodes_at_the_guess(tmp_path):
     assert "Vgnd   xdut.vgnd 0 0.43" in deck
     assert "gmin=1e-19" in deck
     assert "@m.xdut.x2.msky130_fd_pr__nfet_01v8[ibd]" in deck and "v(xdut.xcell0_q)" in deck
+
+
+def test_deck_ties_din_to_the_latched_data(tmp_path):
+    netlist = tmp_path / "column.spice"
+    ports = " ".join(f"wl{row}" for row in range(16)) + " pre_n sae din write_en awake dout vdd vss"
+    netlist.write_text(f".subckt bsram_column {ports}\n"
+                       "Xinv_p xdriver_din_n din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35\n.ends\n")
+    zero = decks.slice_op_deck("header.spice", netlist, 1.8, 0.43, data=0)
+    one = decks.slice_op_deck("header.spice", netlist, 1.8, 0.43, data=1)
+    assert "+     low low low low low dout vdd vss bsram_column" in zero
+    assert "+     low low vdd low low dout vdd vss bsram_column" in one
+    assert decks.slice_devices(netlist, 0)[0].gate == "low"
+    assert decks.slice_devices(netlist, 1)[0].gate == "vdd"
+    with pytest.raises(SimulationError, match="neither 0 nor 1"):
+        decks.slice_devices(netlist, 2)
+
+
+def test_periphery_deck_ties_din_to_the_latched_data(tmp_path):
+    netlist = tmp_path / "periphery.spice"
+    netlist.write_text(".subckt bsram_precharge bl blb pre_n vdd\n"
+                       "Xeq bl pre_n blb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n.ends\n"
+                       ".subckt bsram_write_driver bl blb din write_en vdd vss\n"
+                       "Xinv_p din_n din vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35\n.ends\n"
+                       ".subckt bsram_sense_amp bl blb sae dout vdd vss\n"
+                       "Xout dout sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert "Xwrite      bl blb din write_en vdd vss bsram_write_driver" in decks.periphery_deck(
+        "header.spice", netlist, 1.8, data=0)
+    assert "Xwrite      bl blb vdd write_en vdd vss bsram_write_driver" in decks.periphery_deck(
+        "header.spice", netlist, 1.8, data=1)
+    gates = {device.name: device.gate for device in decks.periphery_devices(netlist, 1)}
+    assert gates["m.xwrite.xinv_p.msky130_fd_pr__pfet_01v8"] == "vdd"
 
 
 # ---- periphery log ---------------------------------------------------
