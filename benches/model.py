@@ -144,7 +144,7 @@ def main(argv=None):
     states = {}
     balanced = None
     for data in decks.DATA_STATES:
-        periphery_current = periphery(setup, arguments.gmin, 0)
+        periphery_current = periphery(setup, arguments.gmin, data)
         predicted = leakage.slice_leakage(terms, setup["supply"], setup["celsius"], periphery_current)
         measured = slice_standby(setup, predicted["vgnd"], arguments.gmin, data, balanced)
         balanced = measured["vgnd"]
@@ -156,7 +156,7 @@ def main(argv=None):
                         "error_pct": abs(model_na - slice_na) / slice_na * 100}
 
     # The datasheet's standby figures are those of the data state that
-    # leaks more, which is din = 1 at the cold corners and din = 0 hot.
+    # leaks more.
     worse = max(states.values(), key=lambda state: state["slice_na"])
     figures = {
         "leakage_error_pct": max(state["error_pct"] for state in states.values()),

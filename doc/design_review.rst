@@ -283,6 +283,13 @@ run that now covers it. Rows marked open name the item in
        ``write_en_n`` cuts outside writes.
      - ``energy`` bench split (output latches, bitlines), ``column``
        bench at ss_cold and ``function`` bench at fs_hot
+   * - DR27
+     - With ``din_q`` held at 1 in standby the model missed the slice by
+       99% at ss_cold.
+     - serious
+     - The model's periphery runs in both data states.
+     - Own row ``model_leakage_data_one``, ``model_leakage``, ``standby``
+       bench
 
 2 Runs outside CI
 =================

@@ -436,3 +436,16 @@ Each entry gives what failed, the cause and the fix.
    and it refused the restore pair's devices, which join a bitline to
    the restore rail. The rail is now metered with the bitlines, and a
    unit test covers it.
+
+7.12 Standby leakage with a 1 in the latched write data
+   The data latches hold ``din_q`` through standby, but every standby
+   run of the project held ``din`` at 0. With ``din`` at 1 the write
+   driver's data inverter pfet (W = 0.84 um, L = 0.35 um) sits off under
+   the full supply and leaks 77 fA at ss_cold, nearly all of it GIDL,
+   where the rest of the slice leaks about 1 fA. The model bench, judged
+   in that state too, missed the extracted slice by 98.8% at ss_cold
+   (model 15.0 fA, slice 1.24 pA for the core, ``signoff sim`` before the
+   fix). The model now runs its periphery with ``din`` at 0 and at 1 and
+   gives 0.03% there. The standby testbench holds a second slice pair
+   with ``din`` at 1 and reports the worse state, which is ``din`` = 1 at
+   tt (0.0218 nA, reduction 12.8, against 0.0185 nA and 14.9).

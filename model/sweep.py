@@ -77,8 +77,7 @@ def carried(temperatures, values, celsius, scale):
             # a GIDL term that the fit finds at one temperature only
             return float(np.interp(celsius, temperatures, values))
         inverse = 1 / (temperatures + ZERO_CELSIUS)
-        fitted = np.polyfit(inverse, np.log(values), len(values) - 1)
-        return float(np.exp(np.polyval(fitted, 1 / (celsius + ZERO_CELSIUS))))
+        return float(np.exp(np.interp(1 / (celsius + ZERO_CELSIUS), inverse[::-1], np.log(values)[::-1])))
     return float(np.interp(celsius, temperatures, values))
 
 
@@ -91,10 +90,12 @@ def curve_rows(found):
         rows.append({"kind": "model_point", "celsius": record["celsius"], "supply": record["supply"],
                      "core_leakage_na": record["figures"]["model_leakage_na"]})
 
-    # Every term is carried between the fitted temperatures through all of
-    # its points: a scale term (current) as log against 1/T, the others
-    # piecewise linear in T. A single activation energy missed the 25 C points by a
-    # factor of two, because the periphery's share changes with temperature.
+    # Every term is carried between neighbouring fitted temperatures: a
+    # scale term (current) as log against 1/T, the others linear in T. A
+    # single activation energy missed the 25 C points by a factor of two,
+    # because the periphery's share changes with temperature, and a
+    # parabola in 1/T through all three points dipped below the -40 C
+    # point where the periphery is mostly GIDL.
     for supply in SUPPLIES:
         at_supply = sorted((r for r in found if abs(r["supply"] - supply) < 1e-6), key=lambda r: r["celsius"])
         if len(at_supply) < 2:
@@ -106,11 +107,14 @@ def curve_rows(found):
                 terms[kind] = {name: carried(temperatures, [r["terms"][kind][name] for r in at_supply],
                                              float(celsius), name in SCALE_TERMS)
                                for name in base}
-            periphery = carried(temperatures, [r["predicted"]["periphery"] for r in at_supply],
-                                float(celsius), True)
-            result = leakage.slice_leakage(terms, supply, float(celsius), periphery)
+            # the latched data state that leaks more, as at the points
+            slices = []
+            for data in at_supply[0]["predicted"]:
+                periphery = carried(temperatures, [r["predicted"][data]["periphery"] for r in at_supply],
+                                    float(celsius), True)
+                slices.append(leakage.slice_leakage(terms, supply, float(celsius), periphery)["slice"])
             rows.append({"kind": "model", "celsius": round(float(celsius), 3), "supply": supply,
-                         "core_leakage_na": design("columns") * result["slice"] * 1e9})
+                         "core_leakage_na": design("columns") * max(slices) * 1e9})
     return rows
 
 

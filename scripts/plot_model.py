@@ -45,7 +45,7 @@ def leakage_figure(rows, out):
                       markerfacecolor="none", label=f"extracted slice, {supply:.2f} V")
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("Core standby leakage (nA)")
-    axes.set_title("Standby core leakage, typical process", fontsize=9)
+    axes.set_title("Standby core leakage, typical process, worse latched data", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
