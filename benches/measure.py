@@ -364,6 +364,12 @@ def wake(data, table, vdd):
             "bit_errors": bit_errors(data, cycles, vdd)}
 
 
+def turned_reads(reads, before, after):
+    """Reads whose every output goes from the word before to the word after, following the read of before."""
+    return [read for previous, read in zip(reads, reads[1:])
+            if previous["data"] == before and read["data"] == after]
+
+
 def energy(data, table, vdd):
     cycles = table["cycles"]
     reads = [cycle for cycle in cycles if cycle["kind"] == "read"]
@@ -373,9 +379,16 @@ def energy(data, table, vdd):
     idles = [cycle for cycle in cycles if cycle["kind"] == "idle" and cycle["edge_ns"] > reads[0]["edge_ns"]]
     if not idles:
         raise MeasureError("energy needs an idle cycle after a read")
-    window = lambda cycle: (cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9)
-    return {"read_energy_pj": 1e12 * max(supply_energy(data, *window(cycle), vdd) for cycle in reads),
-            "write_energy_pj": 1e12 * max(supply_energy(data, *window(cycle), vdd) for cycle in writes),
+    every = (1 << BITS) - 1
+    rising, falling = turned_reads(reads, 0, every), turned_reads(reads, every, 0)
+    if not rising or not falling:
+        raise MeasureError("energy needs a read that takes every output up and one that takes every output down")
+    window = lambda cycle: (cycle["edge_ns"] * 1e-9, cycle["end_ns"] * 1e-9)     # noqa: E731
+    most = lambda chosen: 1e12 * max(supply_energy(data, *window(cycle), vdd) for cycle in chosen)   # noqa: E731
+    return {"read_energy_pj": most(reads),
+            "read_rising_energy_pj": most(rising),
+            "read_falling_energy_pj": most(falling),
+            "write_energy_pj": most(writes),
             "idle_energy_pj": 1e12 * supply_energy(data, *window(idles[0]), vdd),
             "bit_errors": bit_errors(data, cycles, vdd)}
 

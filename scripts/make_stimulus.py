@@ -171,6 +171,15 @@ def sequences():
     energy.read(12, 0xFF00)
     energy.idle()
 
+    # A rising dout draws its load's charge from vdd and a falling one
+    # does not, so the read that costs most takes all 16 outputs up.
+    energy.write(0, 0x0000)
+    energy.write(15, 0xFFFF)
+    energy.read(0, 0x0000)
+    energy.read(15, 0xFFFF)
+    energy.read(0, 0x0000)
+    energy.idle()
+
     # a reset in mid-write of word 15 must leave every other word as it was
     reset = Sequence()
     reset.reset(1)

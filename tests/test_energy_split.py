@@ -122,13 +122,15 @@ def test_group_sources_copy_the_stimulus_supply():
 # ----------------------------------------------------------------------
 
 def split_case(currents):
-    """One write, one read and one idle cycle of 10 ns with constant meter currents in the read."""
-    time = numpy.linspace(0, 31e-9, 3101)
+    """A write, three reads and an idle cycle of 10 ns, with constant meter currents in the second read."""
+    time = numpy.linspace(0, 51e-9, 5101)
     table = {"cycles": [{"kind": "write", "edge_ns": 0.0, "end_ns": 10.0},
                         {"kind": "read", "edge_ns": 10.0, "end_ns": 20.0, "word": 0, "data": 0},
-                        {"kind": "idle", "edge_ns": 20.0, "end_ns": 30.0}]}
+                        {"kind": "read", "edge_ns": 20.0, "end_ns": 30.0, "word": 15, "data": 0xFFFF},
+                        {"kind": "read", "edge_ns": 30.0, "end_ns": 40.0, "word": 0, "data": 0},
+                        {"kind": "idle", "edge_ns": 40.0, "end_ns": 50.0}]}
     data = {"time": time}
-    inside = (time >= 10e-9) & (time <= 20e-9)
+    inside = (time >= 20e-9) & (time <= 30e-9)
     for group in energy.GROUPS:
         data[f"i(vsupply_{group})"] = numpy.where(inside, -currents.get(group, 0.0), 0.0)
     data["i(vdd)"] = numpy.zeros_like(time)
@@ -144,6 +146,7 @@ def test_split_gives_each_group_its_charge():
     assert figures["read_bitline_pj"] == pytest.approx(5.4, rel=2e-3)
     assert figures["read_sae_pj"] == pytest.approx(0.0, abs=1e-9)
     assert figures["read_energy_pj"] == pytest.approx(7.2, rel=2e-3)
+    assert figures["read_rising_energy_pj"] == pytest.approx(7.2, rel=2e-3)
 
 
 def test_split_fails_when_a_block_is_left_on_the_stimulus_supply():

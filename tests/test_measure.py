@@ -195,6 +195,47 @@ def test_energy_of_a_known_pulse():
     assert measure.supply_energy(data, 13e-9, 15e-9, VDD) == pytest.approx(0.0, abs=1e-16)
 
 
+def energy_cycles(words):
+    """A write, then reads of the given words 10 ns apart, each cycle 10 ns from its edge."""
+    cycles = [{"kind": "write", "data": 0, "edge_ns": 0.0, "end_ns": 10.0}]
+    for index, word in enumerate(words):
+        edge = 10.0 * (index + 1)
+        cycles.append({"kind": "read", "data": word, "edge_ns": edge, "end_ns": edge + 10.0})
+    cycles.append({"kind": "idle", "data": 0, "edge_ns": 10.0 * (len(words) + 1), "end_ns": 10.0 * (len(words) + 2)})
+    return cycles
+
+
+def energy_data(cycles, charges):
+    """dout following each read's word and 1 ns of supply current per cycle, set by charges in pC."""
+    time = numpy.arange(0, 10.0 * (len(cycles) + 1), 0.005) * 1e-9
+    data = {"time": time, "i(vdd)": numpy.zeros_like(time)}
+    for bit in range(measure.BITS):
+        data[f"v(dout{bit})"] = numpy.zeros_like(time)
+    for cycle, charge in zip(cycles, charges):
+        start = cycle["edge_ns"] * 1e-9
+        data["i(vdd)"][(time >= start + 1e-9) & (time < start + 2e-9)] = -charge * 1e-12 / 1e-9
+        if cycle["kind"] == "read":
+            for bit in range(measure.BITS):
+                data[f"v(dout{bit})"][time >= start + 3e-9] = VDD * ((cycle["data"] >> bit) & 1)
+    return data
+
+
+@pytest.mark.parametrize("charges, rising, falling", [((1, 2, 3, 5, 4, 1), 5, 4), ((1, 2, 3, 4, 5, 1), 4, 5)])
+def test_energy_names_the_read_that_takes_every_output_up(charges, rising, falling):
+    cycles = energy_cycles([0x00FF, 0x0000, 0xFFFF, 0x0000])
+    figures = measure.energy(energy_data(cycles, charges), {"cycles": cycles}, VDD)
+    assert figures["read_rising_energy_pj"] == pytest.approx(rising * VDD, rel=0.02)
+    assert figures["read_falling_energy_pj"] == pytest.approx(falling * VDD, rel=0.02)
+    assert figures["read_energy_pj"] == pytest.approx(5 * VDD, rel=0.02)
+    assert figures["bit_errors"] == 0
+
+
+def test_energy_without_a_read_that_takes_every_output_up_fails():
+    cycles = energy_cycles([0x00FF, 0xFF00, 0x0000])
+    with pytest.raises(measure.MeasureError, match="every output up"):
+        measure.energy(energy_data(cycles, (1, 1, 1, 1, 1)), {"cycles": cycles}, VDD)
+
+
 # ----------------------------------------------------------------------
 # input files
 # ----------------------------------------------------------------------
