@@ -15,6 +15,7 @@ LOGIC_RTL    := rtl/bsram_sequencer.sv
 LOGIC_JSON   := $(LOGIC_BUILD)/bsram_sequencer.json
 LOGIC_GATES  := $(LOGIC_BUILD)/bsram_sequencer_gates.v
 LOGIC_SPICE  := build/bsram_sequencer.sp
+LOGIC_VIEWS  := build/bsram_sequencer_cells.sp
 LOGIC_MODELS  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # The kit's models put a unit delay on flip-flops and latches only
@@ -30,13 +31,18 @@ logic_need_kit = @test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set
 
 LOGIC_COLUMN := build/bsram_sequencer_column.sp
 
-logic: $(LOGIC_SPICE) $(LOGIC_COLUMN)
+logic: $(LOGIC_VIEWS) $(LOGIC_SPICE) $(LOGIC_COLUMN)
 
 $(LOGIC_JSON) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/synth.tcl
 	$(logic_need_kit)
 	@mkdir -p $(LOGIC_BUILD)
 	SYNTH_RTL=$(LOGIC_RTL) SYNTH_JSON=$(LOGIC_JSON) SYNTH_VERILOG=$(LOGIC_GATES) \
 	  $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth.tcl
+
+# the kit cells that the sequencer uses, extracted from the kit's layouts
+$(LOGIC_VIEWS): $(LOGIC_JSON) scripts/extract_cells.py scripts/netlist_from_json.py
+	$(logic_need_kit)
+	$(PYTHON) scripts/extract_cells.py $(LOGIC_JSON) -o $@ --work $(LOGIC_BUILD)/extract
 
 $(LOGIC_SPICE): $(LOGIC_JSON) scripts/netlist_from_json.py
 	$(logic_need_kit)
@@ -70,10 +76,10 @@ logic-test: $(LOGIC_SPICE) $(LOGIC_GATES)
 	$(call logic_bench,bsram_sequencer_tb,gates,$(LOGIC_GATES))
 	$(call logic_bench,bsram_sequencer_reset_tb,gates_reset,$(LOGIC_GATES))
 	@grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/gates_reset.log || { echo "gates_reset: unknown outputs" >&2; exit 1; }
-	$(PYTHON) -m pytest -q tests/test_netlist_from_json.py
+	$(PYTHON) -m pytest -q tests/test_netlist_from_json.py tests/test_extract_cells.py
 
 logic-clean:
-	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE)
+	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE) $(LOGIC_COLUMN) $(LOGIC_VIEWS)
 
 # Leave the including Makefile's default goal alone
 ifneq ($(logic_standalone),)

@@ -10,6 +10,7 @@ import re
 import sys
 
 KIT_PREFIX = "sky130_fd_sc_hd__"
+VIEW_PREFIX = "bsram_hd_"
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "vdd"}
 
@@ -81,6 +82,19 @@ def transistor_count(kit, cell, stack=()):
         else:
             raise NetlistError(f"{cell}: unknown device {model}")
     return total
+
+
+# ----------------------------------------------------------------------
+# Extracted views
+# ----------------------------------------------------------------------
+# The views carry names of their own because sign-off replaces every
+# instance of a kit cell with the kit's SPICE, which has neither junction
+# areas nor wiring.
+
+def view_name(cell):
+    if not cell.startswith(KIT_PREFIX):
+        raise NetlistError(f"{cell} is not a kit cell")
+    return VIEW_PREFIX + cell[len(KIT_PREFIX):]
 
 
 # ----------------------------------------------------------------------
