@@ -31,7 +31,7 @@ logic_need_kit = @test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set
 
 LOGIC_COLUMN := build/bsram_sequencer_column.sp
 
-logic: $(LOGIC_VIEWS) $(LOGIC_SPICE) $(LOGIC_COLUMN)
+logic: $(LOGIC_SPICE) $(LOGIC_COLUMN)
 
 $(LOGIC_JSON) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/synth.tcl
 	$(logic_need_kit)
@@ -44,14 +44,14 @@ $(LOGIC_VIEWS): $(LOGIC_JSON) scripts/extract_cells.py scripts/netlist_from_json
 	$(logic_need_kit)
 	$(PYTHON) scripts/extract_cells.py $(LOGIC_JSON) -o $@ --work $(LOGIC_BUILD)/extract
 
-$(LOGIC_SPICE): $(LOGIC_JSON) scripts/netlist_from_json.py
+$(LOGIC_SPICE): $(LOGIC_JSON) $(LOGIC_VIEWS) scripts/netlist_from_json.py
 	$(logic_need_kit)
-	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@
+	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer --views $(LOGIC_VIEWS) -o $@
 
 # the column testbench needs only the cone of one column's inputs
-$(LOGIC_COLUMN): $(LOGIC_JSON) scripts/netlist_from_json.py
+$(LOGIC_COLUMN): $(LOGIC_JSON) $(LOGIC_VIEWS) scripts/netlist_from_json.py
 	$(logic_need_kit)
-	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@ \
+	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer --views $(LOGIC_VIEWS) -o $@ \
 	  --name bsram_sequencer_column \
 	  --keep addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake
 

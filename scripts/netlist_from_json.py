@@ -97,6 +97,121 @@ def view_name(cell):
     return VIEW_PREFIX + cell[len(KIT_PREFIX):]
 
 
+def read_views(path):
+    """Return {view: {"pins": [...], "text": "...", "transistors": n}} from the extracted library."""
+    if not os.path.isfile(path):
+        raise NetlistError(f"cell views not found: {path}")
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read()
+
+    views = {}
+    pattern = r"^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b[^\n]*$"
+    for match in re.finditer(pattern, text, re.I | re.M | re.S):
+        name, pins, body = match.group(1), match.group(2).split(), match.group(3)
+        if not name.startswith(VIEW_PREFIX) or name in views:
+            raise NetlistError(f"{path}: unexpected or repeated subcircuit {name}")
+        if KIT_PREFIX in match.group(0):
+            raise NetlistError(f"{path}: view {name} refers to a kit cell")
+        transistors = sum(1 for line in body.splitlines()
+                          if line[:1].upper() == "X" and re.search(r"\bsky130_fd_pr__\w*fet", line))
+        if not transistors:
+            raise NetlistError(f"{path}: view {name} holds no transistors")
+        views[name] = {"pins": pins, "text": match.group(0), "transistors": transistors}
+    if not views:
+        raise NetlistError(f"no views in {path}")
+    return views
+
+
+# ----------------------------------------------------------------------
+# Wire loads
+# ----------------------------------------------------------------------
+# Nets between cells get the wire of the kit Liberty's default wire-load
+# table (sky130_fd_sc_hd at tt, "Small": 0.0142 fF/um, 23 um at fanout 1).
+
+UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
+
+
+def read_wire_load(path):
+    """The default wire-load table of a Liberty file, capacitance in F per um."""
+    if not os.path.isfile(path):
+        raise NetlistError(f"Liberty not found: {path}")
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+
+    default = re.search(r"^\s*default_wire_load\s*:\s*\"?([\w.]+)\"?\s*;", text, re.M)
+    unit = re.search(r"capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*\"?(\w+)\"?\s*\)", text)
+    if not default or not unit or unit.group(2).lower() not in UNITS:
+        raise NetlistError(f"{path}: no default_wire_load or capacitive_load_unit")
+    name = default.group(1)
+    block = re.search(r"wire_load\s*\(\s*\"?" + re.escape(name) + r"\"?\s*\)\s*\{([^{}]*)\}", text)
+    if not block:
+        raise NetlistError(f"{path}: no wire_load table {name}")
+
+    table = {"name": name, "lengths": {}}
+    for statement in filter(None, (part.strip() for part in block.group(1).split(";"))):
+        simple = re.fullmatch(r"(\w+)\s*:\s*([-+\d.eE]+)", statement)
+        pair = re.fullmatch(r"fanout_length\s*\(\s*(\d+)\s*,\s*([-+\d.eE]+)\s*\)", statement)
+        try:
+            if simple:
+                table[simple.group(1)] = float(simple.group(2))
+            elif pair and int(pair.group(1)) not in table["lengths"]:
+                table["lengths"][int(pair.group(1))] = float(pair.group(2))
+            else:
+                raise ValueError
+        except ValueError:
+            raise NetlistError(f"{path}: unreadable line in wire_load {name}: {statement}") from None
+
+    lengths = table["lengths"]
+    if "capacitance" not in table or "slope" not in table or not lengths:
+        raise NetlistError(f"{path}: wire_load {name} lacks capacitance, slope or fanout_length")
+    if table["capacitance"] <= 0 or min(lengths) < 1 or min(lengths.values()) <= 0:
+        raise NetlistError(f"{path}: wire_load {name} holds a value that is not positive")
+    table["capacitance"] *= float(unit.group(1)) * UNITS[unit.group(2).lower()]
+    return table
+
+
+def wire_capacitance(table, fanout):
+    """Wire capacitance of a net with fanout loads, in F.
+
+    As in Liberty, fanouts between the table's rows are interpolated and
+    those past its last row follow the slope."""
+    lengths = table["lengths"]
+    if fanout < 1:
+        raise NetlistError(f"no wire load for fanout {fanout}")
+    if fanout in lengths:
+        length = lengths[fanout]
+    elif fanout > max(lengths):
+        length = lengths[max(lengths)] + table["slope"] * (fanout - max(lengths))
+    else:
+        below = max((row for row in lengths if row < fanout), default=None)
+        above = min(row for row in lengths if row > fanout)
+        if below is None:
+            length = lengths[above] * fanout / above
+        else:
+            length = lengths[below] + (lengths[above] - lengths[below]) * (fanout - below) / (above - below)
+    return table["capacitance"] * length
+
+
+def fanouts(module):
+    """Cell inputs on each net that runs between cells, by bit.
+
+    Nets from the block's inputs count, because their wire to the cells
+    lies inside the block. The outputs to the array are left out, because
+    the macro netlist and the drawn slices already load them."""
+    outward = {bit for port in module.get("ports", {}).values() if port.get("direction") != "input"
+               for bit in port["bits"]}
+    count = {}
+    for cell in module.get("cells", {}).values():
+        directions = cell.get("port_directions", {})
+        for pin, bits in cell.get("connections", {}).items():
+            if directions.get(pin) != "input":
+                continue
+            for bit in bits:
+                if not isinstance(bit, str) and bit not in outward:
+                    count[bit] = count.get(bit, 0) + 1
+    return count
+
+
 # ----------------------------------------------------------------------
 # Design
 # ----------------------------------------------------------------------
@@ -217,8 +332,11 @@ def net_names(module, dropped=frozenset()):
 # Netlist
 # ----------------------------------------------------------------------
 
-def build(design, kit, top=None, source="design JSON", keep=None, name=None):
+def build(design, kit, views, wire_load, top=None, source="design JSON", keep=None, name=None):
     top, module = pick_top(design, top)
+
+    # A net cut short by keep still has the wire of the whole sequencer
+    loads = fanouts(module)
     dropped = frozenset()
     if keep:
         module, dropped = cone(module, keep)
@@ -236,11 +354,14 @@ def build(design, kit, top=None, source="design JSON", keep=None, name=None):
             names[bit] = fresh
             used.add(fresh.lower())
             generated.add(fresh)
+        connected.add(bit)
         return names[bit]
 
     generated = set()
+    connected = set()
     instances = []
     instance_names = set()
+    used_views = set()
     hidden = 0
     transistors = 0
 
@@ -254,6 +375,12 @@ def build(design, kit, top=None, source="design JSON", keep=None, name=None):
         extra = set(connections) - set(pins)
         if extra:
             raise NetlistError(f"cell {cell_name} ({kind}) has pins the kit lacks: {sorted(extra)}")
+        view = view_name(kind)
+        if view not in views:
+            raise NetlistError(f"cell {cell_name} ({kind}) has no extracted view {view}")
+        if views[view]["pins"] != pins:
+            raise NetlistError(f"view {view} has ports {' '.join(views[view]['pins'])}, "
+                               f"the kit {' '.join(pins)}")
 
         nodes = []
         for pin in pins:
@@ -285,22 +412,33 @@ def build(design, kit, top=None, source="design JSON", keep=None, name=None):
             label += "_"
         instance_names.add(label.lower())
 
-        instances.append(f"X{label} {' '.join(nodes)} {kind}")
-        transistors += transistor_count(kit, kind)
+        instances.append(f"X{label} {' '.join(nodes)} {view}")
+        if views[view]["transistors"] != transistor_count(kit, kind):
+            raise NetlistError(f"view {view} holds {views[view]['transistors']} transistors, "
+                               f"the kit's {kind} {transistor_count(kit, kind)}")
+        used_views.add(view)
+        transistors += views[view]["transistors"]
 
     if not instances:
         raise NetlistError(f"module {top} holds no cells")
 
+    wires = sorted((names[bit], wire_capacitance(wire_load, loads[bit])) for bit in connected if bit in loads)
+    wire_total = sum(value for _, value in wires)
+
     subckt = name or top
     header = [
         f"* {subckt} generated by scripts/netlist_from_json.py from {source}, do not edit",
-        f"* {len(instances)} cells, {transistors} transistors",
+        f"* {len(instances)} cells, {transistors} transistors, extracted from the kit's layouts",
+        f"* {len(wires)} nets with {wire_total * 1e15:.1f} fF of wire from wire_load {wire_load['name']}",
         *([f"* only the cells that drive {' '.join(keep)}"] if keep else []),
         "",
     ]
     body = [".subckt " + subckt] + wrap(ports + ["vdd", "vss"]) + [""] + instances
-    body += ["", f".ends {subckt}", ""]
-    summary = {"top": top, "cells": len(instances), "transistors": transistors}
+    body += ["", "* wire loads"] + [f"Cwire_{net} {net} vss {value * 1e15:.4g}f" for net, value in wires]
+    body += ["", f".ends {subckt}", "", "* cells extracted from the kit's layouts", ""]
+    body += [views[view]["text"] + "\n" for view in sorted(used_views)]
+    summary = {"top": top, "cells": len(instances), "transistors": transistors, "wires": len(wires),
+               "wire_ff": round(wire_total * 1e15, 3)}
     return "\n".join(header + body), summary
 
 
@@ -328,29 +466,43 @@ def default_kit():
                         "sky130_fd_sc_hd.spice")
 
 
+def default_liberty():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        return None
+    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                        "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a SPICE subcircuit of kit cells from Yosys JSON.")
+    parser = argparse.ArgumentParser(description="Write a SPICE subcircuit of extracted kit cells from Yosys JSON.")
     parser.add_argument("design", help="Yosys JSON after mapping")
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     parser.add_argument("--top", help="module to write (default: the one marked top)")
-    parser.add_argument("--kit-spice", default=default_kit(), help="kit standard-cell SPICE")
+    parser.add_argument("--kit-spice", default=default_kit(), help="kit standard-cell SPICE, for port order")
+    parser.add_argument("--views", required=True, help="kit cells extracted by scripts/extract_cells.py")
+    parser.add_argument("--liberty", default=default_liberty(), help="kit Liberty with the wire-load table")
     parser.add_argument("--keep", nargs="+", help="write only the cells that drive these output pins")
     parser.add_argument("--name", help="subcircuit name (default: the module's)")
     args = parser.parse_args(argv)
 
     try:
-        if not args.kit_spice:
-            raise NetlistError("no kit SPICE: set PDK_ROOT or give --kit-spice")
+        if not args.kit_spice or not args.liberty:
+            raise NetlistError("no kit SPICE or Liberty: set PDK_ROOT or give --kit-spice and --liberty")
         kit = read_kit(args.kit_spice)
+        views = read_views(args.views)
+        wire_load = read_wire_load(args.liberty)
         design = read_design(args.design)
-        text, summary = build(design, kit, args.top, source=args.design, keep=args.keep, name=args.name)
+        text, summary = build(design, kit, views, wire_load, args.top, source=args.design, keep=args.keep,
+                              name=args.name)
     except NetlistError as error:
         print(f"netlist_from_json: error: {error}", file=sys.stderr)
         return 1
 
     with open(args.output, "w", encoding="utf-8") as handle:
         handle.write(text)
-    print(f"{summary['top']}: {summary['cells']} cells, {summary['transistors']} transistors")
+    print(f"{summary['top']}: {summary['cells']} cells, {summary['transistors']} transistors, "
+          f"{summary['wires']} wire loads of {summary['wire_ff']:g} fF")
     return 0
 
 
