@@ -223,8 +223,11 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT_CELLS
-    cells = spice.standard_cells(sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+",
-                                                       SEQUENCER.read_text() + STIMULUS.read_text()))), kit)
+
+    # The input buffers and dout loads are fixtures and stay kit cells. The
+    # sequencer brings its own cells, extracted from the kit's layouts.
+    spice.extracted_sequencer(SEQUENCER)
+    cells = spice.standard_cells(spice.kit_cell_names(STIMULUS.read_text()), kit)
     spice.run(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cells), folder, "energy",
               timeout=1800)
     figures = split(measure.load(folder / "energy.txt"), json.loads(TABLE.read_text()), vdd)

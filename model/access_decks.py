@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from model.spice import SimulationError
+from model.spice import SimulationError, extracted_sequencer, kit_cell_names as named_kit_cells
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 REPLICA = ROOT / "cells" / "bsram_replica.sp"
@@ -286,7 +286,7 @@ def row_deck(header, netlist, cells_text, supply, wordline_load, sae_load):
         f".include {header}",
         f".include {netlist}",
         f".include {REPLICA}",
-        f".include {SEQUENCER}",
+        f".include {extracted_sequencer(SEQUENCER)}",
         cells_text,
         f"Vdd    vdd  0 {supply:g}",
         f"Vfix   vfix 0 {supply:g}",
@@ -469,12 +469,13 @@ def read_deck(header, netlist, cells_text):
         raise SimulationError("the read testbench has no .control block")
     body = [line for line in bench[1:] if not re.match(r"^\s*\.include\b", line, re.I)]
     return "\n".join([bench[0], f".include {header}", f".include {netlist}", f".include {REPLICA}",
-                      f".include {SEQUENCER}", cells_text, macro_text(), f".include {READ_STIMULUS}"]
-                     + body) + "\n"
+                      f".include {extracted_sequencer(SEQUENCER)}", cells_text, macro_text(),
+                      f".include {READ_STIMULUS}"] + body) + "\n"
 
 
 def kit_cell_names(*paths):
+    """Kit cells of the fixtures and of the stimulus files in paths."""
     names = set(FIXTURE_CELLS)
     for path in paths:
-        names.update(re.findall(r"\bsky130_fd_sc_hd__\w+", pathlib.Path(path).read_text()))
+        names.update(named_kit_cells(pathlib.Path(path).read_text()))
     return sorted(names)

@@ -66,7 +66,7 @@ def pwl_points(time, voltage, supply, step=20e-12):
 def fit(setup):
     """Every term of the access model from block runs at the setup's corner."""
     supply = setup["supply"]
-    cells = spice.standard_cells(access_decks.kit_cell_names(access_decks.SEQUENCER), setup["kit_cells"])
+    cells = spice.standard_cells(access_decks.kit_cell_names(), setup["kit_cells"])
     bitline, replica, trip, charges, share = lines(setup)
 
     deck = access_decks.row_deck(setup["header"], setup["netlist"], cells, supply,
@@ -138,7 +138,7 @@ def macro_read(setup):
     sys.path.insert(0, str(access_decks.ROOT / "benches"))
     import measure
 
-    names = access_decks.kit_cell_names(access_decks.SEQUENCER, access_decks.READ_STIMULUS)
+    names = access_decks.kit_cell_names(access_decks.READ_STIMULUS)
     cells = spice.standard_cells(names, setup["kit_cells"])
     spice.run(access_decks.read_deck(setup["header"], setup["netlist"], cells), setup["folder"], "access_macro",
               timeout=3600)

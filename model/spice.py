@@ -69,6 +69,27 @@ def run(deck_text, folder, name, timeout=900):
 
 # ---- kit standard cells ----------------------------------------------
 
+KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+")
+
+
+def kit_cell_names(text):
+    return sorted(set(KIT_CELL.findall(text)))
+
+
+def extracted_sequencer(path):
+    """The sequencer netlist's path, once it is known to hold extracted cells only.
+
+    The kit's SPICE has neither junction areas nor wiring, so a netlist
+    written before the extracted views would understate the sequencer."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} not found, run make")
+    names = kit_cell_names(path.read_text())
+    if names:
+        raise SimulationError(f"{path} instantiates kit cells ({', '.join(names)}), run make")
+    return path
+
+
 def standard_cells(names, library):
     """The .subckt blocks of the named kit cells, copied from the kit's SPICE."""
     text = pathlib.Path(library).read_text()

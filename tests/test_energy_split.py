@@ -158,3 +158,18 @@ def test_split_fails_without_a_meter_trace():
     del data["i(vsupply_replica)"]
     with pytest.raises(energy.measure.MeasureError):
         energy.split(data, table, 1.8)
+
+
+# ----------------------------------------------------------------------
+# sequencer cells
+# ----------------------------------------------------------------------
+
+def test_sequencer_of_kit_cells_is_refused(tmp_path):
+    netlist = tmp_path / "bsram_sequencer.sp"
+    netlist.write_text(".subckt bsram_sequencer a y vdd vss\nXg a vss vss vdd vdd y sky130_fd_sc_hd__inv_1\n.ends\n")
+    with pytest.raises(energy.spice.SimulationError, match="instantiates kit cells"):
+        energy.spice.extracted_sequencer(netlist)
+    netlist.write_text(netlist.read_text().replace("sky130_fd_sc_hd__", "bsram_hd_"))
+    assert energy.spice.extracted_sequencer(netlist) == netlist
+    with pytest.raises(energy.spice.SimulationError, match="not found"):
+        energy.spice.extracted_sequencer(tmp_path / "none.sp")
