@@ -220,9 +220,11 @@ def view(extracted, kit_cell, cell):
         values = " ".join(f"{key}={device['values'][key]}" for key in ("w", "l") + JUNCTION)
         lines.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {values}")
 
-    # Magic writes couplings below its resolution as 0
-    for index, (first, second, value) in enumerate(capacitor for capacitor in extracted["capacitors"]
-                                                   if capacitor[2] > 0):
+    # Magic writes couplings below its resolution as 0, and the couplings
+    # in an order that changes from run to run
+    kept = sorted((sorted(capacitor[:2]) + [capacitor[2]] for capacitor in extracted["capacitors"]
+                   if capacitor[2] > 0), key=lambda capacitor: (capacitor[0], capacitor[1], capacitor[2]))
+    for index, (first, second, value) in enumerate(kept):
         lines.append(f"C{index} {first} {second} {value * 1e15:.5g}f")
     lines.append(f".ends {name}")
     return "\n".join(lines)

@@ -59,7 +59,16 @@ def test_devices_keep_junctions_and_um_sizes(kit):
 def test_zero_and_floating_capacitors(kit):
     text = extractor.library({CELL: MAGIC.read_text()}, kit, "test")
     capacitors = [line.split() for line in text.splitlines() if line.startswith("C")]
-    assert capacitors == [["C0", "A", "Y", "0.05f"], ["C1", "Y", "VNB", "0.0675f"], ["C2", "a_1_2#", "VNB", "0.01f"]]
+    assert capacitors == [["C0", "A", "Y", "0.05f"], ["C1", "VNB", "Y", "0.0675f"], ["C2", "VNB", "a_1_2#", "0.01f"]]
+
+
+def test_capacitor_order_of_magic_does_not_matter(kit):
+    lines = MAGIC.read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("C"))
+    last = max(index for index, line in enumerate(lines) if line.startswith("C"))
+    shuffled = lines[:first] + lines[first:last + 1][::-1] + lines[last + 1:]
+    assert (extractor.library({CELL: "\n".join(shuffled)}, kit, "test")
+            == extractor.library({CELL: MAGIC.read_text()}, kit, "test"))
 
 
 # ----------------------------------------------------------------------
