@@ -436,3 +436,21 @@ Each entry gives what failed, the cause and the fix.
    and it refused the restore pair's devices, which join a bitline to
    the restore rail. The rail is now metered with the bitlines, and a
    unit test covers it.
+
+7.12 Extracted kit cells without a subcircuit line
+   The first extraction of the sequencer's kit cells ran all 19 in one
+   Magic session, and every netlist came out as bare device and capacitor
+   lines with no ``.subckt`` line. Magic's ``ext2spice`` writes the top
+   cell as a subcircuit only with its LVS settings or with
+   ``ext2spice subcircuit top on``, which ``scripts/extract_cells.py`` now
+   sets for each cell. The script stops on an extraction that does not
+   begin with ``.subckt``.
+
+7.13 Magic ended a failed script with status 0
+   In a trial script a misspelt command stopped Magic's Tcl script, and
+   Magic still exited with status 0 once its standard input closed. A
+   layout that cannot be read is replaced by an empty new cell with only
+   a warning. The extraction script now runs inside a ``catch`` that exits
+   with status 1, must print a marker after the last cell, and stops on
+   "couldn't be read" in the log. Each extracted cell must also hold the
+   devices of the kit's netlist, by model, W and L.
