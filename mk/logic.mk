@@ -15,6 +15,7 @@ LOGIC_RTL    := rtl/bsram_sequencer.sv
 LOGIC_JSON   := $(LOGIC_BUILD)/bsram_sequencer.json
 LOGIC_GATES  := $(LOGIC_BUILD)/bsram_sequencer_gates.v
 LOGIC_SPICE  := build/bsram_sequencer.sp
+LOGIC_VIEWS  := build/bsram_sequencer_cells.sp
 LOGIC_MODELS  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 # The kit's models put a unit delay on flip-flops and latches only
@@ -38,14 +39,19 @@ $(LOGIC_JSON) $(LOGIC_GATES) &: $(LOGIC_RTL) scripts/synth.tcl
 	SYNTH_RTL=$(LOGIC_RTL) SYNTH_JSON=$(LOGIC_JSON) SYNTH_VERILOG=$(LOGIC_GATES) \
 	  $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth.tcl
 
-$(LOGIC_SPICE): $(LOGIC_JSON) scripts/netlist_from_json.py
+# the kit cells that the sequencer uses, extracted from the kit's layouts
+$(LOGIC_VIEWS): $(LOGIC_JSON) scripts/extract_cells.py scripts/netlist_from_json.py
 	$(logic_need_kit)
-	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@
+	$(PYTHON) scripts/extract_cells.py $(LOGIC_JSON) -o $@ --work $(LOGIC_BUILD)/extract
+
+$(LOGIC_SPICE): $(LOGIC_JSON) $(LOGIC_VIEWS) scripts/netlist_from_json.py
+	$(logic_need_kit)
+	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer --views $(LOGIC_VIEWS) -o $@
 
 # the column testbench needs only the cone of one column's inputs
-$(LOGIC_COLUMN): $(LOGIC_JSON) scripts/netlist_from_json.py
+$(LOGIC_COLUMN): $(LOGIC_JSON) $(LOGIC_VIEWS) scripts/netlist_from_json.py
 	$(logic_need_kit)
-	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer -o $@ \
+	$(PYTHON) scripts/netlist_from_json.py $(LOGIC_JSON) --top bsram_sequencer --views $(LOGIC_VIEWS) -o $@ \
 	  --name bsram_sequencer_column \
 	  --keep addr_q0 addr_q1 addr_q2 addr_q3 din_q0 wl_en write_en pre_n sense awake
 
@@ -70,10 +76,10 @@ logic-test: $(LOGIC_SPICE) $(LOGIC_GATES)
 	$(call logic_bench,bsram_sequencer_tb,gates,$(LOGIC_GATES))
 	$(call logic_bench,bsram_sequencer_reset_tb,gates_reset,$(LOGIC_GATES))
 	@grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/gates_reset.log || { echo "gates_reset: unknown outputs" >&2; exit 1; }
-	$(PYTHON) -m pytest -q tests/test_netlist_from_json.py
+	$(PYTHON) -m pytest -q tests/test_netlist_from_json.py tests/test_extract_cells.py
 
 logic-clean:
-	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE)
+	rm -rf $(LOGIC_BUILD) $(LOGIC_SPICE) $(LOGIC_COLUMN) $(LOGIC_VIEWS)
 
 # Leave the including Makefile's default goal alone
 ifneq ($(logic_standalone),)
