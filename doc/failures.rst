@@ -467,3 +467,14 @@ Each entry gives what failed, the cause and the fix.
    with status 1, must print a marker after the last cell, and stops on
    "couldn't be read" in the log. Each extracted cell must also hold the
    devices of the kit's netlist, by model, W and L.
+
+7.15 Extracted cell views slowed the macro testbenches
+   With every capacitor that Magic wrote (927 for the 19 cells, most
+   under 0.1 fF) a column testbench sample at ss_cold ran 22% longer
+   than on the kit's netlists, which the CI time budget does not leave
+   room for. Each node's capacitors to the supply pins are now summed
+   onto one to VGND, parallel couplings are summed, and a coupling under
+   0.1 fF moves whole onto each of its two nodes, so every node keeps
+   its capacitance. The views hold 254 capacitors, the sample runs
+   about 5% over the kit netlists' time, and the rising read at tt moved
+   from 7.58 to 7.60 pJ (``signoff sim`` of the energy bench).

@@ -22,6 +22,9 @@ JUNCTION = ("ad", "as", "pd", "ps")
 INNER_NODE = re.compile(r"^[aw]_-?\d+_-?\d+#$")
 MAGIC_TIMEOUT = 300
 DONE = "extract_cells: done"
+SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
+GROUND_PIN = "VGND"
+COUPLING_FLOOR = 0.1e-15     # F
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
@@ -220,14 +223,41 @@ def view(extracted, kit_cell, cell):
         values = " ".join(f"{key}={device['values'][key]}" for key in ("w", "l") + JUNCTION)
         lines.append(f"{device['name']} {' '.join(device['nodes'])} {device['model']} {values}")
 
-    # Magic writes couplings below its resolution as 0, and the couplings
-    # in an order that changes from run to run
-    kept = sorted((sorted(capacitor[:2]) + [capacitor[2]] for capacitor in extracted["capacitors"]
-                   if capacitor[2] > 0), key=lambda capacitor: (capacitor[0], capacitor[1], capacitor[2]))
+    grounded, couplings = lumped(extracted["capacitors"])
+    kept = [(node, GROUND_PIN, value) for node, value in grounded] + couplings
     for index, (first, second, value) in enumerate(kept):
         lines.append(f"C{index} {first} {second} {value * 1e15:.5g}f")
     lines.append(f".ends {name}")
     return "\n".join(lines)
+
+
+def lumped(capacitors):
+    """Each node's capacitance to the supplies as one capacitor, and the couplings worth keeping.
+
+    Magic writes some 50 capacitors a cell, most under 0.1 fF, and with
+    every one of them the column testbench ran 22% longer than on the
+    kit's netlists. Capacitors to any supply pin are summed onto one to
+    VGND, parallel couplings are summed, and a coupling under
+    COUPLING_FLOOR moves whole onto each of its two nodes' own, so every
+    node keeps its whole capacitance (5% longer)."""
+    grounded, couplings = collections.Counter(), collections.Counter()
+    for first, second, value in capacitors:
+        if first in SUPPLY_PINS and second in SUPPLY_PINS:
+            continue
+        if second in SUPPLY_PINS:
+            grounded[first] += value
+        elif first in SUPPLY_PINS:
+            grounded[second] += value
+        elif first != second:
+            couplings[tuple(sorted((first, second)))] += value
+    kept = []
+    for (first, second), value in sorted(couplings.items()):
+        if value >= COUPLING_FLOOR:
+            kept.append((first, second, value))
+        else:
+            grounded[first] += value
+            grounded[second] += value
+    return sorted((node, value) for node, value in grounded.items() if value > 0), kept
 
 
 # ----------------------------------------------------------------------

@@ -59,7 +59,26 @@ def test_devices_keep_junctions_and_um_sizes(kit):
 def test_zero_and_floating_capacitors(kit):
     text = extractor.library({CELL: MAGIC.read_text()}, kit, "test")
     capacitors = [line.split() for line in text.splitlines() if line.startswith("C")]
-    assert capacitors == [["C0", "A", "Y", "0.05f"], ["C1", "VNB", "Y", "0.0675f"], ["C2", "VNB", "a_1_2#", "0.01f"]]
+    assert capacitors == [["C0", "A", "VGND", "0.05f"], ["C1", "Y", "VGND", "0.1175f"],
+                          ["C2", "a_1_2#", "VGND", "0.01f"]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitors_lumped_with_each_node_keeping_its_own(order):
+    magic = [("A", "VNB", 0.3e-15), ("VPB", "A", 0.2e-15), ("Y", "A", 0.06e-15), ("A", "Y", 0.08e-15),
+             ("Y", "B", 0.04e-15), ("VPWR", "VGND", 5e-15), ("Y", "VPWR", 0.5e-15)][::order]
+    grounded, couplings = extractor.lumped(magic)
+    assert couplings == [("A", "Y", pytest.approx(0.14e-15))]
+    assert dict(grounded) == {"A": pytest.approx(0.5e-15), "B": pytest.approx(0.04e-15),
+                              "Y": pytest.approx(0.54e-15)}
+
+    # each node's own capacitance, to the supplies and to the other nodes
+    def total(node, capacitors):
+        return sum(value for first, second, value in capacitors if node in (first, second))
+
+    lumped = [(node, "VGND", value) for node, value in grounded] + couplings
+    for node in ("A", "B", "Y"):
+        assert total(node, lumped) == pytest.approx(total(node, magic))
 
 
 def test_capacitor_order_of_magic_does_not_matter(kit):
