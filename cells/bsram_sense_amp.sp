@@ -17,9 +17,12 @@ Xpre_c  out_c  sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 
 * cross-coupled latch
 * The n pair refers 0.6 of its threshold mismatch to the input, so each
-* device is 1.5 um2. The p pair refers under 0.05 and stays small.
-Xlat_pt out_t  out_c  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xlat_pc out_c  out_t  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* device is 1.5 um2. The p pair refers under 0.05 and is drawn at the
+* least length, because its gates load out_t and out_c, which one of the
+* two discharges fully on every read. It sits off with no drain voltage
+* in standby and leaks nothing there.
+Xlat_pt out_t  out_c  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xlat_pc out_c  out_t  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Xlat_nt out_t  out_c  x_t  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 Xlat_nc out_c  out_t  x_c  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
@@ -32,14 +35,19 @@ Xlat_nc out_c  out_t  x_c  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as
 Xin_t   x_t    bl     tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 Xin_c   x_c    blb    tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
-* tail at L = 0.25 um, because it sits off under a full supply in standby
-Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* tail
+* Its gate is most of the sae line's load, so it is 1 um wide. The tail
+* sits off in standby with about 1.1 V across it, and the 0.18 um bin
+* leaks there 10 fA at tt, against 31 fA at 0.25 um and 206 fA at 0.15 um.
+Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.18 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * set buffer
 * The pfet sits off under a full supply in standby, so it is 1 um wide at
-* L = 0.25 um. The 0.42 um bin leaks about ten times more by GIDL.
+* L = 0.25 um. The 0.42 um bin leaks about ten times more by GIDL. The
+* nfet is on in standby and only returns set to 0 after sae falls, so it
+* is of the least size.
 Xbuf_tp  set    out_t  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * output latch
 * held_n is pulled low by Xset through the buffer and high by Xrst
@@ -49,17 +57,25 @@ Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=
 * nothing fights. Xrst and Xkeep_nc load out_c as Xbuf_tp and Xbuf_tn
 * load out_t. Xkeep_nc sits next to vss so that its channel, and with it
 * its gate load, does not depend on the data held.
-Xset     held_n set    vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* Xset and Xkeep_nf are 0.84 um wide, the least that takes the two straps
+* of their shared diffusion, at L = 0.18 um because they sit off under a
+* full supply in standby with dout at 0. Xkeep_pc and Xkeep_nc are on in
+* standby, since set is low and out_c high there, and are of the least
+* size. The pfets that can sit off with a full supply stay 1/0.25 um.
+Xset     held_n set    vss    vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 Xrst     held_n out_c  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Xkeep_pf keep_p held   vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xkeep_pc held_n set    keep_p vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xkeep_nf held_n held   keep_n vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xkeep_nc keep_n out_c  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+Xkeep_pc held_n set    keep_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xkeep_nf held_n held   keep_n vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+Xkeep_nc keep_n out_c  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * held inverter
-* Both devices can sit off under a full supply in standby, hence 1/0.25 um.
+* Both devices can sit off under a full supply in standby. The pfet is
+* 1/0.25 um for GIDL. held only drives the keepers, so the nfet is
+* 0.42 um wide, at L = 0.18 um, where that bin leaks 3 fA at tt against
+* 214 fA at 0.25 um.
 Xhold_p  held   held_n vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xhold_n  held   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xhold_n  held   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * output driver
 * 10 fF and a kit inverter; L = 0.25 um for standby like the latch
