@@ -58,24 +58,26 @@ Xbuf_tn  set    out_t  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=
 * load out_t. Xkeep_nc sits next to vss so that its channel, and with it
 * its gate load, does not depend on the data held.
 * Xset and Xkeep_nf are 0.84 um wide, the least that takes the two straps
-* of their shared diffusion, at L = 0.18 um because they sit off under a
-* full supply in standby with dout at 0. Xkeep_pc and Xkeep_nc are on in
+* of their shared diffusion. Both sit off under a full supply in standby
+* with dout at 0. Xset is at L = 0.18 um, the bin that leaks least there,
+* and Xkeep_nf at 0.25 um like Xkeep_pf, because their shared gate column
+* notches the poly with unequal lengths. Xkeep_pc and Xkeep_nc are on in
 * standby, since set is low and out_c high there, and are of the least
 * size. The pfets that can sit off with a full supply stay 1/0.25 um.
 Xset     held_n set    vss    vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 Xrst     held_n out_c  vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Xkeep_pf keep_p held   vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Xkeep_pc held_n set    keep_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-Xkeep_nf held_n held   keep_n vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+Xkeep_nf held_n held   keep_n vss sky130_fd_pr__nfet_01v8 L=0.25 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 Xkeep_nc keep_n out_c  vss    vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 * held inverter
-* Both devices can sit off under a full supply in standby. The pfet is
-* 1/0.25 um for GIDL. held only drives the keepers, so the nfet is
-* 0.42 um wide, at L = 0.18 um, where that bin leaks 3 fA at tt against
-* 214 fA at 0.25 um.
+* Both devices can sit off under a full supply in standby, hence 1/0.25 um.
+* The nfet stays at that size although held only drives the keepers,
+* because the 0.42 um bin leaks 214 fA at L = 0.25 um and a shorter gate
+* leaves a li sliver beside the dout driver's contact.
 Xhold_p  held   held_n vdd    vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xhold_n  held   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.18 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+Xhold_n  held   held_n vss    vss sky130_fd_pr__nfet_01v8 L=0.25 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * output driver
 * 10 fF and a kit inverter; L = 0.25 um for standby like the latch
