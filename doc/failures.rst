@@ -467,3 +467,25 @@ Each entry gives what failed, the cause and the fix.
    with status 1, must print a marker after the last cell, and stops on
    "couldn't be read" in the log. Each extracted cell must also hold the
    devices of the kit's netlist, by model, W and L.
+
+7.15 Narrow and short nfets leaked in standby
+   The first cut of the smaller sense amplifier drew the held inverter's
+   nfet at W = 0.42 um, L = 0.25 um and the tail at W = 1 um,
+   L = 0.15 um, and the slice's standby leakage at tt rose from 1.36 to
+   1.60 pA (reduction from 12.8 to 11.0). The nfet_01v8 bins leak
+   unevenly. Off under 1.8 V at tt, W = 0.42 um leaks 214 fA at
+   L = 0.25 um and 31 fA at L = 0.15 um, W = 1 um leaks 206 fA at
+   L = 0.15 um and 31 fA at L = 0.25 um, and the L = 0.18 um bin leaks
+   3 fA at W = 0.42 um and 10 fA at W = 1 um. The tail and ``Xset`` are
+   now drawn at L = 0.18 um, the held inverter's nfet is back at
+   1/0.25 um (failure 7.16), and the slice leaks 1.26 pA (reduction 13.8).
+
+7.16 Unequal gate lengths in a shared gate column failed DRC
+   The output latch's gate blocks feed an upper and a lower device from
+   one poly column. With ``Xkeep_nf`` at L = 0.18 um under ``Xkeep_pf`` at
+   0.25 um the column left poly notches under 0.21 um (poly.2), and the
+   held inverter's nfet at L = 0.18 um (W = 0.42 or 1 um) or at
+   0.42/0.15 um left a li sliver under 0.17 um beside the dout driver's
+   contact (li.1). ``Xkeep_nf`` is
+   now at L = 0.25 um and the held inverter's nfet at 1/0.25 um, which
+   costs 0.044 pJ of the read energy at tt.
