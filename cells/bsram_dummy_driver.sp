@@ -17,8 +17,8 @@ Xsel_nb sel_m pb vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as
 * 0.42 of the wordline driver into half a row, so wl_far falls 62 to
 * 112 ps after a real wordline in writes, where it alone holds precharge
 * off. In reads it can fall a few ps early, but sae holds precharge off
-* there. The pfet sits off in standby, hence L = 0.35 um.
-Xdrv_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
+* there. The pfet sits off in standby, hence L = 0.25 um.
+Xdrv_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0.2458 nrs=0.2458 sa=0 sb=0 sd=0
 Xdrv_n wl wl_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 
 .ends bsram_dummy_driver

@@ -13,9 +13,10 @@ Xsel_na wl_n pa sel_m  vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 
 Xsel_nb sel_m pb vss   vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173 sa=0 sb=0 sd=0
 
 * driver
-* The pfet sits off in standby, hence L = 0.35 um, and 4 um moves about
-* 40 fF of wordline. The nfet (2 um) empties it within about 0.1 ns.
-Xdrv_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* The pfet sits off in standby, hence L = 0.25 um, and 2.8 um moves about
+* 40 fF of wordline as 4 um did at 0.35 um, on half the gate area. The
+* nfet (2 um) empties it within about 0.1 ns.
+Xdrv_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2.8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0
 Xdrv_n wl wl_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 .ends bsram_wordline_driver
