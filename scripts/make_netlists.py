@@ -15,12 +15,12 @@ BITS = 16
 # replica cells on the replica bitline, each with a real cell's read current
 REPLICA_CELLS = 2
 
-# dummy cells on wl_far, half a row for a driver at 0.42 of a real one
-DUMMY_CELLS = 8
+# dummy cells on wl_far, a quarter row for a driver nfet at 0.21 of a real one
+DUMMY_CELLS = 4
 
 # wire loads of the schematic replica, from the drawn slice's extraction
 # (1.46 fF of wordline and 16.9 fF of bitline in each slice)
-WORDLINE_FF = 12     # dummy row, 8 slices of wordline
+WORDLINE_FF = 6      # dummy row, 4 slices of wordline
 BITLINE_FF = 17      # replica bitline, one slice of bitline
 PREDECODE_FF = 10    # estimate, the gates that a real predecode line drives beyond the dummy driver
 
@@ -55,9 +55,9 @@ def replica():
     lines = banner("bsram_replica.sp", "dummy row, replica bitline and sense timing")
     lines += [".subckt bsram_replica wl_en awake_far pre_n sense wl_far sae vdd vss", ""]
     lines += ["* dummy row, decoded like a real one",
-              "* Half a row on a driver scaled to 0.42, so wl_far falls just after a real",
-              "* wordline at less than half its charge. The cells sit wholly on vss, so",
-              "* their access devices load the row with gate charge but draw no read",
+              "* A quarter row on a driver nfet scaled to 0.21, so wl_far falls just after",
+              "* a real wordline at a quarter of its charge. The cells sit wholly on vss,",
+              "* so their access devices load the row with gate charge but draw no read",
               "* current from vdd.",
               "Xpredecode vdd vdd wl_en awake_far unused0 unused1 unused2 dummy_select vdd vss bsram_predecoder",
               "Xwordline dummy_select dummy_select wl_far vdd vss bsram_dummy_driver"]
