@@ -59,8 +59,7 @@ def replica():
               "* a real wordline at a quarter of its charge. The cells sit wholly on vss,",
               "* so their access devices load the row with gate charge but draw no read",
               "* current from vdd.",
-              "Xpredecode vdd vdd wl_en awake_far unused0 unused1 unused2 dummy_select vdd vss bsram_predecoder",
-              "Xwordline dummy_select dummy_select wl_far vdd vss bsram_dummy_driver"]
+              "Xwordline wl_en awake_far dummy_select wl_far vdd vss bsram_dummy_driver"]
     lines += [f"Xrow{column} vss vss wl_far vss vss vss bsram_bitcell" for column in range(DUMMY_CELLS)]
     lines += ["", "* replica wordline",
               "* Two gates shorter than a real row's decode, so the replica leads a real",
