@@ -20,11 +20,11 @@ Xout_p select s vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.4 nf=1 ad=0.406 as=0.
 Xout_n select s vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * select
-* The wordline driver's select at 0.42 of its width, the least that a
-* pfet may be drawn, so that wl_n keeps the real row's edge into a driver
-* of the same scale. The pfets see no drain-source voltage in standby.
-Xsel_pa wl_n select vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-Xsel_pb wl_n select vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* The least width that a pfet may be drawn, at L = 0.25 um so that wl_n
+* keeps the real row's edge into a driver of about a third of the load.
+* The pfets see no drain-source voltage in standby.
+Xsel_pa wl_n select vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+Xsel_pb wl_n select vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 Xsel_na wl_n select sel_m vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.414 nrs=0.414 sa=0 sb=0 sd=0
 Xsel_nb sel_m select vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0.414 nrs=0.414 sa=0 sb=0 sd=0
 
