@@ -67,8 +67,9 @@ module bsram_sequencer (
   // ----------------------------------------------------------------------
 
   // Instantiated to fix their structure and drive strength, because the
-  // edge order of the four outputs rests on it.
-  sky130_fd_sc_hd__a22oi_2 wordline_gate (
+  // edge order of the four outputs rests on it. The wordline gate drives
+  // only the second input of the wl_en gate, so drive 1 serves.
+  sky130_fd_sc_hd__a22oi_1 wordline_gate (
     .A1(write_clk), .A2(enable), .B1(read_clk), .B2(read_open), .Y(wordline_off)
   );
 
