@@ -85,10 +85,8 @@ module bsram_sequencer (
   // until sae has fallen, so that no amplifier is enabled under precharge.
   // write_en waits for pre_n to rise and falls with wl_en, ahead of pre_n.
   // Taking write_en into pre_n as well would close a loop through the two
-  // gates. Drive 2 still turns the 17 precharges off well before the
-  // first wordline rises, and it loads sae, wl_en and wl_far half as much
-  // as drive 4.
-  sky130_fd_sc_hd__a2111o_2 precharge_gate (
+  // gates.
+  sky130_fd_sc_hd__a2111o_4 precharge_gate (
     .A1(access_clk), .A2(enable), .B1(wl_en), .C1(wl_far), .D1(sae), .X(pre_n)
   );
 
