@@ -5,7 +5,7 @@
 .subckt bsram_sense_delay sense rbl sae vdd vss
 
 * replica detector
-* Three replica cells empty rbl in about 0.2 ns, so sae follows the
+* Two replica cells empty rbl in about 0.4 ns, so sae follows the
 * replica wordline by this detector, the gate and the driver. The pfet
 * sits off under a full supply in standby, hence L = 0.35 um.
 Xdet_p rbl_low rbl vdd vdd sky130_fd_pr__pfet_01v8 L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
