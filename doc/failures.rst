@@ -467,3 +467,32 @@ Each entry gives what failed, the cause and the fix.
    with status 1, must print a marker after the last cell, and stops on
    "couldn't be read" in the log. Each extracted cell must also hold the
    devices of the kit's netlist, by model, W and L.
+
+7.20 Energy split moved with the time step
+   Moving the precharge gate from drive 4 to drive 2 raised the decoder's
+   share in the energy bench from 0.608 to 0.662 pJ at tt, although no
+   decoder device had changed. The bench prints about one timepoint per
+   0.1 ns across edges of 50 ps, so any change that moves the timepoints
+   redistributes tens of fJ between the groups, and the total moves by up
+   to 0.06 pJ. The same two decks rerun with a largest step of 50 ps gave
+   0.643 and 0.642 pJ for the decoder. Changes to the periphery were
+   therefore judged on the sum of the groups and, where a share moved
+   against its cause, on such a rerun.
+
+7.21 Lighter decode widened the split at sae
+   Drivers at L = 0.25 um and selects and NAND4 gates sized to their new
+   loads sped the real row's decode more than the replica's, because the
+   replica wordline skips the predecoder. At sf_cold a real wordline
+   opened 0.37 ns after the replica one instead of 0.50 ns, the split at
+   sae grew from 115 to 226 mV and the lowest bitline fell from 551 to
+   365 mV (function testbench). The predecoder's output pfet (0.84 um)
+   and decode nfets (1.0 um) are now sized to the lighter predecode lines,
+   which restores the 0.50 ns.
+
+7.22 Replica wordline under precharge with a weaker precharge gate
+   With the precharge gate at drive 2, pre_n reached half the supply at
+   sf_cold only 0.03 ns after the replica wordline had reached 10%, so
+   the replica cells started against the replica column's precharge. The
+   function rows still passed, because they watch only the real
+   wordlines. The gate is back at drive 4, which puts pre_n at 80% of the
+   supply before the replica wordline starts at sf_cold.
