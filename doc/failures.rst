@@ -489,7 +489,7 @@ Each entry gives what failed, the cause and the fix.
    L = 0.15 um and 31 fA at L = 0.25 um, and the L = 0.18 um bin leaks
    3 fA at W = 0.42 um and 10 fA at W = 1 um. The tail and ``Xset`` are
    now drawn at L = 0.18 um, the held inverter's nfet is back at
-   1/0.25 um (failure 7.16), and the slice leaks 1.26 pA (reduction 13.8).
+   1/0.25 um (failure 7.17), and the slice leaks 1.26 pA (reduction 13.8).
 
 7.17 Unequal gate lengths in a shared gate column failed DRC
    The output latch's gate blocks feed an upper and a lower device from
