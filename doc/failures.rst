@@ -529,3 +529,12 @@ Each entry gives what failed, the cause and the fix.
    function rows still passed, because they watch only the real
    wordlines. The gate is back at drive 4, which puts pre_n at 80% of the
    supply before the replica wordline starts at sf_cold.
+
+7.21 Split at sae too small once both energy changes met
+   The sense amplifier's smaller tail took about 2.5 fF a column off
+   ``sae``, and the sae driver had been narrowed from 14/0.35 to
+   9/0.25 um for the old load. Each change alone kept the smallest split
+   at sf_cold at 75 and 95 mV, but together ``sae`` rose early enough to
+   leave 52 mV against the 60 mV row (function testbench at sf_cold).
+   The driver's pfet is now 6/0.25 um, which gives 110 mV there (161 mV
+   at 5 um).
