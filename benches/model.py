@@ -72,26 +72,32 @@ def slice_standby(setup, guess, gmin, data, balanced=None):
     runs = []
     devices = decks.slice_devices(setup["netlist"], data)
 
-    # At gmin = 1e-19 S the default solver's Newton loop now and then
-    # fails, and gmin stepping then ends with every cell at q = qb. Such a
-    # trial is run again with KLU, which converges there but can settle
-    # the output latch in its other state, and then with the default
-    # solver and more iterations. A first try that converged without
-    # stepping stands even where the cells lost their data, since the
-    # balance search looks for that.
+    # At gmin = 1e-19 S the amplifier's drains and tail are tied only by
+    # subthreshold devices at the cold corners, and whether Newton's loop
+    # converges, and in which state of the output latch, changes with
+    # small changes of the deck such as the iteration limit or a tenth of
+    # a millivolt on vgnd. A trial is therefore run again with the next
+    # solver setting, and then about a vgnd moved by NUDGE, whenever
+    # ngspice fails, steps gmin or sources, or leaves the output latch
+    # flipped. The trial keeps the vgnd that was run. A try that
+    # converged without stepping stands even where the cells lost their
+    # data, since the balance search looks for that.
     def evaluate(vgnd):
-        for index, (solver, iterations) in enumerate(decks.SOLVERS):
-            name = f"slice_data{data}_op{len(runs)}" + ("" if index == 0 else f"_{solver}_{iterations}")
-            log = spice.run(decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], vgnd, gmin,
-                                                solver, iterations, data), setup["folder"], name)
-            if index < len(decks.SOLVERS) - 1 and (index > 0 or decks.stepped(log)):
-                try:
-                    values = decks.slice_op_state(log, devices, setup["supply"])
-                except spice.SimulationError:
-                    continue
-                if not decks.holds_state(values):
-                    continue
-            values = decks.slice_op_state(log, devices, setup["supply"])
+        tries = [(vgnd + nudge, solver, iterations) for nudge in decks.NUDGES
+                 for solver, iterations in decks.SOLVERS]
+        for index, (level, solver, iterations) in enumerate(tries):
+            name = f"slice_data{data}_op{len(runs)}" + ("" if index == 0 else f"_try{index}")
+            deck = decks.slice_op_deck(setup["header"], setup["netlist"], setup["supply"], level, gmin,
+                                       solver, iterations, data)
+            try:
+                log = spice.run(deck, setup["folder"], name)
+                values = decks.slice_op_state(log, devices, setup["supply"])
+            except spice.SimulationError:
+                if index == len(tries) - 1:
+                    raise
+                continue
+            if index < len(tries) - 1 and (decks.stepped(log) or not decks.holds_latch(values)):
+                continue
             break
         runs.append(name)
         return values, decks.holds_state(values)

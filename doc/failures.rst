@@ -538,3 +538,20 @@ Each entry gives what failed, the cause and the fix.
    leave 52 mV against the 60 mV row (function testbench at sf_cold).
    The driver's pfet is now 6/0.25 um, which gives 110 mV there (161 mV
    at 5 um).
+
+7.22 Model bench at ss_cold with the smaller amplifier
+   With the amplifier's p latch at L = 0.15 um and its tail at
+   1/0.18 um, the model bench stopped at ss_cold. The periphery's
+   operating point fell back to a transient start, and most of the
+   slice's operating points either hit a singular matrix at the pair's
+   drains or settled the output latch flipped or at its metastable
+   point, although the latch holds through the wake testbench's 10 s
+   standby there. The pair's drains and the tail are tied only by
+   subthreshold devices at -40 C, and whether Newton's loop converged
+   changed with the iteration limit and with a tenth of a millivolt on
+   ``vgnd``. The p latch and the tail are back at 1/0.5 and 2/0.25 um,
+   which converge at every trial. The bench now pins the latch's
+   ``held`` node at the supply, where it sits, and refuses a pin that
+   carries more than a tenth of the standby current, runs the periphery
+   with 20000 iterations, and retries a trial with other solver
+   settings and a nudged ``vgnd`` before it gives up.

@@ -50,7 +50,7 @@ def settle(evaluate, supply, guess, balanced=None):
         if len(trials) >= TRIALS:
             raise FitError(f"vgnd balance not found in {TRIALS} operating points")
         values, holds = evaluate(vgnd)
-        trials.append(Trial(vgnd, values, holds))
+        trials.append(Trial(values.get("vgnd", vgnd), values, holds))
         return trials[-1]
 
     if balanced is not None:

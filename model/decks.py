@@ -190,6 +190,21 @@ def periphery_blocks(data):
 # drains and the tail sit between off devices at the first iteration,
 # and without a start they make the matrix singular at a gmin of 1e-19 S.
 # The drains and the tail float about a threshold below the supply.
+# The output latch's held node is pinned at the supply in the standby
+# operating points. With only nodesets the solver settled the latch
+# flipped or at its metastable point at ss_cold for several amplifier
+# sizings, although it holds through the wake testbench's 10 s standby
+# at ss_cold. Held sits within nanovolts of vdd through Xhold_p, so the
+# pin takes over Xhold_p's share and carries only the leakage that held
+# passes on below it, which the count through the devices includes
+# either way.
+PIN_SHARE = 0.1
+
+# At ss_cold the default 100 Newton iterations ended in gmin and source
+# stepping and a transient start once the amplifier's p latch was at
+# L = 0.15 um; 20000 converge directly.
+PERIPHERY_ITERATIONS = 20000
+
 LATCH_HOLDING_ONE = (("out_t", 1), ("out_c", 1), ("set", 0), ("held", 1), ("held_n", 0),
                      ("keep_p", 0), ("keep_n", 0), ("x_t", 0.6), ("x_c", 0.6), ("tail", 0.6))
 
@@ -206,7 +221,7 @@ def periphery_deck(header, netlist, supply, gmin=GMIN, data=0):
         "model periphery run",
         f".include {header}",
         f".include {netlist}",
-        f".option gmin={gmin:g} abstol=1e-18",
+        f".option gmin={gmin:g} abstol=1e-18 itl1={PERIPHERY_ITERATIONS}",
         "",
         "Vdd   vdd      0 {vdd}",
         "Vss   vss      0 0",
@@ -214,6 +229,7 @@ def periphery_deck(header, netlist, supply, gmin=GMIN, data=0):
         "Vwe   write_en 0 0",
         "Vdin  din      0 0",
         "Vsae  sae      0 0",
+        "Vheld xsense.held 0 {vdd}",
     ]
     lines += [f"X{instance[1:]:<10} {' '.join(nets)} {cell}" for cell, instance, nets in periphery_blocks(data)]
     lines += [
@@ -224,6 +240,8 @@ def periphery_deck(header, netlist, supply, gmin=GMIN, data=0):
         "set num_threads=1",
         "op",
         "let held_split = v(xsense.held) - v(xsense.held_n)",
+        "let held_branch = i(Vheld)",
+        'echo "held_branch = $&held_branch"',
         "let ground_branch = i(Vss) + i(Vpre) + i(Vwe) + i(Vdin) + i(Vsae)",
         'echo "held_split = $&held_split"',
         'echo "ground_branch = $&ground_branch"',
@@ -236,12 +254,22 @@ def periphery_deck(header, netlist, supply, gmin=GMIN, data=0):
 
 def periphery_state(log, devices, supply):
     """Latch split, the supply current counted through the devices and the grounded sources' return."""
-    values = figures(log, ("held_split", "ground_branch"))
+    if any(FALLBACK_LINE.search(line) for line in log.splitlines()):
+        raise SimulationError("the periphery operating point fell back to gmin, source or transient stepping")
+    values = figures(log, ("held_split", "ground_branch", "held_branch"))
     sources = {"vdd": ("supply", supply)}
     sources.update({node: ("ground", 0.0) for node in PERIPHERY_GROUND})
     inflow = crossing.inflows(devices, crossing.printed(log), sources)
+    pinned(values["held_branch"], -inflow["supply"])
     return dict(values, periphery_current=-inflow["supply"], ground_count=inflow["ground"],
                 stray_current=inflow[None])
+
+
+def pinned(branch, current):
+    """The held pin must carry no more than the leakage that held passes on below it."""
+    if abs(branch) > PIN_SHARE * abs(current):
+        raise SimulationError(f"the output latch's held pin carries {branch:.3g} A against "
+                              f"{current:.3g} A of standby current, so the latch is not where it holds")
 
 
 # ----------------------------------------------------------------------
@@ -310,12 +338,17 @@ ROWS = 16
 PORTS = ["low"] * 21 + ["dout", "vdd", "vss"]
 DIN_PORT = 18
 PRINTS_PER_LINE = 8
-STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|vgnd)\s*=\s*(\S+)", re.I)
+STATE_LINE = re.compile(r"^\s*(state_\w+|supply_branch|ground_branch|vgnd_branch|held_branch|vgnd)\s*=\s*(\S+)",
+                        re.I)
 FALLBACK_LINE = re.compile(r"transient op|gmin stepping failed|source stepping failed", re.I)
 STEPPED_LINE = re.compile(r"starting (\w+ )?(gmin|source) stepping", re.I)
 # Solver and Newton iterations of each try at a slice operating point.
-SOLVERS = (("sparse", 20000), ("klu", 20000), ("sparse", 200000))
-STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "vgnd", "state_latch", "state_dout") + tuple(
+SOLVERS = (("sparse", 20000), ("sparse", 5000), ("klu", 20000))
+# vgnd offsets of the retries, V, each under a quarter of the balance
+# search's resolution
+NUDGES = (0.0, 1e-4, -1e-4, 2e-4, -2e-4)
+STATE_NAMES = ("supply_branch", "ground_branch", "vgnd_branch", "held_branch", "vgnd", "state_latch",
+               "state_dout") + tuple(
     f"state_cell{row}" for row in range(ROWS))
 
 
@@ -378,6 +411,7 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", ite
         "Vss    vss      0 0",
         "Vlow   low      0 0",
         f"Vgnd   xdut.vgnd 0 {vgnd:.6g}",
+        f"Vheld  {node('xsense', 'held')} 0 {supply:g}",
         "Xdut " + " ".join(ports[:16]),
         "+     " + " ".join(ports[16:]) + " bsram_column",
         "Cdout  dout     0 10f",
@@ -388,9 +422,11 @@ def slice_op_deck(header, netlist, supply, vgnd, gmin=GMIN, solver="sparse", ite
               "let supply_branch = -i(Vdd)",
               "let ground_branch = i(Vss) + i(Vlow)",
               "let vgnd_branch = i(Vgnd)",
+              "let held_branch = i(Vheld)",
               "let vgnd = v(xdut.vgnd)"]
     lines += checks
-    lines += [f'echo "{name} = $&{name}"' for name in ("supply_branch", "ground_branch", "vgnd_branch", "vgnd")]
+    lines += [f'echo "{name} = $&{name}"' for name in ("supply_branch", "ground_branch", "vgnd_branch", "held_branch",
+                                                        "vgnd")]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines += ["print " + " ".join(vectors[index:index + PRINTS_PER_LINE])
               for index in range(0, len(vectors), PRINTS_PER_LINE)]
@@ -422,6 +458,7 @@ def slice_op_state(log, devices, supply):
     sources = {"vdd": ("supply", supply), "xdut.vgnd": ("vgnd", values["vgnd"]),
                "vss": ("ground", 0.0), "low": ("ground", 0.0), "0": ("ground", 0.0)}
     inflow = crossing.inflows(devices, crossing.printed(log), sources)
+    pinned(values["held_branch"], -inflow["supply"])
     values.update(slice_current=-inflow["supply"], vgnd_current=inflow["vgnd"],
                   ground_count=inflow["ground"], stray_current=inflow[None],
                   ground_current=values["ground_branch"] + inflow["vgnd"])
@@ -431,6 +468,11 @@ def slice_op_state(log, devices, supply):
 def stepped(log):
     """The operating point needed gmin or source stepping, which can end on the metastable point."""
     return any(STEPPED_LINE.search(line) for line in log.splitlines())
+
+
+def holds_latch(values, least=0.5):
+    """The output latch and dout hold the 1 that the standby testbench leaves in them."""
+    return min(values["state_latch"], values["state_dout"]) >= least
 
 
 def holds_state(values, least=0.5):

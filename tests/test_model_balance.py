@@ -113,9 +113,10 @@ SLICE_DEVICES = [
 ]
 
 
-def log_with(cells=1.0, latch=1.0, extra=""):
+def log_with(cells=1.0, latch=1.0, extra="", held=-2e-14):
     """An operating point at vgnd = 0.43 V: 1.1 pA through x1 into vgnd, 1.0 pA out by the footer x2."""
     lines = ["supply_branch = 1.3e-12", "ground_branch = 1.0e-12", "vgnd_branch = 1e-13", "vgnd = 0.43",
+             f"held_branch = {held}",
              f"state_latch = {latch}", "state_dout = 1", "v(xdut.bl) = 1.8", "v(xdut.vgnd) = 0.43",
              "v(low) = 0", "v(vss) = 0"]
     lines += [f"state_cell{row} = {cells}" for row in range(decks.ROWS)]
@@ -136,6 +137,12 @@ def test_state_parsed_counted_and_held():
     assert values["ground_current"] == pytest.approx(1.1e-12)
     assert values["supply_branch"] == pytest.approx(1.3e-12)
     assert decks.holds_state(values)
+
+
+@pytest.mark.parametrize("held", [-2e-13, 2e-13])
+def test_a_held_pin_that_carries_current_is_refused(held):
+    with pytest.raises(SimulationError, match="held pin"):
+        state(log_with(held=held))
 
 
 def test_flipped_cells_fail_the_state_check():
@@ -212,7 +219,7 @@ def test_periphery_deck_ties_din_to_the_latched_data(tmp_path):
 
 def test_periphery_current_is_counted_and_a_garbled_log_refused():
     sink = crossing.Device("m.xwrite.xen_bl.msky130_fd_pr__nfet_01v8", "n", "bl", "write_en", "xwrite.sink_bl", "vss")
-    lines = ["held_split = 1.8", "ground_branch = 2.2e-15", "v(bl) = 1.8", "v(write_en) = 0",
+    lines = ["held_split = 1.8", "ground_branch = 2.2e-15", "held_branch = -1e-17", "v(bl) = 1.8", "v(write_en) = 0",
              "v(xwrite.sink_bl) = 0.05", "v(vss) = 0"]
     lines += [f"{sink.probe(quantity)} = {2e-15 if quantity == 'id' else 0.0}"
               for quantity in crossing.CHANNEL + crossing.GATE]
@@ -224,3 +231,14 @@ def test_periphery_current_is_counted_and_a_garbled_log_refused():
         decks.periphery_state(log.replace("held_split = 1.8\n", ""), [sink], 1.8)
     with pytest.raises(SimulationError, match="printed no"):
         decks.periphery_state(log.replace("v(bl) = 1.8\n", ""), [sink], 1.8)
+    with pytest.raises(SimulationError, match="fell back"):
+        decks.periphery_state("Warning: source stepping failed\nNote: Transient op started\n" + log, [sink], 1.8)
+
+
+@pytest.mark.parametrize("latch, dout, held", [(1.0, 1.0, True), (-1.0, 0.0, False), (1.0, 0.2, False),
+                                              (0.3, 1.0, False)])
+def test_latch_state_is_judged_apart_from_the_cells(latch, dout, held):
+    values = {f"state_cell{row}": (0.0 if row == 3 else 1.0) for row in range(decks.ROWS)}
+    values.update(state_latch=latch, state_dout=dout)
+    assert decks.holds_latch(values) is held
+    assert not decks.holds_state(values)
