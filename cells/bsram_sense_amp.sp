@@ -17,12 +17,9 @@ Xpre_c  out_c  sae    vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1
 
 * cross-coupled latch
 * The n pair refers 0.6 of its threshold mismatch to the input, so each
-* device is 1.5 um2. The p pair refers under 0.05 and is drawn at the
-* least length, because its gates load out_t and out_c, which one of the
-* two discharges fully on every read. It sits off with no drain voltage
-* in standby and leaks nothing there.
-Xlat_pt out_t  out_c  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-Xlat_pc out_c  out_t  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* device is 1.5 um2. The p pair refers under 0.05 and stays small.
+Xlat_pt out_t  out_c  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+Xlat_pc out_c  out_t  vdd  vdd sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 Xlat_nt out_t  out_c  x_t  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 Xlat_nc out_c  out_t  x_c  vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0
 
@@ -36,10 +33,11 @@ Xin_t   x_t    bl     tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as
 Xin_c   x_c    blb    tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * tail
-* Its gate is most of the sae line's load, so it is 1 um wide. The tail
-* sits off in standby with about 1.1 V across it, and the 0.18 um bin
-* leaks there 10 fA at tt, against 31 fA at 0.25 um and 206 fA at 0.15 um.
-Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.18 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* At L = 0.25 um, because it sits off under a full supply in standby.
+* A 1 um tail took 0.1 pJ off the read's sae line, but with it, as with a
+* p latch at L = 0.15 um, the slice's standby operating point at ss_cold
+* no longer converged.
+Xtail   tail   sae    vss  vss sky130_fd_pr__nfet_01v8 L=0.25 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * set buffer
 * The pfet sits off under a full supply in standby, so it is 1 um wide at
