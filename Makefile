@@ -21,7 +21,7 @@ include mk/model.mk
 
 netlists: cells/bsram_column.sp cells/bsram_replica.sp cells/bausteinsram.sp
 
-cells/bsram_column.sp cells/bsram_replica.sp cells/bausteinsram.sp: scripts/make_netlists.py
+cells/bsram_column.sp cells/bsram_replica.sp cells/bausteinsram.sp &: scripts/make_netlists.py
 	$(PYTHON) scripts/make_netlists.py
 
 # ---- testbench stimulus ----------------------------------------------

@@ -30,10 +30,10 @@ Xsel_nb sel_m select vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 
 
 * driver
 * The nfet at 0.21 of the wordline driver's empties a quarter row, so
-* wl_far falls just after a real wordline in writes, where it alone holds
-* precharge off. In reads it can fall a few ps early, but sae holds
-* precharge off there. The pfet only raises wl_far and keeps 0.42 of the
-* wordline driver's, and it sits off in standby, hence L = 0.25 um.
+* wl_far falls about 100 to 230 ps after a real wordline at half the
+* supply, in writes, where it alone holds precharge off, and in reads.
+* The pfet only raises wl_far and keeps 0.42 of the wordline driver's,
+* and it sits off in standby, hence L = 0.25 um.
 Xdrv_p wl wl_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=1.18 nf=1 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 nrd=0.2458 nrs=0.2458 sa=0 sb=0 sd=0
 Xdrv_n wl wl_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 

@@ -29,14 +29,15 @@ set_input_delay -clock clk -min 1.0 $macro_inputs
 set gate_cap [expr {0.009004 / (4 * (0.65 + 1.00) * 0.15)}]
 
 # Gate areas in um2, as W x L of the devices that each net reaches
-set nand_input     [expr {0.84 * 0.15 + 1.68 * 0.15}]
+set nand_input     [expr {0.64 * 0.15 + 1.0 * 0.15}]
 set inverter_input [expr {0.84 * 0.35 + 0.42 * 0.15}]
 set precharge      [expr {2 * 0.84 * 0.15 + 0.42 * 0.15}]
-set sense_amp_sae  [expr {4 * 0.42 * 0.15 + 2 * 0.25}]
+set sense_amp_sae  [expr {4 * 0.42 * 0.15 + 1.0 * 0.18}]
 
 # Each wl_en or awake_far load is one NAND input: four in each of the two
-# predecoders and the replica's, one in the replica wordline driver.
-set row_enable [expr {13 * $nand_input}]
+# predecoders, one in the dummy row's decode and one in the replica
+# wordline driver.
+set row_enable [expr {10 * $nand_input}]
 
 # addr_q, one predecoder: its address inverter and two decode NANDs
 set_load [expr {$gate_cap * ($inverter_input + 2 * $nand_input)}] [get_ports {addr_q[*]}]
@@ -66,13 +67,13 @@ set_load [expr {$gate_cap * (16 * 4.0 * 0.15 + $row_enable)}] [get_ports awake]
 # only shape the phase pulses. They get no input delay, because the
 # replica loop is timed in the transistor-level benches of the macro.
 # Their drivers are given as the kit inverter nearest in W/L (sae driver
-# 14/0.35 and 5/0.15, dummy wordline driver 4/0.35 and 1/0.15), and their
-# loads as the gates they reach in the array (16 sense amplifiers, and 16
-# dummy cells with two 0.42/1.0 access devices plus the 24 fF wire).
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_6 -pin Y [get_ports sae]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports wl_far]
+# 6/0.25 and 5/0.15, dummy wordline driver 1.18/0.25 and 0.42/0.15), and
+# their loads as the gates they reach in the array (16 sense amplifiers,
+# and 4 dummy cells with two 0.42/1.0 access devices plus the 6 fF wire).
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports sae]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports wl_far]
 set_load [expr {$gate_cap * 16 * $sense_amp_sae}] [get_ports sae]
-set_load [expr {$gate_cap * 16 * 2 * 0.42 * 1.0 + 0.024}] [get_ports wl_far]
+set_load [expr {$gate_cap * 4 * 2 * 0.42 * 1.0 + 0.006}] [get_ports wl_far]
 
 # ---- outputs ---------------------------------------------------------
 
