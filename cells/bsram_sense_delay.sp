@@ -19,11 +19,11 @@ Xgate_n1 sae_n rbl_low gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1
 Xgate_n2 gate_mid sense vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * sae driver
-* Into about 120 fF of tails, latch precharge gates and wire. The pfet
+* Into about 160 fF of tails, latch precharge gates and wire. The pfet
 * sits off in standby, so it takes L = 0.25 um. Its width sets the split
-* at sae: at sf_cold 6 um gave a smallest split of 110 mV, 9 um 52 mV
-* and 5 um 161 mV.
-Xdrv_p sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0
+* at sae: at sf_cold 8 um gave a smallest split of 103 mV and 9 um
+* 84 mV, and 6 um cost 0.05 pJ more of a read in bitline swing.
+Xdrv_p sae sae_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0
 Xdrv_n sae sae_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
 .ends bsram_sense_delay
