@@ -290,6 +290,12 @@ run that now covers it. Rows marked open name the item in
      - The model's periphery runs in both data states.
      - Own row ``model_leakage_data_one``, ``model_leakage``, ``standby``
        bench
+   * - DR28
+     - A read whose 16 outputs rise, with the sequencer's cells as
+       drawn, cost 7.58 pJ against 7 pJ.
+     - serious
+     - Smaller periphery, output latch and precharge devices.
+     - Own row ``read_energy_rising``, ``read_energy``
 
 2 Runs outside CI
 =================
@@ -377,9 +383,11 @@ fs_hot, and is not repeated here.
 =====================
 
 Two blocks now differ from the architecture. The dummy row carries
-eight dummy cells, half a row, on a driver of its own at 0.42 of a
-wordline driver, where the architecture has a row decoded and loaded
-like a real one. It saves about 0.25 pJ of a read. The write driver's
+four dummy cells, a quarter row, on a driver of its own whose nfet is
+0.21 of a wordline driver's, decoded by one predecoder output of its
+own, where the architecture has a row decoded and loaded like a real
+one. Against a full row it saves about 0.3 pJ of a read (0.25 pJ at half
+a row, 0.06 pJ more at a quarter). The write driver's
 cross-coupled restore pair sits on a rail that a pfet cuts outside
 writes. Its gate comes from a ``write_en`` inverter in each slice,
 whose pull-down is two L = 0.5 um nfets in series, so the pair draws
@@ -460,3 +468,83 @@ not run. The cases and their results are listed below.
      - Not changed. ``pre_n`` follows the last wordline by at least
        262 ps, which covers such a delay (worked by estimate).
      - Own row ``precharge_after_wordline``
+
+The quarter row, its own decode and the resized predecoders, wordline
+drivers and sae driver were reviewed on 2026-12-26 by a reviewer who
+had no part in them and got the specification, the architecture and
+the change. The reviewer ran the ``function`` bench at all five corners
+on the change with the sae driver at 9 um, reran the first 300 ns at
+sf_cold with 20 ps timepoints around every edge, the wake bench at
+ss_cold with more nodes saved, and 28 mismatch samples of the dummy row
+against a real row at ff_hot, and worked the rest by reading. C11 was
+then mended, and its fine-step rerun was not repeated on the mended
+design.
+
+.. list-table:: Review of the quarter dummy row
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Case
+     - Severity
+     - Result or fix
+     - Test
+   * - C9
+     - Writes. ``wl_far`` falls after the last real wordline by 98 to
+       233 ps at half the supply over the five corners, and ``pre_n``
+       falls 364 ps (ff_hot) to 1040 ps (ss_cold) after the wordline is
+       down to 10%.
+     - none
+     - Holds, with more lag than the half row's 62 to 112 ps.
+     - Own row ``precharge_after_wordline``
+   * - C10
+     - Reads. ``wl_far`` now lags the real wordline by at least 82 ps,
+       against the dummy driver's comment, which said it could fall a
+       few ps early.
+     - minor
+     - No harm. The comment now gives the lag for both accesses.
+     - Rows ``precharge_after_sae`` and ``precharge_after_wordline``
+   * - C11
+     - Split at ``sae`` at sf_cold. With the amplifier's lighter ``sae``
+       line and the 9 um driver the function bench gave 52 mV against
+       60 mV, and 28 mV with 20 ps timepoints. The bench's 100 to 120 ps
+       steps overstate the split by about 25 mV there.
+     - serious
+     - The sae driver's pfet is 8/0.25 um and the amplifier's tail is
+       back at 2/0.25 um, which gives 103 mV in the function bench. The
+       coarse step of the bench is not changed.
+     - Own row ``split_at_sae_smallest``
+   * - C12
+     - The replica wordline reaches 10% at sf_cold with ``pre_n`` at 83
+       to 85% of the supply.
+     - none
+     - Holds. No row watches it, so a slower precharge gate (failure
+       7.20) would pass every row.
+     - Not covered
+   * - C13
+     - Wake edge at ss_cold. ``wl_en`` rises 90 ps before ``pre_n``, so
+       the replica wordline reaches 10% with ``pre_n`` at 68%.
+     - minor
+     - Safe, because the replica bitline then falls later and ``sae``
+       comes later. sf_cold was not run at the wake edge.
+     - ``wake`` bench at ss_cold
+   * - C14
+     - No pfet shorter than 0.25 um sits off under the full supply in
+       standby in the changed blocks. The pin current at ss_cold is
+       42 pA.
+     - none
+     - Holds.
+     - ``standby`` and ``wake`` benches
+   * - C15
+     - Mismatch of the 0.42 um dummy nfet and the four dummy cells. The
+       lag at ff_hot is 114 ps with a sigma of 12 ps over 28 samples.
+     - none
+     - Holds, about 8 sigma in the macro.
+     - This run only
+   * - C16
+     - ``make -j`` ran the netlist script three times at once, which
+       can leave a cut netlist.
+     - minor
+     - The three netlists are a grouped target.
+     - None
+

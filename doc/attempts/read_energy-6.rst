@@ -17,11 +17,11 @@ Starting point
 
 Changes
    Every figure below is from ``signoff sim signoff/bausteinsram.toml
-   energy --corner tt`` on 2026-12-26, on the extracted slices. The two
-   groups of changes were first made and measured apart, each from
-   7.58 pJ.
+   energy --corner tt`` on 2026-12-26, on the extracted slices. The
+   amplifier and the periphery were first changed and measured apart,
+   each from 7.58 pJ.
 
-   .. list-table:: Rising read at tt, sense amplifier group
+   .. list-table:: Rising read at tt, sense amplifier
       :header-rows: 1
 
       * - Change
@@ -30,14 +30,14 @@ Changes
         - 7.58
       * - p latch pair 1/0.15 um (was 1/0.5), tail 1/0.18 um (was
           2/0.25), set buffer nfet and ``Xkeep_nc`` 0.42/0.15 um, ``Xset``
-          0.84/0.18 um, ``Xkeep_pc`` 0.42/0.15 um, ``Xkeep_nf`` at
+          0.84/0.18 um, ``Xkeep_pc`` 0.42/0.15 um, ``Xkeep_nf``
           0.84/0.25 um, slice redrawn
         - 7.06
       * - Tail at 1/0.15 um and ``Xset`` and ``Xkeep_nf`` at 0.84/0.15 um
           instead, not kept: the standby reduction fell to 11.0
         - 6.98
 
-   .. list-table:: Rising read at tt, periphery group
+   .. list-table:: Rising read at tt, periphery
       :header-rows: 1
 
       * - Change
@@ -63,24 +63,40 @@ Changes
           with the replica wordline at sf_cold (failure 7.20)
         - 7.28 (at that step)
 
-   Together the two groups gave 6.63 pJ, but the smallest split at
-   ``sae`` at sf_cold fell to 52 mV (failure 7.21). With the sae driver's
-   pfet at 6/0.25 um the rising read costs 6.65 pJ.
+   Together the two gave 6.63 pJ, but the smallest split at ``sae`` at
+   sf_cold fell to 52 mV (failure 7.21), and the model bench no longer
+   converged at ss_cold (failure 7.22). The steps that followed are
+   listed below.
+
+   .. list-table:: Rising read at tt, the two together
+      :header-rows: 1
+
+      * - Change
+        - Rising read (pJ)
+      * - Both, sae driver pfet at 6/0.25 um for the split
+        - 6.65
+      * - p latch back at 1/0.5 um and tail at 1/0.25 um, for the model
+          bench at ss_cold, which still did not converge
+        - 6.81
+      * - Tail back at 2/0.25 um, the output latch's devices kept
+        - 7.04
+      * - sae driver pfet at 9/0.25 um, split at sf_cold 84 mV
+        - 6.94
+      * - sae driver pfet at 8/0.25 um (split 103 mV) and precharge
+          pfets at 0.6 um (was 0.84)
+        - 6.93
 
 Result
-   6.65 pJ at tt for the rising read, 5.75 pJ for the falling one, within
-   the 7 pJ limit. The split by group is amplifiers 1.97 pJ, output
-   latches and drivers 1.42 pJ, sequencer and clock 1.07 pJ, bitline
-   precharge and restore 0.81 pJ, predecoders and wordline drivers
-   0.51 pJ, sense delay and ``sae`` 0.50 pJ, replica bitline and dummy
-   row 0.38 pJ. The energy testbench's split between groups moves by a
-   few tens of fJ with the time steps (failure 7.18).
+   6.93 pJ at tt for the rising read and 5.97 pJ for the falling one,
+   within the 7 pJ limit. The energy testbench's split between groups
+   moves by a few tens of fJ with the time steps (failure 7.18), but its
+   figure for one design is the same from run to run.
 
 Listed misses
-   At tt the function testbench gave a kickback of 477 mV and a lowest
-   bitline of 678 mV. Against the figures of run CI-13 (459 and
-   606.5 mV) the kickback is 4% worse and the lowest bitline better.
+   At tt the function testbench gave a kickback of 467 mV and a lowest
+   bitline of 685 mV. Against the figures of run CI-13 (459 and
+   606.5 mV) the kickback is 1.7% worse and the lowest bitline better.
    Against the function testbench at tt with the extracted sequencer
-   views and the design before these changes (423 mV and 601 mV), the
-   kickback is 13% worse. The amplifier alone kicks 380 mV at tt in every
-   variant above, so the rise comes from the slower ``sae`` edge.
+   views and the design before these changes (423 and 601 mV), the
+   kickback is 10.2% worse. The amplifier alone kicks 380 mV at tt in
+   every variant above, so the rise comes with the slower ``sae`` edge.

@@ -260,6 +260,7 @@ prints a verdict on its last line. Only `SIGNOFF PASS` is signed off.
 | `cells/` | hand-written leaf blocks, one subcircuit a file; `bsram_column.sp`, `bsram_replica.sp` and `bausteinsram.sp` are written by `scripts/make_netlists.py` |
 | `scripts/draw_column.py` | the gdstk layout of the column slice, sized from the cell netlists (`make gds`) |
 | `rtl/bsram_sequencer.sv` | the sequencer, synthesised by `scripts/synth.tcl` and written to SPICE by `scripts/netlist_from_json.py` |
+| `scripts/extract_cells.py` | the sequencer's kit cells extracted from the kit's layouts with Magic (capacitance, junction areas), which the sequencer netlists instantiate with wire loads from the kit's Liberty wire-load table |
 | `flow/` | the kit's OpenROAD flow for the sequencer and its constraints, the `flow` bench |
 | `model/` | the standby leakage and read access model and its fit, run by the `model` bench (`benches/model.py`) and `make model-sweep` |
 | `benches/` | ngspice testbenches, one for each figure prefix of the limits, `measure.py`, which reads their output, and `energy.py`, which splits the macro's supply by block for the energy bench |
