@@ -178,8 +178,15 @@ The mode is set at each rising edge as follows.
      - held
 
 Standby ends at the edge that samples ``sleep = 0``, and an access
-requested at that edge is carried out. ``sleep`` must fall in the low
-phase before that edge. The address and data latches stay shut while
+requested at that edge is carried out. ``sleep`` must fall at least 4 ns
+before that edge, the setup of section 2.2, because the address latches
+open only once ``sleep`` has fallen and the new address needs that time
+to pass them. With ``sleep`` falling 1 ns before the edge the wake read
+at ss_cold fails: it returns the word at the address held from before
+standby, with no sign of the failure (a copy of the wake bench, single
+run on 2026-12-26: the new address's wordline stayed below 3 mV, ``sae``
+fired and ``dout`` kept 0x5A5A, the word read before standby, where
+0xA5A5 was asked for). The address and data latches stay shut while
 ``sleep`` is high, so the inputs may move freely in standby. The data
 latches open only for writes, and during reset.
 
@@ -187,16 +194,20 @@ latches open only for writes, and during reset.
 ============================
 
 Unless a table names another run, every figure in this section comes
-from run CI-13, ``.ci/run`` in a fresh clone of commit 396add5 with an
-empty HOME on 2026-12-25, and was simulated with the 16 drawn column
-slices as extracted (capacitance only) and every other block from its
-schematic. Sign-off prints these rows as met "on the schematic",
-because the macro mixes schematic and extracted blocks.
+from run CI-15, ``.ci/run`` in a fresh clone of commit 24f8f3f with an
+empty HOME on 2026-12-26, and was simulated with the 16 drawn column
+slices as extracted (capacitance only), the sequencer's kit cells as
+extracted by Magic from the kit's layouts (capacitance and junction
+areas) with wire loads from the kit's Liberty wire-load table, and every
+other block from its schematic. Sign-off prints these rows as met "on
+the schematic", because the macro mixes schematic and extracted blocks.
 
 3.1 Access, wake and energy
 ---------------------------
 
-The dynamic figures are listed below.
+The dynamic figures are listed below. They were simulated with the
+testbenches' load of 10 fF and one sky130_fd_sc_hd__inv_1 on each
+``dout``, and read energy grows with that load.
 
 .. list-table:: Dynamic figures
    :header-rows: 1
@@ -206,33 +217,39 @@ The dynamic figures are listed below.
      - Corner
      - Limit
    * - Read access, clock at 50% to the slowest ``dout`` at 50%
-     - 3.22 ns
+     - 3.30 ns
      - ss_cold
      - at most 8 ns (stretch 5 ns)
    * - Clock to wordline at 50%
-     - 1.79 ns
+     - 1.91 ns
      - ss_cold
      -
    * - Wake, wake edge to valid data
-     - 4.15 ns (ss_cold), 2.67 ns (tt), 2.05 ns (ff_hot)
+     - 4.53 ns (ss_cold), 2.89 ns (tt), 2.20 ns (ff_hot)
      - three corners
      - at most 10 ns at ss_cold
-   * - Read energy per word, every bit flipping
-     - 6.75 pJ
+   * - Read energy per word, the 16 outputs rising
+     - 6.93 pJ
      - tt
      - at most 7 pJ
+   * - Read energy per word, the 16 outputs falling
+     - 5.97 pJ
+     - tt
+     -
    * - Write energy per word
-     - 6.01 pJ, the worst of two writes
+     - 6.41 pJ, the worst of two writes
      - tt
      -
    * - Idle cycle energy
-     - 0.32 pJ
+     - 0.51 pJ
      - tt
      -
 
 The energy bench gives every group of blocks a supply source of its own,
-so the read energy splits by group as listed below (the read that flips
-all 16 bits, tt).
+so the read energy splits by group as listed below (the read whose 16
+outputs rise, word 15 at 0xFFFF after word 0 at 0x0000, tt). A rising
+``dout`` takes its load's charge from ``vdd`` and a falling one does
+not, so this read costs most.
 
 .. list-table:: Read energy by group
    :header-rows: 1
@@ -240,19 +257,19 @@ all 16 bits, tt).
    * - Group
      - Energy
    * - Sense amplifiers
-     - 2.09 pJ
+     - 2.12 pJ
    * - Output latches and drivers, with the ``dout`` loads
-     - 1.15 pJ
-   * - Bitline precharge and the write driver's restore rail
-     - 0.90 pJ
+     - 1.45 pJ
    * - Sequencer and clock
-     - 0.81 pJ
+     - 1.04 pJ
+   * - Bitline precharge and the write driver's restore rail
+     - 0.75 pJ
    * - Sense delay: replica detector, read gate, ``sae`` driver and line
-     - 0.71 pJ
+     - 0.65 pJ
    * - Predecoders and wordline drivers
-     - 0.60 pJ
+     - 0.53 pJ
    * - Replica bitline and dummy row
-     - 0.48 pJ
+     - 0.38 pJ
    * - Cells and write drivers
      - under 0.001 pJ
 
@@ -260,9 +277,13 @@ all 16 bits, tt).
 -----------
 
 The core figure is the current of one slice's ``vdd`` after 10 s of
-standby, times 16. The pin figure is the whole macro's ``vdd`` current
-at the end of the wake bench's 10 s standby with the clock stopped, the
-figure that a system budget needs.
+standby, times 16, in each state of the write data latch, which holds
+the last written bit through standby. With ``din_q`` = 1 the write
+driver's data inverter leaves its pfet off across the full supply, with
+``din_q`` = 0 its nfet. The limits hold for the worse state at each
+corner. The pin figure is the whole macro's ``vdd`` current at the end
+of the wake bench's 10 s standby with the clock stopped, the figure that
+a system budget needs.
 
 .. list-table:: Standby currents
    :header-rows: 1
@@ -271,28 +292,36 @@ figure that a system budget needs.
      - tt
      - ff_hot
      - Limit
-   * - Core standby leakage
-     - 0.0184 nA
-     - 2.39 nA
+   * - Core standby leakage, ``din_q`` = 0
+     - 0.0186 nA
+     - 2.40 nA
      - 5 nA at tt, 500 nA at ff_hot
-   * - Core leakage without footers
+   * - Core standby leakage, ``din_q`` = 1
+     - 0.0220 nA
+     - 2.20 nA
+     - 5 nA at tt, 500 nA at ff_hot
+   * - Core leakage without footers, ``din_q`` = 0
      - 0.275 nA
-     - 3.86 nA
+     - 3.87 nA
      -
-   * - Reduction by the footers
-     - 15.0
-     - 1.62
+   * - Core leakage without footers, ``din_q`` = 1
+     - 0.279 nA
+     - 3.67 nA
+     -
+   * - Reduction by the footers, lower state
+     - 12.7 (``din_q`` = 1)
+     - 1.61 (``din_q`` = 0)
      - at least 10 at tt (stretch)
    * - ``vdd`` pin current, clock stopped
-     - 0.251 nA
-     - 11.3 nA
+     - 0.234 nA
+     - 11.2 nA
      - own rows, 5 and 500 nA
-   * - Settled ``vgnd``
+   * - Settled ``vgnd``, either state
      - 428 mV
      - 90 mV
      -
 
-At ss_cold the pin current is 0.057 nA and ``vgnd`` reaches 666 mV
+At ss_cold the pin current is 0.039 nA and ``vgnd`` reaches 667 mV
 after 10 s of standby (wake bench).
 
 3.3 Hold margin
@@ -300,7 +329,7 @@ after 10 s of standby (wake bench).
 
 The hold SNM in standby, footer off, is the mean minus 3 sigma of 50
 mismatch samples at each corner: 244.0 mV at sf_cold is the lowest, and
-341.0 mV at ff_hot the highest, against at least 80 mV.
+341.3 mV at ff_hot the highest, against at least 80 mV.
 
 3.4 Margins of the own rows
 ---------------------------
@@ -315,10 +344,10 @@ except the two rows on the bitlines, which are open.
      - Worst figure
      - Limit
    * - ``sae`` ahead of the falling clock edge
-     - 2.70 ns (ss_cold)
+     - 2.58 ns (ss_cold)
      - at least 0
    * - Largest bitline inequality at a rising edge
-     - 0.80 mV (tt)
+     - 0.72 mV (sf_cold)
      - at most 10 mV
    * - ``dout`` bits that move in writes
      - 0
@@ -330,13 +359,14 @@ except the two rows on the bitlines, which are open.
      - 0 ns
      - 0 ns
    * - Smallest split at ``sae``
-     - 102.0 mV (sf_cold)
+     - 102.6 mV (sf_cold)
      - at least 60 mV
    * - Largest split at ``sae``
-     - 367.0 mV (tt)
+     - 357.7 mV (fs_hot)
      - at most 600 mV
    * - Sense amplifier offset, 3 sigma about the mean, 50 samples
-     - -17.4 to 17.2 mV (sf_cold), -17.1 to 17.1 mV (ss_cold)
+     - -17.4 to 17.1 mV (sf_cold), -17.0 to 17.1 mV (ss_cold), either
+       preset of the output latch
      - within 20 mV
    * - Sense amplifier offset without mismatch, output latch preset to 0
      - -0.63 mV (ss_cold and sf_cold)
@@ -345,11 +375,17 @@ except the two rows on the bitlines, which are open.
      - 0 (fs_hot)
      - 0
    * - Lowest bitline of a read column, open
-     - 507.6 mV (ss_cold)
+     - 532.5 mV (ss_cold)
      - at least 1000 mV
    * - Kickback, largest drop of the high bitline while ``sae`` is high, open
-     - 531.7 mV (ff_hot)
+     - 547.3 mV (ff_hot)
      - at most 50 mV
+   * - Model against extracted leakage with ``din_q`` = 1
+     - 8.5% (ff_hot)
+     - within 20%
+   * - Read energy of a word whose 16 outputs rise
+     - 6.93 pJ (tt)
+     - at most 7 pJ
 
 The two open rows and their three attempts each are listed in
 ``signoff/pending`` and under ``doc/attempts/``. The amplifier's input
@@ -360,7 +396,7 @@ DR23).
 3.5 Extracted slice
 -------------------
 
-The drawn slice is 3.12 um wide at its pitch and covers 338.2 um2
+The drawn slice is 3.12 um wide at its pitch and covers 336.3 um2
 (``bsram_column.area_um2`` of ``signoff/bsram_column.toml``). The
 schematic slice, which carries no wire capacitance, was last compared
 with the extracted one on the earlier design of commit 8ad8e9f (read
@@ -389,49 +425,85 @@ The curves below are made by committed scripts from run outputs.
      - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
-     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-13
+     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-15
    * - Layout of the column slice
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
 
-At the sign-off corners the model bench of run CI-13 gave the figures
+At the sign-off corners the model bench of run CI-15 gave the figures
 below. Its access half runs at ss_cold, where it put the read access at
-3.10 ns against the macro read testbench's 3.22 ns (3.7%, limit 20%).
+3.13 ns against the macro read testbench's 3.30 ns (5.2%, limit 20%).
+The leakage half runs the periphery and the extracted slice with the
+write data latch at 0 and at 1, and each state is judged.
 
-.. list-table:: Model against the extracted slice's standby leakage, run CI-13
+.. list-table:: Model against the extracted slice's standby leakage, run CI-15
    :header-rows: 1
 
    * - Corner
+     - ``din_q``
      - Model
      - Extracted slice
      - Error
    * - tt
-     - 0.01770 nA
-     - 0.01836 nA
-     - 3.6%
+     - 0
+     - 0.01783 nA
+     - 0.01843 nA
+     - 3.2%
+   * - tt
+     - 1
+     - 0.02118 nA
+     - 0.02178 nA
+     - 2.7%
    * - ss_cold
-     - 15.0 fA
-     - 14.7 fA
-     - 2.0%
+     - 0
+     - 15.1 fA
+     - 14.8 fA
+     - 1.9%
+   * - ss_cold
+     - 1
+     - 1.242 pA
+     - 1.242 pA
+     - 0.03%
    * - ff_hot
-     - 2.210 nA
-     - 2.393 nA
-     - 7.7%
+     - 0
+     - 2.214 nA
+     - 2.401 nA
+     - 7.8%
+   * - ff_hot
+     - 1
+     - 2.017 nA
+     - 2.204 nA
+     - 8.5%
    * - fs_hot
-     - 1.259 nA
-     - 1.325 nA
+     - 0
+     - 1.266 nA
+     - 1.338 nA
+     - 5.4%
+   * - fs_hot
+     - 1
+     - 1.274 nA
+     - 1.347 nA
+     - 5.4%
+   * - sf_cold
+     - 0
+     - 343 fA
+     - 360 fA
      - 5.0%
    * - sf_cold
-     - 340 fA
-     - 359 fA
-     - 5.2%
+     - 1
+     - 1.262 pA
+     - 1.281 pA
+     - 1.5%
 
-The sweep (``make model-sweep MODEL_JOBS=8`` on commit 396add5) ran
-the model bench at typical process at the nine points below, each with
-the read testbench on the macro beside it. Each leakage curve passes
-through the model's three points at its supply, its current terms
-carried as the logarithm against 1/T and the other terms linearly in T.
-Each access term is carried between the three supplies by a parabola.
+The sweep (``make model-sweep MODEL_JOBS=6`` on commit 24f8f3f,
+2026-12-26) ran the model bench at typical process at the nine points
+below, each with the read testbench on the macro beside it. The leakage
+is that of the latched data state that leaks more: ``din_q`` = 1 at
+-40 and 25 C, ``din_q`` = 0 at 85 C. Each leakage curve passes through the model's three points
+at its supply: its current terms and the periphery are carried as the
+logarithm against 1/T between neighbouring points, and the other terms
+linearly in T. Each access term is carried between the three supplies
+by a parabola.
 
 .. list-table:: Model sweep, typical process, model error against the extracted slice (leakage) and the macro's read testbench (access)
    :header-rows: 1
@@ -440,32 +512,32 @@ Each access term is carried between the three supplies by a parabola.
      - Leakage error
      - Access error
    * - -40 C, 1.62 V
-     - 0.2%
-     - 3.0%
+     - 0.1%
+     - 4.4%
    * - -40 C, 1.8 V
-     - 0.3%
-     - 4.1%
+     - 0.1%
+     - 4.0%
    * - -40 C, 1.98 V
-     - 0.4%
-     - 3.1%
+     - 0.1%
+     - 2.9%
    * - 25 C, 1.62 V
-     - 3.3%
-     - 4.3%
+     - 3.2%
+     - 5.0%
    * - 25 C, 1.8 V
-     - 3.6%
-     - 3.9%
-   * - 25 C, 1.98 V
-     - 2.3%
-     - 4.1%
-   * - 85 C, 1.62 V
-     - 4.9%
+     - 2.7%
      - 4.2%
+   * - 25 C, 1.98 V
+     - 1.5%
+     - 3.5%
+   * - 85 C, 1.62 V
+     - 5.3%
+     - 4.8%
    * - 85 C, 1.8 V
-     - 7.2%
-     - 4.1%
+     - 7.5%
+     - 3.7%
    * - 85 C, 1.98 V
-     - 11.2%
-     - 4.1%
+     - 11.5%
+     - 3.6%
 
 The junction of the cells' pull-up drains is fitted with its GIDL term
 only where that term stands ten times above the junction current. An
@@ -535,7 +607,7 @@ as the fault that moves a figure of the model.
    * - ``tests/faults/sense_pair_length.patch``
      - one input device of the amplifier at L = 0.45 um in place of 0.5 um
      - ``sense_offset_nominal`` (10.9 mV at ss_cold and 12.2 mV at
-       sf_cold against 5 mV, run CI-13). The 100-run ``sense_offset`` row
+       sf_cold against 5 mV, run CI-15). The 100-run ``sense_offset`` row
        also fails with it (29.6 mV at sf_cold against 20 mV, run CI-11)
    * - ``tests/faults/write_request_sleep.patch``
      - the write request built without ``sleep``
@@ -543,8 +615,8 @@ as the fault that moves a figure of the model.
    * - ``tests/faults/pull_up_length.patch``
      - both cell pull-ups at L = 0.25 um, in the size that the schematic
        and the layout script share
-     - not counted as caught: ``model_leakage`` reaches 30.7% at tt
-       against 3.6% (limit 20%, run CI-13), as the model keeps the intended length,
+     - not counted as caught: ``model_leakage`` reaches 30.8% at tt
+       against 3.2% (limit 20%, run CI-15), as the model keeps the intended length,
        but at ff_hot and fs_hot the slipped cells lose their data below
        the ``vgnd`` balance and the model bench prints no figure, which
        the fault check counts as not measured (failure note 6.7)
@@ -552,14 +624,14 @@ as the fault that moves a figure of the model.
      - the footer drawn as eight 0.5 um fingers in place of two 2 um
        fingers, in the finger count that the schematic and the layout
        script share
-     - ``model_leakage`` (24.1% at tt and 24.3% at ss_cold, run CI-13), with a figure at every corner
+     - ``model_leakage`` (23.8% at tt and 28.9% at ss_cold, run CI-15), with a figure at every corner
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
 an Icarus reset test, both run on the RTL and on the mapped netlist,
 and is placed and routed by the kit's OpenROAD flow (0 route
-violations, worst setup slack 2.40 ns and hold slack 0.38 ns over the
-slow and fast corners with a 5% derate, run CI-13).
+violations, worst setup slack 3.56 ns and hold slack 0.36 ns over the
+slow and fast corners with a 5% derate, run CI-15).
 
 6 Known limits
 ==============
@@ -567,19 +639,24 @@ slow and fast corners with a 5% derate, run CI-13).
 The macro is not finished in the following respects.
 
 - The kickback of the sense amplifier onto the high bitline is
-  459 mV at tt against 50 mV, and the lowest bitline of a read
-  column reaches 606.5 mV at tt against a floor of 1000 mV (run CI-13).
+  467 mV at tt against 50 mV, and the lowest bitline of a read
+  column reaches 685.4 mV at tt against a floor of 1000 mV (run CI-15).
   Both rows are open after three attempts each. A pair whose channel
   stays formed left the bitlines alone but missed the offset rows by
   far.
-- The read energy of 6.75 pJ meets the 7 pJ limit, but not the aim of
-  6 pJ. The amplifier alone takes 147 fJ a decision against an aim of
-  100 fJ, and its output latch 59 fJ a flip against 40 fJ, both at tt.
-  The write driver's restore pair and its band lengthen the bitlines by
-  4.4 um and added 0.04 pJ to the read, through the bitline load.
-- The dummy row carries half a row on a driver of 0.42 of a wordline
-  driver, where the architecture has a row loaded like a real one. The
-  change and its review are in the design review record, section 3.
+- The read energy of 6.93 pJ for a read whose 16 outputs rise meets the
+  7 pJ limit with 0.07 pJ to spare, but not the aim of 6 pJ. The sense
+  amplifiers take 2.12 pJ of it and the output latches and drivers with
+  their ``dout`` loads 1.45 pJ. The write driver's restore pair and its
+  band lengthen the bitlines by 4.4 um, which adds to the bitline load.
+- The dummy row carries four dummy cells, a quarter row, on a driver of
+  its own whose nfet is 0.21 of a wordline driver's, where the
+  architecture has a row decoded and loaded like a real one. The change
+  and its review are in the design review record, section 3.
+- A whole ``.ci/run`` took 37 min 24 s on 8 cores and its runs summed to
+  251.2 core-minutes in run CI-15, against the aim of 30 minutes and the
+  budget of 150 core-minutes; the row ``ci_time`` of
+  ``signoff/pending`` gives the reason.
 - The planted pull-up slip is not counted as caught, because at ff_hot
   and fs_hot the slipped cells lose their data before the virtual
   ground settles and the model bench prints no figure there. The footer

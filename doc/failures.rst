@@ -536,8 +536,10 @@ Each entry gives what failed, the cause and the fix.
    9/0.25 um for the old load. Each change alone kept the smallest split
    at sf_cold at 75 and 95 mV, but together ``sae`` rose early enough to
    leave 52 mV against the 60 mV row (function testbench at sf_cold).
-   The driver's pfet is now 6/0.25 um, which gives 110 mV there (161 mV
-   at 5 um).
+   The driver's pfet went to 6/0.25 um, which gave 110 mV there (161 mV
+   at 5 um). It is now 8/0.25 um, for read energy, with the precharge
+   pfets at 0.6 um, and the smallest split at sf_cold is 102.6 mV (run
+   CI-15).
 
 7.22 Model bench at ss_cold with the smaller amplifier
    With the amplifier's p latch at L = 0.15 um and its tail at
@@ -555,3 +557,13 @@ Each entry gives what failed, the cause and the fix.
    carries more than a tenth of the standby current, runs the periphery
    with 20000 iterations, and retries a trial with other solver
    settings and a nudged ``vgnd`` before it gives up.
+
+7.23 Setup of sleep at the wake edge overstated
+   The port table and the operating modes said that ``sleep`` falls in
+   the low phase before the wake edge. The address latches open only
+   once ``sleep`` has fallen, so a late fall leaves the held address in
+   them. In a copy of the wake bench at ss_cold with ``sleep`` falling
+   1 ns before the edge (single run on 2026-12-26), the new address's
+   wordline never opened and ``dout`` kept the word read before standby.
+   The documents now ask for ``sleep`` to fall at least 4 ns before the
+   edge, the setup that every testbench uses.

@@ -33,17 +33,22 @@ voltage.
 
 ## 1 Results
 
-Every figure below comes from run CI-13: `.ci/run` in a fresh clone of
-commit 396add5 with an empty HOME, on 2026-12-25, unless another run is
+Every figure below comes from run CI-15: `.ci/run` in a fresh clone of
+commit 24f8f3f with an empty HOME, on 2026-12-26, unless another run is
 named. Every macro bench simulated 16 drawn column slices as extracted
-(capacitance only), with the sequencer, decoder, replica and sense
-timing from their schematics. Sign-off prints such rows as met "on the
-schematic", because the macro mixes schematic and extracted blocks; the
-run's netlists show the extracted slice. The verdicts were `SIGNOFF
-OPEN` for `signoff/bausteinsram.toml`, with the kickback and
-bitline-swing rows and the planted pull-up slip as the open items, and
-`SIGNOFF PASS` for the drawn slice's `signoff/bsram_column.toml`. Every open item is listed in
-`signoff/pending`.
+(capacitance only), with the decoder, replica and sense timing from
+their schematics, and the sequencer's kit cells as extracted by Magic
+from the kit's layouts (capacitance and junction areas) with wire loads
+from the kit's Liberty wire-load table. Read access, wake and read
+energy were simulated with the testbenches' load of 10 fF and one
+sky130_fd_sc_hd__inv_1 on each `dout`, and read energy grows with that
+load. Sign-off prints such rows as met "on the schematic", because the
+macro mixes schematic and extracted blocks; the run's netlists show the
+extracted slice. The verdicts were `SIGNOFF OPEN` for
+`signoff/bausteinsram.toml`, with the kickback and bitline-swing rows
+and the planted pull-up slip as the open items, and `SIGNOFF PASS` for
+the drawn slice's `signoff/bsram_column.toml`. Every open item is listed
+in `signoff/pending`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -53,24 +58,27 @@ The binding and stretch rows of the specification are listed below.
 |---|---|---|---|---|
 | Function, whole macro | 0 bit errors | 0 | tt, ss_cold, ff_hot, fs_hot, sf_cold | extracted slices |
 | Function, one column, 50 mismatch samples | 0 bit errors in every sample | 0 | ss_cold | extracted slice |
-| Hold SNM in standby, mean - 3 sigma of 50 samples | 244.0 mV (sf_cold) to 341.0 mV (ff_hot) | at least 80 mV | all five | schematic cells |
-| Standby core leakage | 0.0184 nA | at most 5 nA | tt | extracted slice |
-| Standby core leakage | 2.39 nA | at most 500 nA | ff_hot | extracted slice |
-| Leakage reduction by the footers (stretch) | 15.0 | at least 10 | tt | extracted slice |
-| Wake to valid read | 4.15 ns | at most 10 ns | ss_cold | extracted slices |
-| Read access, clock to data | 3.22 ns | at most 8 ns | ss_cold | extracted slices |
-| Read access (stretch) | 3.22 ns | at most 5 ns | ss_cold | extracted slices |
-| Read energy per word | 6.75 pJ | at most 7 pJ | tt | extracted slices |
-| Model against extracted leakage | 3.6% (tt), 2.0% (ss_cold), 7.7% (ff_hot), 5.0% (fs_hot), 5.2% (sf_cold) | within 20% | all five | model against extracted slice |
+| Hold SNM in standby, mean - 3 sigma of 50 samples | 244.0 mV (sf_cold) to 341.3 mV (ff_hot) | at least 80 mV | all five | schematic cells |
+| Standby core leakage, the worse latched data state | 0.0220 nA (`din_q` = 1) | at most 5 nA | tt | extracted slice |
+| Standby core leakage, the worse latched data state | 2.40 nA (`din_q` = 0) | at most 500 nA | ff_hot | extracted slice |
+| Leakage reduction by the footers (stretch), the lower data state | 12.7 (`din_q` = 1) | at least 10 | tt | extracted slice |
+| Wake to valid read | 4.53 ns | at most 10 ns | ss_cold | extracted slices |
+| Read access, clock to data | 3.30 ns | at most 8 ns | ss_cold | extracted slices |
+| Read access (stretch) | 3.30 ns | at most 5 ns | ss_cold | extracted slices |
+| Read energy per word, the read whose 16 outputs rise | 6.93 pJ | at most 7 pJ | tt | extracted slices |
+| Model against extracted leakage, the worse data state | 3.2% (tt), 1.9% (ss_cold), 8.5% (ff_hot), 5.4% (fs_hot), 5.0% (sf_cold) | within 20% | all five | model against extracted slice |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 | none | Icarus, RTL and mapped netlist |
-| Sequencer flow | 0 violations, setup slack 2.40 ns, hold slack 0.38 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
+| Sequencer flow | 0 violations, setup slack 3.56 ns, hold slack 0.36 ns | 0 violations, slack at least 0 | slow and fast, 5% derate | OpenROAD and OpenSTA |
 
-The read energy splits by group of blocks as follows (energy bench, tt,
-the read that flips all 16 bits): sense amplifiers 2.09 pJ, output
-latches and drivers with their loads 1.15 pJ, bitline precharge and the
-write driver's restore rail 0.90 pJ, sequencer and clock 0.81 pJ, sense
-delay and `sae` 0.71 pJ, decoder and wordlines 0.60 pJ, replica bitline
-and dummy row 0.48 pJ. The five attempts at this row are recorded in `doc/attempts/`.
+The energy bench measures a read whose 16 outputs all rise (word 15,
+0xFFFF, after word 0, 0x0000), the costliest read, because a rising
+`dout` takes its load's charge from `vdd`; a read whose 16 outputs all
+fall costs 5.97 pJ. The rising read splits by group of blocks as
+follows (tt): sense amplifiers 2.12 pJ, output latches and drivers with
+their loads 1.45 pJ, sequencer and clock 1.04 pJ, bitline precharge and
+the write driver's restore rail 0.75 pJ, sense delay and `sae` 0.65 pJ,
+decoder and wordlines 0.53 pJ, replica bitline and dummy row 0.38 pJ.
+The six attempts at this row are recorded in `doc/attempts/`.
 
 The project's own rows hold the review cases, the clock limits and the
 sense timing.
@@ -78,31 +86,37 @@ sense timing.
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
 | Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
-| `sae` ahead of the falling clock edge | 2.70 ns (ss_cold) to 3.82 ns (ff_hot) | at least 0 | all five |
-| Largest bitline inequality at a rising clock edge | 0.80 mV (tt) | at most 10 mV | all five |
+| `sae` ahead of the falling clock edge | 2.58 ns (ss_cold) to 3.77 ns (ff_hot) | at least 0 | all five |
+| Largest bitline inequality at a rising clock edge | 0.72 mV (sf_cold) | at most 10 mV | all five |
 | `dout` bits that move during write cycles | 0 | 0 | all five |
 | Longest overlap of an open wordline with precharge on | 0 ns | 0 ns | all five |
 | Longest overlap of precharge on with `sae` high | 0 ns | 0 ns | all five |
-| Smallest bitline split at `sae` | 102.0 mV (sf_cold) | at least 60 mV | all five |
-| Largest bitline split at `sae` | 367.0 mV (tt) | at most 600 mV | all five |
-| Lowest bitline of a read column between two precharges | **507.6 mV (ss_cold) to 731.8 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
-| Kickback, largest drop of the high bitline while `sae` is high | **375.9 mV (ss_cold) to 531.7 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
-| Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -17.4 to 17.2 mV (sf_cold), -17.1 to 17.1 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
+| Smallest bitline split at `sae` | 102.6 mV (sf_cold) | at least 60 mV | all five |
+| Largest bitline split at `sae` | 357.7 mV (fs_hot) | at most 600 mV | all five |
+| Lowest bitline of a read column between two precharges | **532.5 mV (ss_cold) to 825.2 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
+| Kickback, largest drop of the high bitline while `sae` is high | **377.2 mV (ss_cold) to 547.3 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
+| Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -17.4 to 17.1 mV (sf_cold), -17.0 to 17.1 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
 | Sense amplifier offset without mismatch, output latch preset to 0 | -0.63 mV | within 5 mV | ss_cold, sf_cold |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.251 nA | at most 5 nA | tt |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 11.3 nA | at most 500 nA | ff_hot |
-| Model against the macro's read access time | 3.7% (model 3.10 ns, macro 3.22 ns) | at most 20% | ss_cold |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.234 nA | at most 5 nA | tt |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 11.2 nA | at most 500 nA | ff_hot |
+| Model against the macro's read access time | 5.2% (model 3.13 ns, macro 3.30 ns) | at most 20% | ss_cold |
+| Model against extracted leakage with `din_q` = 1 in every column | 0.03% (ss_cold) to 8.5% (ff_hot) | within 20% | all five |
+| Read energy of a word whose 16 outputs all rise | 6.93 pJ | at most 7 pJ | tt |
 
-The pin current is the figure that a system designer budgets for
-standby. It is about 14 times the core's at tt, because the
-sequencer, predecoders, wordline drivers and sense delay have no footer.
+The two leakage rows judge the slice in both states of the write data
+latch, which holds the last written bit through standby: with `din_q` =
+1 the write driver's data inverter leaves its pfet off across the full
+supply, with `din_q` = 0 its nfet. The pin current is the figure that a
+system designer budgets for standby. It is about 11 times the core's at
+tt, because the sequencer, predecoders, wordline drivers and sense delay
+have no footer.
 
 ### 1.1 Drawn slice
 
 The slice is drawn by `scripts/draw_column.py` and checked by
 `signoff/bsram_column.toml` (KLayout and Magic DRC, netgen LVS,
 capacitance extraction and its own standby rows). It is 3.12 um wide
-at its pitch and covers 338.2 um2. The schematic slice, which carries no
+at its pitch and covers 336.3 um2. The schematic slice, which carries no
 wire capacitance, was last compared with the extracted one on the
 earlier design of commit 8ad8e9f (read access 3.13 against 3.46 ns at
 ss_cold, read energy 8.56 against 10.39 pJ at tt); that comparison was
@@ -115,32 +129,43 @@ not repeated on the present amplifier.
 The leakage model in `model/` solves for the `vgnd` at which the footer
 leaks as much as the column's cells, from subthreshold and drain-body
 terms fitted at each corner to kit devices of the design's own sizes
-(`model/parameters.py`), and adds the periphery on the real supplies.
-The `model` bench compares it with the extracted slice's standby
-operating point. The access half of the model adds clock to wordline,
-the bitline's fall to the split at `sae` and the sense and output delay.
-`sae` comes from the replica bitline, modelled as the replica cells'
-current into their own load until the detector trips, so the split is
-derived and not assumed. Its terms come from block runs at the same
-corner (`model/access_runs.py`). The bench runs the access half at
-ss_cold only, together with the read testbench on the macro as its
-reference, and at every point of `make model-sweep`.
+(`model/parameters.py`), and adds the periphery on the real supplies,
+run once with the write data latch at 0 and once at 1, because the
+latched bit sets which device of the write driver's data inverter is
+off. The `model` bench compares each state with the extracted slice's
+standby operating point in the same state and judges the worse one. The
+access half of the model adds clock to wordline, the bitline's fall to
+the split at `sae` and the sense and output delay. `sae` comes from the
+replica bitline, modelled as the replica cells' current into their own
+load until the detector trips, so the split is derived and not assumed.
+Its terms come from block runs at the same corner
+(`model/access_runs.py`). The bench runs the access half at ss_cold
+only, together with the read testbench on the macro as its reference,
+and at every point of `make model-sweep`.
 
-The model bench's figures in run CI-13 are listed below, where the limit
-is 20% at every corner.
+The model bench's figures in run CI-15 are listed below, where the limit
+is 20% at every corner and in both data states. The write driver's data
+inverter sits on the real supplies, so `vgnd` is the same in both states
+(428.05 and 428.06 mV in the standby bench at tt) and is given once.
 
-| Corner | Model (nA) | Extracted slice (nA) | Model `vgnd` (mV) | Slice `vgnd` (mV) | Error |
-|---|---|---|---|---|---|
-| tt | 0.01770 | 0.01836 | 438 | 428 | 3.6% |
-| ss_cold | 0.0000150 | 0.0000147 | 730 | 729 | 2.0% |
-| ff_hot | 2.210 | 2.393 | 68 | 90 | 7.7% |
-| fs_hot | 1.259 | 1.325 | 26 | 29 | 5.0% |
-| sf_cold | 0.000340 | 0.000359 | 579 | 556 | 5.2% |
+| Corner | `din_q` | Model (nA) | Extracted slice (nA) | Error | Model `vgnd` (mV) | Slice `vgnd` (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.01783 | 0.01843 | 3.2% | 438 | 428 |
+| tt | 1 | 0.02118 | 0.02178 | 2.7% | | |
+| ss_cold | 0 | 0.0000151 | 0.0000148 | 1.9% | 730 | 729 |
+| ss_cold | 1 | 0.001242 | 0.001242 | 0.03% | | |
+| ff_hot | 0 | 2.214 | 2.401 | 7.8% | 68 | 90 |
+| ff_hot | 1 | 2.017 | 2.204 | 8.5% | | |
+| fs_hot | 0 | 1.266 | 1.338 | 5.4% | 26 | 29 |
+| fs_hot | 1 | 1.274 | 1.347 | 5.4% | | |
+| sf_cold | 0 | 0.000343 | 0.000360 | 5.0% | 579 | 556 |
+| sf_cold | 1 | 0.001262 | 0.001281 | 1.5% | | |
 
-The sweep of `make model-sweep MODEL_JOBS=8` on commit 396add5 put the
-model within 0.2 to 11.2% of the extracted slice's leakage and within 3.0
-to 4.3% of the macro's read access at nine points of typical process
-(datasheet, section 4).
+The sweep of `make model-sweep MODEL_JOBS=6` on commit 24f8f3f
+(2026-12-26) put the model within 0.1 to 11.5% of the extracted slice's
+leakage, in the data state that leaks more, and within 2.9 to 5.0% of
+the macro's read access at nine points of typical process (datasheet,
+section 4).
 
 The sequencer is placed and routed by the kit's OpenROAD flow scripts
 (`flow/run.sh`, the `flow` bench) on sky130_fd_sc_hd, with the 10 ns
@@ -153,33 +178,36 @@ the flow's.
 
 ### 1.3 Run times
 
-Run CI-13 took 21 min 27 s of wall time on 8 cores, within the
-specification's aim of 30 minutes. Its runs summed to 143.7
+Run CI-15 took 37 min 24 s of wall time on 8 cores, over the
+specification's aim of 30 minutes, and its runs summed to 251.2
 core-minutes, each run folder counted from its first file to its last,
-within the budget of 150 core-minutes for a CI machine of two cores.
-The sums by bench are listed below.
+over the budget of 150 core-minutes for a CI machine of two cores. Both
+are open in `signoff/pending` (row `ci_time`). The sums by bench are
+listed below.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| column | 50 | 62.3 |
-| function | 5 | 34.9 |
-| offset | 102 | 14.4 |
-| hold | 250 | 7.2 |
-| planted footer and pull-up faults (model) | 10 | 3.4, 3.2 |
-| wake | 3 | 5.7 |
-| model | 5 | 3.8 |
-| reset | 1 | 3.7 |
-| read, energy, flow | 1 each | 1.5, 1.3, 1.3 |
+| column | 50 | 130.7 |
+| function | 5 | 53.7 |
+| offset | 102 | 15.4 |
+| hold | 250 | 8.4 |
+| wake | 3 | 8.4 |
+| reset | 1 | 5.7 |
+| flow | 1 | 5.6 |
+| planted pull-up and footer faults (model) | 10 | 5.0, 4.5 |
+| model | 5 | 4.6 |
+| energy, read | 1 each | 3.1, 2.1 |
+| standby, the slice's own standby rows | 4 | 3.4 |
 | planted amplifier fault (nominal offset) | 2 | 0.3 |
-| standby, the slice's own standby rows, logic, planted logic fault | 6 | 0.6 |
 
-The column bench takes about 75 s a sample, over the architecture's
-share of 60 s, and the other benches keep within their shares. The
-planted amplifier fault reruns only the two nominal offset runs of
-its own row, and the function bench takes the column bench's solver
-tolerances (attempt 5 of the CI time in `doc/attempts/`). The runs of
-CI-11 and CI-12, before these changes, summed to 159.4 and 154.6
-core-minutes.
+A column sample took about 157 s, against the architecture's share of
+60 s and about 75 s in run CI-13 (143.7 core-minutes in all). The
+design did not grow: on the machine of run CI-15 the column bench
+without mismatch at ss_cold took 154 s on the design of run CI-13 and
+140 s on the present one, side by side, and at tt the design of commit
+a9cbb1d, whose deck comment gives 77 s, took 213 s. Looser solver
+tolerances would save about 15% (attempt 6 of the CI time in
+`doc/attempts/`).
 
 ## 2 Ports
 
@@ -203,7 +231,7 @@ The ports are listed below.
 | rst_n | input | 1 | asynchronous reset, active low; the footers stay off from reset until the first edge that samples `sleep = 0`, and a reset during a write leaves that word undefined and keeps every other word |
 | ce | input | 1 | access request |
 | we | input | 1 | 1 writes `din`, 0 reads into `dout` |
-| sleep | input | 1 | standby request, takes priority over `ce`; to leave standby it falls in the low phase before the wake edge |
+| sleep | input | 1 | standby request, takes priority over `ce`; to leave standby it falls at least 4 ns before the wake edge (with 1 ns, the wake read at ss_cold returns the word at the address held from before standby; datasheet, section 2.3) |
 | addr | input | 4 | word address |
 | din | input | 16 | write data |
 | dout | output | 16 | read data, held until the next read and through standby |
