@@ -458,20 +458,20 @@ def wrap(words, width=76):
 # Command line
 # ----------------------------------------------------------------------
 
-def default_kit():
+def kit_file(*parts):
+    """A file of the kit's sky130_fd_sc_hd library, or None without PDK_ROOT."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         return None
-    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                        "sky130_fd_sc_hd.spice")
+    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", *parts)
+
+
+def default_kit():
+    return kit_file("spice", "sky130_fd_sc_hd.spice")
 
 
 def default_liberty():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        return None
-    return os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
-                        "sky130_fd_sc_hd__tt_025C_1v80.lib")
+    return kit_file("lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 
 def main(argv=None):

@@ -56,7 +56,9 @@ def test_a_balance_that_no_longer_holds_is_searched_again():
     assert best.values["slice_current"] == pytest.approx(1e-12 * math.exp(-4.3) + 0.5e-12, rel=0.01)
 
 
-def test_a_balance_that_breaks_kirchhoff_is_refused():
+@pytest.mark.parametrize("start, balanced", [(0.3, 0.4), (0.4, None)],
+                         ids=["from a balanced vgnd", "from a guess"])
+def test_currents_that_break_kirchhoff_are_refused(start, balanced):
     evaluate, _ = column(0.4)
 
     def noisy(vgnd):
@@ -64,7 +66,7 @@ def test_a_balance_that_breaks_kirchhoff_is_refused():
         return dict(values, ground_current=0.6 * values["slice_current"]), holds
 
     with pytest.raises(FitError, match="disagree"):
-        balance.settle(noisy, 1.62, 0.3, balanced=0.4)
+        balance.settle(noisy, 1.62, start, balanced=balanced)
 
 
 def test_collapsed_cells_count_as_above_the_balance():
@@ -93,16 +95,6 @@ def test_footer_that_never_balances_is_refused():
     with pytest.raises(FitError, match="footer cannot carry"):
         balance.settle(evaluate, 1.62, 0.5)
 
-
-def test_currents_that_break_kirchhoff_are_refused():
-    evaluate, _ = column(0.4)
-
-    def noisy(vgnd):
-        values, holds = evaluate(vgnd)
-        return dict(values, ground_current=0.6 * values["slice_current"]), holds
-
-    with pytest.raises(FitError, match="disagree"):
-        balance.settle(noisy, 1.62, 0.4)
 
 
 # ---- operating point log ---------------------------------------------
