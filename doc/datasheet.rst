@@ -194,7 +194,7 @@ latches open only for writes, and during reset.
 ============================
 
 Unless a table names another run, every figure in this section comes
-from run CI-15, ``.ci/run`` in a fresh clone of commit 24f8f3f with an
+from run CI-16, ``.ci/run`` in a fresh clone of commit 653cc7a with an
 empty HOME on 2026-12-26, and was simulated with the 16 drawn column
 slices as extracted (capacitance only), the sequencer's kit cells as
 extracted by Magic from the kit's layouts (capacitance and junction
@@ -313,7 +313,7 @@ a system budget needs.
      - 1.61 (``din_q`` = 0)
      - at least 10 at tt (stretch)
    * - ``vdd`` pin current, clock stopped
-     - 0.234 nA
+     - 0.243 nA
      - 11.2 nA
      - own rows, 5 and 500 nA
    * - Settled ``vgnd``, either state
@@ -321,7 +321,7 @@ a system budget needs.
      - 90 mV
      -
 
-At ss_cold the pin current is 0.039 nA and ``vgnd`` reaches 667 mV
+At ss_cold the pin current is 0.038 nA and ``vgnd`` reaches 667 mV
 after 10 s of standby (wake bench).
 
 3.3 Hold margin
@@ -344,7 +344,7 @@ except the two rows on the bitlines, which are open.
      - Worst figure
      - Limit
    * - ``sae`` ahead of the falling clock edge
-     - 2.58 ns (ss_cold)
+     - 2.59 ns (ss_cold)
      - at least 0
    * - Largest bitline inequality at a rising edge
      - 0.72 mV (sf_cold)
@@ -359,10 +359,10 @@ except the two rows on the bitlines, which are open.
      - 0 ns
      - 0 ns
    * - Smallest split at ``sae``
-     - 102.6 mV (sf_cold)
+     - 103.2 mV (sf_cold)
      - at least 60 mV
    * - Largest split at ``sae``
-     - 357.7 mV (fs_hot)
+     - 357.0 mV (fs_hot)
      - at most 600 mV
    * - Sense amplifier offset, 3 sigma about the mean, 50 samples
      - -17.4 to 17.1 mV (sf_cold), -17.0 to 17.1 mV (ss_cold), either
@@ -375,10 +375,10 @@ except the two rows on the bitlines, which are open.
      - 0 (fs_hot)
      - 0
    * - Lowest bitline of a read column, open
-     - 532.5 mV (ss_cold)
+     - 533.0 mV (ss_cold)
      - at least 1000 mV
    * - Kickback, largest drop of the high bitline while ``sae`` is high, open
-     - 547.3 mV (ff_hot)
+     - 547.5 mV (ff_hot)
      - at most 50 mV
    * - Model against extracted leakage with ``din_q`` = 1
      - 8.5% (ff_hot)
@@ -425,18 +425,18 @@ The curves below are made by committed scripts from run outputs.
      - ``make model-sweep model-plot``
    * - Bitline split at ``sae`` against corner
      - ``doc/split_at_sae.png``
-     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-15
+     - ``scripts/plot_split.py`` from ``spec/values.csv`` of run CI-16
    * - Layout of the column slice
      - ``doc/bsram_column_layout.png``
      - ``make layout-png``
 
-At the sign-off corners the model bench of run CI-15 gave the figures
+At the sign-off corners the model bench of run CI-16 gave the figures
 below. Its access half runs at ss_cold, where it put the read access at
 3.13 ns against the macro read testbench's 3.30 ns (5.2%, limit 20%).
 The leakage half runs the periphery and the extracted slice with the
 write data latch at 0 and at 1, and each state is judged.
 
-.. list-table:: Model against the extracted slice's standby leakage, run CI-15
+.. list-table:: Model against the extracted slice's standby leakage, run CI-16
    :header-rows: 1
 
    * - Corner
@@ -607,7 +607,7 @@ as the fault that moves a figure of the model.
    * - ``tests/faults/sense_pair_length.patch``
      - one input device of the amplifier at L = 0.45 um in place of 0.5 um
      - ``sense_offset_nominal`` (10.9 mV at ss_cold and 12.2 mV at
-       sf_cold against 5 mV, run CI-15). The 100-run ``sense_offset`` row
+       sf_cold against 5 mV, run CI-16). The 100-run ``sense_offset`` row
        also fails with it (29.6 mV at sf_cold against 20 mV, run CI-11)
    * - ``tests/faults/write_request_sleep.patch``
      - the write request built without ``sleep``
@@ -616,7 +616,7 @@ as the fault that moves a figure of the model.
      - both cell pull-ups at L = 0.25 um, in the size that the schematic
        and the layout script share
      - not counted as caught: ``model_leakage`` reaches 30.8% at tt
-       against 3.2% (limit 20%, run CI-15), as the model keeps the intended length,
+       against 3.2% (limit 20%, run CI-16), as the model keeps the intended length,
        but at ff_hot and fs_hot the slipped cells lose their data below
        the ``vgnd`` balance and the model bench prints no figure, which
        the fault check counts as not measured (failure note 6.7)
@@ -624,14 +624,14 @@ as the fault that moves a figure of the model.
      - the footer drawn as eight 0.5 um fingers in place of two 2 um
        fingers, in the finger count that the schematic and the layout
        script share
-     - ``model_leakage`` (23.8% at tt and 28.9% at ss_cold, run CI-15), with a figure at every corner
+     - ``model_leakage`` (23.8% at tt and 28.9% at ss_cold, run CI-16), with a figure at every corner
 
 The design review's findings, with the test that covers each, are in
 the design review record. The sequencer has a self-checking bench and
 an Icarus reset test, both run on the RTL and on the mapped netlist,
 and is placed and routed by the kit's OpenROAD flow (0 route
 violations, worst setup slack 3.56 ns and hold slack 0.36 ns over the
-slow and fast corners with a 5% derate, run CI-15).
+slow and fast corners with a 5% derate, run CI-16).
 
 6 Known limits
 ==============
@@ -640,7 +640,7 @@ The macro is not finished in the following respects.
 
 - The kickback of the sense amplifier onto the high bitline is
   467 mV at tt against 50 mV, and the lowest bitline of a read
-  column reaches 685.4 mV at tt against a floor of 1000 mV (run CI-15).
+  column reaches 685.5 mV at tt against a floor of 1000 mV (run CI-16).
   Both rows are open after three attempts each. A pair whose channel
   stays formed left the bitlines alone but missed the offset rows by
   far.
@@ -653,8 +653,8 @@ The macro is not finished in the following respects.
   its own whose nfet is 0.21 of a wordline driver's, where the
   architecture has a row decoded and loaded like a real one. The change
   and its review are in the design review record, section 3.
-- A whole ``.ci/run`` took 37 min 24 s on 8 cores and its runs summed to
-  251.2 core-minutes in run CI-15, against the aim of 30 minutes and the
+- A whole ``.ci/run`` took 39 min 18 s on 8 cores and its runs summed to
+  263.3 core-minutes in run CI-16, against the aim of 30 minutes and the
   budget of 150 core-minutes; the row ``ci_time`` of
   ``signoff/pending`` gives the reason.
 - The planted pull-up slip is not counted as caught, because at ff_hot

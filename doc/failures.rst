@@ -538,8 +538,8 @@ Each entry gives what failed, the cause and the fix.
    leave 52 mV against the 60 mV row (function testbench at sf_cold).
    The driver's pfet went to 6/0.25 um, which gave 110 mV there (161 mV
    at 5 um). It is now 8/0.25 um, for read energy, with the precharge
-   pfets at 0.6 um, and the smallest split at sf_cold is 102.6 mV (run
-   CI-15).
+   pfets at 0.6 um, and the smallest split at sf_cold is 103.2 mV (run
+   CI-16).
 
 7.22 Model bench at ss_cold with the smaller amplifier
    With the amplifier's p latch at L = 0.15 um and its tail at
@@ -567,3 +567,15 @@ Each entry gives what failed, the cause and the fix.
    wordline never opened and ``dout`` kept the word read before standby.
    The documents now ask for ``sleep`` to fall at least 4 ns before the
    edge, the setup that every testbench uses.
+
+7.24 Sequencer views that changed from build to build
+   Magic lists a cell's capacitors in an order that changes from run to
+   run, and the lumping summed them in that order, so one capacitor of
+   the extracted sky130_fd_sc_hd__buf_16 came out as 3.0635 fF in one
+   build and 3.0636 fF in another. Runs CI-15 and CI-16, with the same
+   design, differed by up to 0.25 mV in the precharge inequality,
+   0.8 mV in the split at ``sae``, 5.1 mV in the lowest bitline and 4% in
+   the pin current at tt.
+   Every sum of the lumping is now ``math.fsum``, which rounds the same
+   in any order; the present code writes the sequencer netlists of run
+   CI-16's fresh build, byte for byte.

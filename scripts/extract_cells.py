@@ -5,6 +5,7 @@
 
 import argparse
 import collections
+import math
 import os
 import pathlib
 import re
@@ -239,25 +240,30 @@ def lumped(capacitors):
     kit's netlists. Capacitors to any supply pin are summed onto one to
     VGND, parallel couplings are summed, and a coupling under
     COUPLING_FLOOR moves whole onto each of its two nodes' own, so every
-    node keeps its whole capacitance (5% longer)."""
-    grounded, couplings = collections.Counter(), collections.Counter()
+    node keeps its whole capacitance (5% longer).
+
+    Magic lists a cell's capacitors in an order that changes from run to
+    run, so every sum is math.fsum, which rounds the same in any order."""
+    grounded, couplings = collections.defaultdict(list), collections.defaultdict(list)
     for first, second, value in capacitors:
         if first in SUPPLY_PINS and second in SUPPLY_PINS:
             continue
         if second in SUPPLY_PINS:
-            grounded[first] += value
+            grounded[first].append(value)
         elif first in SUPPLY_PINS:
-            grounded[second] += value
+            grounded[second].append(value)
         elif first != second:
-            couplings[tuple(sorted((first, second)))] += value
+            couplings[tuple(sorted((first, second)))].append(value)
     kept = []
-    for (first, second), value in sorted(couplings.items()):
+    for (first, second), values in sorted(couplings.items()):
+        value = math.fsum(values)
         if value >= COUPLING_FLOOR:
             kept.append((first, second, value))
         else:
-            grounded[first] += value
-            grounded[second] += value
-    return sorted((node, value) for node, value in grounded.items() if value > 0), kept
+            grounded[first] += values
+            grounded[second] += values
+    totals = ((node, math.fsum(values)) for node, values in sorted(grounded.items()))
+    return [(node, value) for node, value in totals if value > 0], kept
 
 
 # ----------------------------------------------------------------------

@@ -81,6 +81,14 @@ def test_capacitors_lumped_with_each_node_keeping_its_own(order):
         assert total(node, lumped) == pytest.approx(total(node, magic))
 
 
+def test_sums_do_not_hang_on_the_order_of_magic():
+    # (0.1 + 0.2) + 0.3 and 0.1 + (0.2 + 0.3) differ in their last bit
+    magic = [("A", "VGND", 0.1e-15), ("A", "VGND", 0.2e-15), ("A", "VGND", 0.3e-15),
+             ("A", "Y", 0.1e-15), ("Y", "A", 0.2e-15), ("A", "Y", 0.3e-15)]
+    assert extractor.lumped(magic) == extractor.lumped(magic[::-1])
+    assert extractor.lumped(magic) == extractor.lumped(magic[1:] + magic[:1])
+
+
 def test_capacitor_order_of_magic_does_not_matter(kit):
     lines = MAGIC.read_text().splitlines()
     first = next(index for index, line in enumerate(lines) if line.startswith("C"))

@@ -50,5 +50,7 @@ Change
 
 Result
    Missed: 251.2 core-minutes against the budget of 150, and 37 min 24 s
-   against the aim of 30 minutes, on this machine. The row stays in
+   against the aim of 30 minutes, on this machine. Run CI-16, on commit
+   653cc7a with the same benches, took 39 min 18 s and 263.3
+   core-minutes. The row stays in
    ``signoff/pending`` as ``ci_time``.

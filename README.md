@@ -33,8 +33,8 @@ voltage.
 
 ## 1 Results
 
-Every figure below comes from run CI-15: `.ci/run` in a fresh clone of
-commit 24f8f3f with an empty HOME, on 2026-12-26, unless another run is
+Every figure below comes from run CI-16: `.ci/run` in a fresh clone of
+commit 653cc7a with an empty HOME, on 2026-12-26, unless another run is
 named. Every macro bench simulated 16 drawn column slices as extracted
 (capacitance only), with the decoder, replica and sense timing from
 their schematics, and the sequencer's kit cells as extracted by Magic
@@ -86,18 +86,18 @@ sense timing.
 | Row | Figure | Limit | Corner |
 |---|---|---|---|
 | Reset in mid-write of word 15, errors in the other 15 words | 0 | 0 | fs_hot |
-| `sae` ahead of the falling clock edge | 2.58 ns (ss_cold) to 3.77 ns (ff_hot) | at least 0 | all five |
+| `sae` ahead of the falling clock edge | 2.59 ns (ss_cold) to 3.77 ns (ff_hot) | at least 0 | all five |
 | Largest bitline inequality at a rising clock edge | 0.72 mV (sf_cold) | at most 10 mV | all five |
 | `dout` bits that move during write cycles | 0 | 0 | all five |
 | Longest overlap of an open wordline with precharge on | 0 ns | 0 ns | all five |
 | Longest overlap of precharge on with `sae` high | 0 ns | 0 ns | all five |
-| Smallest bitline split at `sae` | 102.6 mV (sf_cold) | at least 60 mV | all five |
-| Largest bitline split at `sae` | 357.7 mV (fs_hot) | at most 600 mV | all five |
-| Lowest bitline of a read column between two precharges | **532.5 mV (ss_cold) to 825.2 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
-| Kickback, largest drop of the high bitline while `sae` is high | **377.2 mV (ss_cold) to 547.3 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
+| Smallest bitline split at `sae` | 103.2 mV (sf_cold) | at least 60 mV | all five |
+| Largest bitline split at `sae` | 357.0 mV (fs_hot) | at most 600 mV | all five |
+| Lowest bitline of a read column between two precharges | **533.0 mV (ss_cold) to 824.7 mV (ff_hot), open**; three attempts | at least 1000 mV | all five |
+| Kickback, largest drop of the high bitline while `sae` is high | **377.1 mV (fs_hot) to 547.5 mV (ff_hot), open**; three attempts | at most 50 mV | all five |
 | Sense amplifier offset, 3 sigma about the mean, 50 samples, either preset | -17.4 to 17.1 mV (sf_cold), -17.0 to 17.1 mV (ss_cold) | within 20 mV | ss_cold, sf_cold |
 | Sense amplifier offset without mismatch, output latch preset to 0 | -0.63 mV | within 5 mV | ss_cold, sf_cold |
-| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.234 nA | at most 5 nA | tt |
+| Macro `vdd` pin current after 10 s of standby, clock stopped | 0.243 nA | at most 5 nA | tt |
 | Macro `vdd` pin current after 10 s of standby, clock stopped | 11.2 nA | at most 500 nA | ff_hot |
 | Model against the macro's read access time | 5.2% (model 3.13 ns, macro 3.30 ns) | at most 20% | ss_cold |
 | Model against extracted leakage with `din_q` = 1 in every column | 0.03% (ss_cold) to 8.5% (ff_hot) | within 20% | all five |
@@ -143,7 +143,7 @@ Its terms come from block runs at the same corner
 only, together with the read testbench on the macro as its reference,
 and at every point of `make model-sweep`.
 
-The model bench's figures in run CI-15 are listed below, where the limit
+The model bench's figures in run CI-16 are listed below, where the limit
 is 20% at every corner and in both data states. The write driver's data
 inverter sits on the real supplies, so `vgnd` is the same in both states
 (428.05 and 428.06 mV in the standby bench at tt) and is given once.
@@ -178,8 +178,8 @@ the flow's.
 
 ### 1.3 Run times
 
-Run CI-15 took 37 min 24 s of wall time on 8 cores, over the
-specification's aim of 30 minutes, and its runs summed to 251.2
+Run CI-16 took 39 min 18 s of wall time on 8 cores, over the
+specification's aim of 30 minutes, and its runs summed to 263.3
 core-minutes, each run folder counted from its first file to its last,
 over the budget of 150 core-minutes for a CI machine of two cores. Both
 are open in `signoff/pending` (row `ci_time`). The sums by bench are
@@ -187,22 +187,22 @@ listed below.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| column | 50 | 130.7 |
-| function | 5 | 53.7 |
-| offset | 102 | 15.4 |
-| hold | 250 | 8.4 |
-| wake | 3 | 8.4 |
-| reset | 1 | 5.7 |
-| flow | 1 | 5.6 |
-| planted pull-up and footer faults (model) | 10 | 5.0, 4.5 |
-| model | 5 | 4.6 |
-| energy, read | 1 each | 3.1, 2.1 |
-| standby, the slice's own standby rows | 4 | 3.4 |
+| column | 50 | 136.6 |
+| function | 5 | 57.6 |
+| offset | 102 | 16.8 |
+| hold | 250 | 9.4 |
+| wake | 3 | 8.8 |
+| reset | 1 | 5.6 |
+| flow | 1 | 5.2 |
+| planted pull-up and footer faults (model) | 10 | 5.6, 4.6 |
+| model | 5 | 4.4 |
+| energy, read | 1 each | 3.0, 1.8 |
+| standby, the slice's own standby rows | 4 | 3.3 |
 | planted amplifier fault (nominal offset) | 2 | 0.3 |
 
-A column sample took about 157 s, against the architecture's share of
+A column sample took about 164 s, against the architecture's share of
 60 s and about 75 s in run CI-13 (143.7 core-minutes in all). The
-design did not grow: on the machine of run CI-15 the column bench
+design did not grow: on the machine of run CI-16 the column bench
 without mismatch at ss_cold took 154 s on the design of run CI-13 and
 140 s on the present one, side by side, and at tt the design of commit
 a9cbb1d, whose deck comment gives 77 s, took 213 s. Looser solver
