@@ -15,7 +15,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from netlist_from_json import (KIT_PREFIX, NetlistError, default_kit, read_design,  # noqa: E402
+from netlist_from_json import (KIT_PREFIX, NetlistError, default_kit, read_design, spice_lines,  # noqa: E402
                                read_kit, view_name)
 
 DEVICE_PREFIX = "sky130_fd_pr__"
@@ -118,18 +118,7 @@ def run_magic(cells, layouts, magicrc, work):
 
 def logical_lines(text):
     """Statements of a SPICE text, continuation lines joined, comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s\$", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExtractError("continuation line before any statement")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    return spice_lines(text, ExtractError)
 
 
 def parse_extraction(text, cell):

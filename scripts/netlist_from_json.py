@@ -23,16 +23,17 @@ class NetlistError(Exception):
 # Kit subcircuits
 # ----------------------------------------------------------------------
 
-def spice_lines(text):
-    """Join continuation lines and drop comments."""
+def spice_lines(text, error=NetlistError):
+    """Statements of a SPICE text, continuation lines joined, comments
+    dropped (whole lines and the rest of a line after ' $')."""
     lines = []
     for raw in text.splitlines():
-        line = raw.strip()
+        line = re.split(r"\s\$", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
-                raise NetlistError("continuation line before any statement")
+                raise error("continuation line before any statement")
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)

@@ -96,7 +96,6 @@ def test_footer_that_never_balances_is_refused():
         balance.settle(evaluate, 1.62, 0.5)
 
 
-
 # ---- operating point log ---------------------------------------------
 
 SLICE_DEVICES = [
